@@ -1,0 +1,84 @@
+#!/usr/bin/env tclsh
+# Vref generator DC bench and DC test (SAPIX link). Writes ngspice decks for the given
+# netlist (extracted, with parasitics), runs them at tt and ss, parses the results and
+# checks the limits below. Every figure comes from this run.
+#   usage: tclsh bench.tcl NETLIST OUTDIR        exit 0 = DC test passed
+# Limits (derived in docs/link-budget.md):
+#   VT - VREF within VS/2 +- 60 mV, VS = 0.76 V, for VT 2.0..3.0 V, -40..125 C, tt and ss
+#   (VT - VREF) / VBE(Q1) = 0.5 within 3 % (the R/2 : R ratio; Q1's base current through
+#   R/2 adds IB*R/(2*VBE), about 1.5 % at beta 100)
+#   I(VT) <= 250 uA; every npn13G2 VCE <= BVceo = 1.4 V and forward active (VBC < 0)
+set here [file dirname [file normalize [info script]]]
+source $here/../../../tcl/spice.tcl
+lassign $argv netlist out
+file mkdir $out
+set VS 0.76 ; set BAND 0.060 ; set BVCEO 1.4 ; set IMAX 250e-6 ; set RATIO_TOL 0.03
+set temps {-40 25 125}
+
+set nl [sp::flatten $netlist vref]
+set ports [dict get $nl ports]
+set devs [sp::devices [dict get $nl text]]
+set npns {}
+foreach d $devs { if {[string match -nocase npn13G2* [lindex $d 1]]} { lappend npns $d } }
+if {[llength $npns] != 1} { puts "FAIL: expected one npn13G2 in $netlist, found [llength $npns]"; exit 1 }
+lassign [lindex $npns 0] qname _ qc qb qe
+
+set R [dict create]
+set fails {}
+foreach corner {tt ss} {
+    set f [open $out/vref_$corner.sp w]
+    puts $f "* SAPIX vref bench ($corner) on [file tail $netlist]"
+    puts $f [sp::libs $corner]
+    puts $f [dict get $nl text]
+    puts $f "VT VT 0 2.5\nVSS VSS 0 0"
+    puts $f ".control"
+    foreach t $temps {
+        puts $f "set temp=$t\ndc VT 2.0 3.0 0.1"
+        puts $f "let ivt = -i(VT)\nlet vce = v($qc)-v($qe)\nlet vbe = v($qb)-v($qe)\nlet vbc = v($qb)-v($qc)"
+        puts $f "wrdata vt_${corner}_$t.dat v(VREF) ivt vce vbe vbc"
+    }
+    foreach vt {2.0 2.5 3.0} {
+        puts $f "alter VT $vt\ndc temp -40 125 5"
+        puts $f "wrdata tc_${corner}_$vt.dat v(VREF)"
+    }
+    puts $f "quit\n.endc\n.end"
+    close $f
+    sp::run $out vref_$corner.sp
+    foreach t $temps {
+        foreach row [sp::table $out/vt_${corner}_$t.dat] {
+            lassign $row vt vref ivt vce vbe vbc
+            set d [expr {$vt - $vref}]
+            dict lappend R off,$corner,$t [list $vt $d]
+            dict lappend R ivt,$corner [expr {$ivt}]
+            dict lappend R vce,$corner [expr {$vce}]
+            if {abs($d - $VS/2) > $BAND} { lappend fails "$corner $t C VT=$vt: VT-VREF = [sp::fmt $d 1 1000] mV outside [expr {$VS/2*1000}] +- [expr {$BAND*1000}] mV" }
+            if {$vbe <= 0 || abs($d/$vbe - 0.5) > 0.5*$RATIO_TOL} { lappend fails "$corner $t C VT=$vt: VT-VREF [sp::fmt $d 1 1000] mV is not 0.5 VBE ([sp::fmt $vbe 1 1000] mV) within [expr {$RATIO_TOL*100}] %" }
+            if {$vce > $BVCEO} { lappend fails "$corner $t C VT=$vt: $qname VCE [sp::fmt $vce 3] V > BVceo $BVCEO V" }
+            if {$vbc >= 0} { lappend fails "$corner $t C VT=$vt: $qname saturated (VBC [sp::fmt $vbc 3] V)" }
+            if {$ivt > $IMAX} { lappend fails "$corner $t C VT=$vt: I(VT) [sp::fmt $ivt 1 1e6] uA > [expr {$IMAX*1e6}] uA" }
+        }
+    }
+    foreach vt {2.0 2.5 3.0} {
+        set v [sp::col [sp::table $out/tc_${corner}_$vt.dat] 1]
+        dict set R drift,$corner,$vt [expr {[sp::max $v] - [sp::min $v]}]
+    }
+}
+
+# ---- results file (read by the datasheet writer and the budget)
+set fh [open $out/results.txt w]
+foreach corner {tt ss} {
+    foreach t $temps {
+        foreach p [dict get $R off,$corner,$t] { puts $fh "offset $corner $t [lindex $p 0] [sp::fmt [lindex $p 1] 2 1000]" }
+    }
+    foreach vt {2.0 2.5 3.0} { puts $fh "drift $corner $vt [sp::fmt [dict get $R drift,$corner,$vt] 1 1000]" }
+    puts $fh "ivt_max $corner [sp::fmt [sp::max [dict get $R ivt,$corner]] 1 1e6]"
+    puts $fh "ivt_min $corner [sp::fmt [sp::min [dict get $R ivt,$corner]] 1 1e6]"
+    puts $fh "vce_max $corner [sp::fmt [sp::max [dict get $R vce,$corner]] 3]"
+}
+puts $fh "fails [llength $fails]"
+close $fh
+if {[llength $fails]} {
+    puts "vref DC test FAILED ([llength $fails] points), first: [lrange $fails 0 2]"
+    exit 1
+}
+puts "vref DC test passed: VT-VREF within [expr {$VS/2*1000}] +- [expr {$BAND*1000}] mV, VCE <= $BVCEO V, I(VT) <= [expr {$IMAX*1e6}] uA (tt, ss; -40/25/125 C; VT 2.0..3.0 V)"
