@@ -16,4 +16,7 @@ if {[catch {source $env(SX_SRC)} err]} {
     exit 1
 }
 sx::finish $out
+# LEF abstract: pins and obstruction (-hide: the inside is one obstruction per layer)
+load $sx::top
+lef write $out/$sx::top.lef -hide
 quit -noprompt

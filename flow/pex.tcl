@@ -13,7 +13,7 @@ set env(PDK) ihp-sg13g2
 catch {exec $kpex extract --pdk ihp_sg13g2 --threads 1 --gds $gds \
     --cell $top --2.5D --mode CC --out-dir $rundir > $rundir/pex.log 2>@1}
 set nl [glob -nocomplain $rundir/*/${top}_k25d_pex_netlist.spice]
-if {[llength $nl] != 1} { puts "PEX $top: no extracted netlist (see $rundir/pex.log)"; exit 1 }
+if {[llength $nl] != 1} { puts "PEX $top: no extracted netlist (see $rundir/pex.log)"; exit 2 }
 set fh [open [lindex $nl 0]]; set txt [read $fh]; close $fh
 if {![regexp -nocase -line "^\\.subckt\\s+$top\\s+(.*)$" $txt -> ports]} { puts "PEX $top: no .SUBCKT $top"; exit 1 }
 foreach p $argv {

@@ -36,6 +36,8 @@ proc sp::flatten {file subckt {prefix ""}} {
         # instance/net names such as X$1 or \$4 -> X_1, n_4
         regsub -all {\\\$([0-9A-Za-z_]+)} $l {n_\1} l
         regsub -all {\$([0-9]+)} $l {_\1} l
+        # merged net names (a short between labelled nets) such as B|S|VT
+        regsub -all {\|} $l {_} l
         lappend out $l
     }
     return [dict create ports $ports text [join $out \n]]

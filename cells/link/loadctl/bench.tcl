@@ -8,6 +8,8 @@
 # VT is swept up and down. |VT - VDD| < BAND = 0.2 V is the latch's decision band (its state
 # there depends on history; the measured flip points are reported): not tested.
 #   usage: tclsh bench.tcl NETLIST OUTDIR        exit 0 = DC test passed
+# Exit 1: a limit failed (the verdict). Exit 2: the run itself broke.
+if {[catch {
 set here [file dirname [file normalize [info script]]]
 source $here/../../../tcl/spice.tcl
 lassign $argv netlist out
@@ -64,3 +66,5 @@ if {[llength $fails]} {
     exit 1
 }
 puts "loadctl DC test passed: V1/V2 within $GAP V of their rail and the other below rail - $DRIVE V, no VT-VDD current (tt, ss; -40/25/125 C; up and down; |VT-VDD| >= $BAND V)"
+
+} err]} { puts "ERROR: $err"; exit 2 }

@@ -8,6 +8,8 @@
 #   (VT - VREF) / VBE(Q1) = 0.5 within 3 % (the R/2 : R ratio; Q1's base current through
 #   R/2 adds IB*R/(2*VBE), about 1.5 % at beta 100)
 #   I(VT) <= 250 uA; every npn13G2 VCE <= BVceo = 1.4 V and forward active (VBC < 0)
+# Exit 1: a limit failed (the verdict). Exit 2: the run itself broke.
+if {[catch {
 set here [file dirname [file normalize [info script]]]
 source $here/../../../tcl/spice.tcl
 lassign $argv netlist out
@@ -82,3 +84,5 @@ if {[llength $fails]} {
     exit 1
 }
 puts "vref DC test passed: VT-VREF within [expr {$VS/2*1000}] +- [expr {$BAND*1000}] mV, VCE <= $BVCEO V, I(VT) <= [expr {$IMAX*1e6}] uA (tt, ss; -40/25/125 C; VT 2.0..3.0 V)"
+
+} err]} { puts "ERROR: $err"; exit 2 }

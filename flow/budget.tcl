@@ -1,0 +1,86 @@
+#!/usr/bin/env tclsh
+# SAPIX link budget: simulation check and document.
+#   tclsh flow/budget.tcl check OUTDIR NETLIST:SUBCKT ...
+#       every built link block (extracted netlist) at tt and ss, -40/25/125 C, VT 2.0..3.0 V,
+#       VDD 2.5 V: every npn13G2 has VCE <= BVCEO and is not saturated (VBC < 0.4 V);
+#       every hv MOS has |VGS|, |VDS| <= 3.3 V. Exit 1 on any violation.
+#   tclsh flow/budget.tcl doc OUTDIR OUT.md VREF_RESULTS LOADCTL_RESULTS
+#       simulates npn13G2 VBE(Ic, T) and writes the budget document from those runs.
+# Exit 1: a limit failed (the verdict). Exit 2: the run itself broke.
+if {[catch {
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tcl/spice.tcl
+set VDD 2.5 ; set BVCEO 1.4 ; set VSAT 0.4 ; set VHV 3.3
+set VTMIN 2.0 ; set VTMAX 3.0 ; set VS 0.76 ; set RTERM 25.0
+set argv [lassign $argv mode out]
+file mkdir $out
+
+proc sweep_block {out netlist sub corner} {
+    global VDD
+    set nl [sp::flatten $netlist $sub]
+    set devs [sp::devices [dict get $nl text]]
+    set f [open $out/${sub}_$corner.sp w]
+    puts $f "* budget check $sub ($corner)"
+    puts $f [sp::libs $corner]
+    puts $f [dict get $nl text]
+    foreach p [dict get $nl ports] {
+        switch -- $p {
+            VT  { puts $f "VT VT 0 2.0" }
+            VDD { puts $f "VDD VDD 0 $VDD" }
+            VSS { puts $f "VSS VSS 0 0" }
+        }
+    }
+    set nodes {}
+    foreach d $devs { foreach n [lrange $d 2 end] { if {[lsearch $nodes $n] < 0} { lappend nodes $n } } }
+    puts $f ".control"
+    foreach t {-40 25 125} {
+        puts $f "set temp=$t\ndc VT 2.0 3.0 0.1"
+        set vecs {}
+        foreach n $nodes { lappend vecs "v($n)" }
+        puts $f "wrdata ${sub}_${corner}_$t.dat [join $vecs { }]"
+    }
+    puts $f "quit\n.endc\n.end"
+    close $f
+    sp::run $out ${sub}_$corner.sp
+    return [list $devs $nodes]
+}
+
+if {$mode eq "check"} {
+    set fails {} ; set worst {}
+    foreach arg $argv {
+        lassign [split $arg :] netlist sub
+        foreach corner {tt ss} {
+            lassign [sweep_block $out $netlist $sub $corner] devs nodes
+            foreach t {-40 25 125} {
+                foreach row [sp::table $out/${sub}_${corner}_$t.dat] {
+                    set vt [lindex $row 0]
+                    foreach n $nodes v [lrange $row 1 end] { set V($n) $v }
+                    foreach d $devs {
+                        lassign $d name model a b c e
+                        set tag "$sub $corner $t C VT=[format %.1f $vt] $name"
+                        if {[string match -nocase npn13G2* $model]} {
+                            set vce [expr {$V($a) - $V($c)}]; set vbc [expr {$V($b) - $V($a)}]
+                            if {![dict exists $worst $sub] || $vce > [dict get $worst $sub]} { dict set worst $sub $vce }
+                            if {$vce > $BVCEO} { lappend fails "$tag VCE [format %.3f $vce] V > BVceo $BVCEO V" }
+                            if {$vbc > $VSAT} { lappend fails "$tag saturated: VBC [format %.3f $vbc] V" }
+                        } elseif {[string match -nocase sg13_hv_* $model]} {
+                            set vgs [expr {abs($V($b) - $V($c))}]; set vds [expr {abs($V($a) - $V($c))}]
+                            if {$vgs > $VHV || $vds > $VHV} { lappend fails "$tag |VGS| [format %.2f $vgs] |VDS| [format %.2f $vds] > $VHV V" }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set fh [open $out/budget_check.txt w]
+    dict for {s v} $worst { puts $fh "vce_max $s [format %.3f $v]" }
+    puts $fh "fails [llength $fails]"
+    close $fh
+    if {[llength $fails]} { puts "budget check FAILED ([llength $fails]): [lrange $fails 0 2]"; exit 1 }
+    puts "budget check passed: npn13G2 VCE <= $BVCEO V and not saturated, hv MOS within $VHV V (VT $VTMIN..$VTMAX V, tt/ss, -40/25/125 C) [dict get [list {*}$worst] ]"
+    exit 0
+}
+if {$mode eq "doc"} { source $root/flow/budget_doc.tcl ; exit 0 }
+puts stderr "usage: budget.tcl check|doc ..." ; exit 2
+
+} err]} { puts "ERROR: $err"; exit 2 }

@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# Write a link block's datasheet from its bench results (extracted netlist, tt and ss).
+#   usage: tclsh flow/datasheet.tcl BLOCK BUILDDIR OUT.md
+lassign $argv block bdir out
+set fh [open $bdir/bench/results.txt]; set lines [split [read $fh] \n]; close $fh
+set pf [open $bdir/pex.spice]; set pex [read $pf]; close $pf
+set ncap [regexp -all -line {^C} $pex]
+proc sel {lines key args} {
+    set r {}
+    foreach l $lines { if {[lindex $l 0] eq $key && [lrange $l 1 [llength $args]] eq $args} { lappend r [lrange $l [expr {[llength $args]+1}] end] } }
+    return $r
+}
+set o [open $out w]
+set lef $bdir/$block.lef
+set lf [open $lef]; set lt [read $lf]; close $lf
+regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> w h
+switch -- $block {
+vref {
+puts $o "# vref: Vref generator (SAPIX link block)
+
+VT - VREF = 0.5 VBE from an npn13G2 VBE multiplier (R/2 = 2 rppd units, R = 4 units, Rs = 1
+unit, 0.5 x 20 um each) with an sg13_hv_pmos shunt Mp1 from VT to the emitter node (gate at
+VSS; its current rises with VT and falls with temperature). No VDD pin: the block runs from VT.
+Macro $w x $h um (LEF `lib/lef/vref.lef`); pins VT, VREF, VSS.
+
+All figures below were measured by `cells/link/vref/bench.tcl` on the netlist extracted by
+klayout-pex (2.5D, $ncap coupling capacitors) from the layout that `make` builds; tt = mos_tt,
+hbt_typ, res_typ; ss (slow) = mos_ss, hbt_wcs, res_wcs.
+
+## DC test (run by make test)
+VT - VREF within 380 +- 60 mV (VS/2 with the link swing VS = 0.76 V of docs/link-budget.md),
+(VT - VREF)/VBE = 0.5 within 3 %, I(VT) <= 250 uA, Q1 VCE <= BVceo 1.4 V and not saturated,
+for VT 2.0..3.0 V, -40/25/125 C, tt and ss. Result of this build: **[expr {[lindex [lindex [sel $lines fails] 0] 0] == 0 ? "passed" : "FAILED"}]**.
+
+## VT - VREF (mV) against VT
+"
+set vts {}
+foreach r [sel $lines offset tt 25] { lappend vts [lindex $r 0] }
+puts -nonewline $o "| VT (V) |"
+foreach c {tt ss} { foreach t {-40 25 125} { puts -nonewline $o " $c $t C |" } }
+puts $o "\n|---|---|---|---|---|---|---|"
+foreach vt $vts {
+    puts -nonewline $o "| [format %.1f $vt] |"
+    foreach c {tt ss} { foreach t {-40 25 125} {
+        foreach r [sel $lines offset $c $t] { if {[lindex $r 0] == $vt} { puts -nonewline $o " [lindex $r 1] |" } }
+    } }
+    puts $o ""
+}
+puts $o "
+## VREF drift over -40..125 C (mV, max - min in 5 C steps)
+| VT (V) | tt | ss |
+|---|---|---|"
+foreach vt {2.0 2.5 3.0} {
+    puts $o "| $vt | [lindex [sel $lines drift tt $vt] 0] | [lindex [sel $lines drift ss $vt] 0] |"
+}
+puts $o "
+## Supply and device stress
+| | tt | ss |
+|---|---|---|
+| I(VT) min (uA) | [lindex [sel $lines ivt_min tt] 0] | [lindex [sel $lines ivt_min ss] 0] |
+| I(VT) max (uA) | [lindex [sel $lines ivt_max tt] 0] | [lindex [sel $lines ivt_max ss] 0] |
+| Q1 VCE max (V) | [lindex [sel $lines vce_max tt] 0] | [lindex [sel $lines vce_max ss] 0] |
+
+## Beside the paper (Elrabaa et al., 0.8 um BiCMOS, 3.3 V; context only)
+The paper measured a Vref drift of about 51 mV over its temperature range for all VT, and
+VT - Vref within 20 mV of its target for most VT (50 mV worst, VT 2..2.5 V); its Vref
+generator took 2 mW at 3.3 V. Ours: the drift table above (-40..125 C) and the VT - VREF
+spread over VT 2.0..3.0 V in the first table, at about 0.2..0.5 mW (I(VT) x VT).
+"
+}
+loadctl {
+puts $o "# loadctl: load-control pair (SAPIX link block)
+
+An sg13_hv_nmos source-coupled pair (gates VT and VDD) on an rppd tail (2 units, 0.5 x 20 um)
+with cross-coupled sg13_hv_pmos loads, one from VDD (Mpa) and one from VT (Mpb): V1 is high
+(near VDD) when VT < VDD, V2 is high (near VT) when VT > VDD. Macro $w x $h um
+(LEF `lib/lef/loadctl.lef`); pins VDD, VT, V1, V2, VSS. VDD = 2.5 V.
+
+All figures were measured by `cells/link/loadctl/bench.tcl` on the klayout-pex extracted
+netlist ($ncap coupling capacitors); tt = mos_tt, res_typ; ss = mos_ss, res_wcs.
+
+## DC test (run by make test)
+For VT <= VDD - 0.2 V: VDD - V1 <= 0.4 V, V2 <= VDD - 1.0 V, I(VT) <= 1 uA; for VT >= VDD + 0.2 V:
+VT - V2 <= 0.4 V, V1 <= VT - 1.0 V, I(VDD) <= 1 uA; supply current <= 100 uA; tt and ss,
+-40/25/125 C, VT swept up and down. Result of this build: **[expr {[lindex [lindex [sel $lines fails] 0] 0] == 0 ? "passed" : "FAILED"}]**.
+
+## V1, V2 and supply currents against VT (swept up)
+| VT (V) | tt 25 C V1 | V2 | I(VDD) uA | I(VT) uA | ss 125 C V1 | V2 | ss -40 C V1 | V2 |
+|---|---|---|---|---|---|---|---|---|"
+foreach r [sel $lines point tt 25] {
+    lassign $r vt v1 v2 idd ivt
+    if {abs(round($vt*10) - $vt*10) > 1e-6} continue
+    set s1 [lindex [lsearch -inline -index 0 [sel $lines point ss 125] $vt] 1]
+    set s2 [lindex [lsearch -inline -index 0 [sel $lines point ss 125] $vt] 2]
+    set m1 [lindex [lsearch -inline -index 0 [sel $lines point ss -40] $vt] 1]
+    set m2 [lindex [lsearch -inline -index 0 [sel $lines point ss -40] $vt] 2]
+    puts $o "| $vt | $v1 | $v2 | $idd | $ivt | $s1 | $s2 | $m1 | $m2 |"
+}
+puts $o "
+## Decision points (VT where the outputs cross), swept up / down
+| corner | -40 C | 25 C | 125 C |
+|---|---|---|---|"
+foreach c {tt ss} {
+    puts -nonewline $o "| $c |"
+    foreach t {-40 25 125} { puts -nonewline $o " [lindex [sel $lines flip $c $t up] 0] / [lindex [sel $lines flip $c $t dn] 0] |" }
+    puts $o ""
+}
+puts $o "
+The pair is a latch: between the two decision points its state depends on history, which is
+why the DC test leaves |VT - VDD| < 0.2 V out.
+
+## Beside the paper (context only)
+The paper's load controller took 3 mW at VT = 5 V and 1.5 mW at 2 V (3.3 V supply) and its
+V1/V2 moved less than 10 mV over temperature. Ours: see the currents above (times 2.5 V)."
+}
+}
+close $o
+puts "datasheet $out"

@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# SAPIX sign-off: rebuild every cell from source into build/test, run every check, then
+# the damage suite (each check shown to fail on a damaged copy). Prints a per-stage time
+# table and ends with "N passed, N failed". Exit 1 on any failure.
+#   usage: tclsh tests/run.tcl [BUILD_DIR]
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set B [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : "$root/build/test"}]
+file delete -force $B
+file mkdir $B
+set npass 0 ; set nfail 0 ; set failed {}
+set stages {} ; set t0 [clock milliseconds]
+
+proc stage {name} {
+    global stages t0 cur
+    set now [clock milliseconds]
+    if {[info exists cur]} { lappend stages [list $cur [expr {($now - $t0) / 1000.0}]] }
+    set cur $name ; set t0 $now
+    puts "== $name"
+}
+proc result {ok name {detail ""}} {
+    global npass nfail failed
+    if {$ok} { incr npass; puts "PASS $name" } else { incr nfail; lappend failed $name; puts "FAIL $name $detail" }
+}
+# run a command; returns {ok output code}: code is the exit status (checks exit 1 for a
+# failed verdict and 2 when the run itself broke)
+proc sh {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    set code 0
+    if {$rc} {
+        set code 2
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] }
+    }
+    return [list [expr {$code == 0}] $out $code]
+}
+proc check {name args} {
+    lassign [sh {*}$args] ok out
+    result $ok $name [lindex [split $out \n] end]
+    return $ok
+}
+
+# cells: kind/name for every folder with a layout source
+set cells {}
+foreach d [lsort [glob -nocomplain -type d cells/*/*]] {
+    if {[file exists $d/[file tail $d].tcl]} { lappend cells [string range $d 6 end] }
+}
+proc dir {c} { global B; return $B/$c }
+proc nm {c} { return [file tail $c] }
+proc ports {c} {
+    # ports from the schematic netlist's .subckt line
+    set fh [open [dir $c]/[nm $c].spice]; set t [read $fh]; close $fh
+    regexp -nocase -line "^\\.subckt\\s+[nm $c]\\s+(.*)$" $t -> p
+    return $p
+}
+
+stage build
+foreach c $cells { check "build $c" tclsh flow/build.tcl cells/$c [dir $c] }
+
+stage drc
+foreach c $cells { check "drc $c" tclsh flow/drc.tcl [dir $c]/[nm $c].gds [nm $c] [dir $c]/drc }
+
+stage lvs
+foreach c $cells { check "lvs $c" tclsh flow/lvs.tcl [dir $c]/[nm $c].gds [dir $c]/[nm $c].cdl [nm $c] [dir $c]/lvs }
+
+stage pex
+foreach c $cells { check "pex $c" tclsh flow/pex.tcl [dir $c]/[nm $c].gds [nm $c] [dir $c]/pex [dir $c]/[nm $c]_pex.spice {*}[ports $c] }
+
+stage dc
+foreach c $cells {
+    if {[file exists cells/$c/bench.tcl]} {
+        check "dc $c (extracted, tt+ss)" tclsh cells/$c/bench.tcl [dir $c]/[nm $c]_pex.spice [dir $c]/bench
+    }
+}
+
+stage budget
+set links {}
+foreach c $cells { if {[string match link/* $c]} { lappend links [dir $c]/[nm $c]_pex.spice:[nm $c] } }
+check "budget (VCE <= BVceo, device regions, all link blocks)" tclsh flow/budget.tcl check $B/budget {*}$links
+
+stage lef
+foreach c $cells {
+    check "lef pins on layout $c" klayout -zz -r flow/lefcheck.py -rd lef=[dir $c]/[nm $c].lef -rd gds=[dir $c]/[nm $c].gds -rd top=[nm $c]
+    set ok [expr {[file exists lib/lef/[nm $c].lef] && [lindex [sh cmp -s lib/lef/[nm $c].lef [dir $c]/[nm $c].lef] 0]}]
+    result $ok "lef committed == regenerated $c"
+}
+
+# ---- damage suite: each case damages a copy and names the checks that must fail
+stage damage
+foreach case [lsort [glob -nocomplain tests/cases/*.damage]] {
+    set cn [file rootname [file tail $case]]
+    set fh [open $case]; set txt [read $fh]; close $fh
+    regexp -line {^block\s+(\S+)} $txt -> c
+    regexp -line {^expect\s+(.*)$} $txt -> expect
+    set D $B/damage/$cn
+    file mkdir $D
+    set n [nm $c]
+    set gds $D/$n.gds
+    set lef $D/$n.lef
+    if {[regexp -line {^lefmove\s+(\S+)\s+(\S+)\s+(\S+)} $txt -> pin dx dy]} {
+        # damage the LEF: shift every RECT of one pin
+        set fh [open [dir $c]/$n.lef]; set l [read $fh]; close $fh
+        set in 0; set outl {}
+        foreach line [split $l \n] {
+            if {[regexp "^\\s*PIN $pin\\s*$" $line]} { set in 1 }
+            if {[regexp "^\\s*END $pin\\s*$" $line]} { set in 0 }
+            if {$in && [regexp {^(\s*RECT)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> h x1 y1 x2 y2 tl]} {
+                set line [format "%s %.3f %.3f %.3f %.3f%s" $h [expr {$x1+$dx}] [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}] $tl]
+            }
+            lappend outl $line
+        }
+        set fh [open $lef w]; puts -nonewline $fh [join $outl \n]; close $fh
+        file copy -force [dir $c]/$n.gds $gds
+    } else {
+        file copy -force [dir $c]/$n.lef $lef
+        lassign [sh klayout -zz -r flow/damage.py -rd gds=[dir $c]/$n.gds -rd top=$n -rd ops=$case -rd out=$gds] ok out
+        if {!$ok} { result 0 "damage $cn" "damage tool: $out"; continue }
+    }
+    set caught {} ; set missed {}
+    foreach chk $expect {
+        switch -- $chk {
+            drc    { set r [sh tclsh flow/drc.tcl $gds $n $D/drc] }
+            lvs    { set r [sh tclsh flow/lvs.tcl $gds [dir $c]/$n.cdl $n $D/lvs] }
+            pex    { set r [sh tclsh flow/pex.tcl $gds $n $D/pex $D/${n}_pex.spice {*}[ports $c]] }
+            dc     { set r [sh tclsh flow/pex.tcl $gds $n $D/pexdc $D/${n}_dc.spice]
+                     if {[lindex $r 0]} { set r [sh tclsh cells/$c/bench.tcl $D/${n}_dc.spice $D/bench] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }
+            budget { set r [sh tclsh flow/pex.tcl $gds $n $D/pexb $D/${n}_b.spice]
+                     if {[lindex $r 0]} { set r [sh tclsh flow/budget.tcl check $D/budget $D/${n}_b.spice:$n] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }
+            lefpins { set r [sh klayout -zz -r flow/lefcheck.py -rd lef=$lef -rd gds=$gds -rd top=$n] }
+            lefcmp  { set r [sh cmp -s $lef lib/lef/$n.lef] }
+            default { set r [list 0 "unknown check $chk" 2] }
+        }
+        # caught = the check ran and gave a failing verdict (exit 1), not a broken run
+        if {[lindex $r 2] == 1} { lappend caught $chk } else { lappend missed "$chk ([lindex [split [lindex $r 1] \n] end])" }
+    }
+    result [expr {[llength $missed] == 0 && [llength $caught] > 0}] "damage $cn caught by: $caught" "missed by: $missed"
+}
+
+stage done
+puts "\nstage times (s):"
+set tot 0
+foreach s $stages { puts [format "  %-8s %7.1f" {*}$s]; set tot [expr {$tot + [lindex $s 1]}] }
+puts [format "  %-8s %7.1f" total $tot]
+if {[llength $failed]} { puts "failed: [join $failed {; }]" }
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail > 0}]
