@@ -7,7 +7,8 @@ export PDK = ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR = /tmp
 
-LINK  := $(notdir $(wildcard cells/link/*))
+# a block is a folder of cells/link holding its layout source <block>.tcl
+LINK  := $(foreach d,$(wildcard cells/link/*),$(if $(wildcard $(d)/$(notdir $(d)).tcl),$(notdir $(d))))
 B     := build
 
 .PHONY: all tools cells test clean

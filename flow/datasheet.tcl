@@ -18,9 +18,12 @@ switch -- $block {
 vref {
 puts $o "# vref: Vref generator (SAPIX link block)
 
-VT - VREF = 0.5 VBE from an npn13G2 VBE multiplier (R/2 = 2 rppd units, R = 4 units, Rs = 1
-unit, 0.5 x 20 um each) with an sg13_hv_pmos shunt Mp1 from VT to the emitter node (gate at
-VSS; its current rises with VT and falls with temperature). No VDD pin: the block runs from VT.
+VT - VREF = 0.5 VBE from an npn13G2 VBE multiplier Q1 (R/2 = 2 rppd units, R = 4 units,
+0.5 x 20 um each) whose emitter node E is pulled to VSS through Rs (2 units in parallel) and a
+diode-connected npn13G2 Qd, with an sg13_hv_pmos shunt Mp1 from VT to E (gate at VSS; its
+current rises with VT and falls with temperature, and the diode's falling voltage raises the
+sink current when hot: both feed Q1 more current as the temperature rises). No VDD pin: the
+block runs from VT.
 Macro $w x $h um (LEF `lib/lef/vref.lef`); pins VT, VREF, VSS.
 
 All figures below were measured by `cells/link/vref/bench.tcl` on the netlist extracted by
@@ -29,7 +32,8 @@ hbt_typ, res_typ; ss (slow) = mos_ss, hbt_wcs, res_wcs.
 
 ## DC test (run by make test)
 VT - VREF within 380 +- 60 mV (VS/2 with the link swing VS = 0.76 V of docs/link-budget.md),
-(VT - VREF)/VBE = 0.5 within 3 %, I(VT) <= 250 uA, Q1 VCE <= BVceo 1.4 V and not saturated,
+the multiplier ratio R/(R/2) = 2 within 3 % (measured through the extracted resistors with
+ammeters, free of Q1's base current), I(VT) <= 250 uA, Q1 VCE <= BVceo 1.4 V and not saturated,
 for VT 2.0..3.0 V, -40/25/125 C, tt and ss. Result of this build: **[expr {[lindex [lindex [sel $lines fails] 0] 0] == 0 ? "passed" : "FAILED"}]**.
 
 ## VT - VREF (mV) against VT
@@ -60,6 +64,7 @@ puts $o "
 | I(VT) min (uA) | [lindex [sel $lines ivt_min tt] 0] | [lindex [sel $lines ivt_min ss] 0] |
 | I(VT) max (uA) | [lindex [sel $lines ivt_max tt] 0] | [lindex [sel $lines ivt_max ss] 0] |
 | Q1 VCE max (V) | [lindex [sel $lines vce_max tt] 0] | [lindex [sel $lines vce_max ss] 0] |
+| R/(R/2) min..max | [join [lindex [sel $lines ratio tt] 0] ..] | [join [lindex [sel $lines ratio ss] 0] ..] |
 
 ## Beside the paper (Elrabaa et al., 0.8 um BiCMOS, 3.3 V; context only)
 The paper measured a Vref drift of about 51 mV over its temperature range for all VT, and

@@ -98,7 +98,8 @@ proc sx::termxy {cell} {
     lassign [dict get $r d] dx dy
     lassign [dict get $r s] sx sy
     lassign [dict get $r g] gx gy
-    lassign [dict get $r b] bx by
+    set by 0
+    if {[dict exists $r b]} { lassign [dict get $r b] bx by }
     return [dict create dx $dx dy $dy pitch [expr {$sx - $dx}] gy $gy by $by bbox $bb]
 }
 

@@ -5,8 +5,9 @@
 #   usage: tclsh bench.tcl NETLIST OUTDIR        exit 0 = DC test passed
 # Limits (derived in docs/link-budget.md):
 #   VT - VREF within VS/2 +- 60 mV, VS = 0.76 V, for VT 2.0..3.0 V, -40..125 C, tt and ss
-#   (VT - VREF) / VBE(Q1) = 0.5 within 3 % (the R/2 : R ratio; Q1's base current through
-#   R/2 adds IB*R/(2*VBE), about 1.5 % at beta 100)
+#   the multiplier ratio R / (R/2) = 2 within 3 %, measured through the extracted resistors:
+#   ammeters in Q1's base lead and at the VT end of R/2 give I(R/2) and I(R) = I(R/2) - IB,
+#   so R/2 = (VT - VREF) / I(R/2) and R = VBE / I(R), free of Q1's base current
 #   I(VT) <= 250 uA; every npn13G2 VCE <= BVceo = 1.4 V and forward active (VBC < 0)
 # Exit 1: a limit failed (the verdict). Exit 2: the run itself broke.
 if {[catch {
@@ -20,9 +21,25 @@ set temps {-40 25 125}
 set nl [sp::flatten $netlist vref]
 set ports [dict get $nl ports]
 set devs [sp::devices [dict get $nl text]]
+# instrument the extracted netlist: ammeter VIB in Q1's base lead, VIR at the VT end of R/2
+set txt {}
+set nrh 0
+foreach l [split [dict get $nl text] \n] {
+    set t [split $l]
+    if {[string match -nocase x* $l] && [string match -nocase *npn13G2* $l] && [lindex $t 2] eq "VREF"} {
+        set l [join [lreplace $t 2 2 VREF_QB]]
+    } elseif {[string match -nocase x* $l] && [lsearch -exact $t rppd] > 0 && ([lindex $t 1] eq "VT" || [lindex $t 2] eq "VT")} {
+        set l [join [lreplace $t [expr {[lindex $t 1] eq "VT" ? 1 : 2}] [expr {[lindex $t 1] eq "VT" ? 1 : 2}] VT_RH]]
+        incr nrh
+    }
+    lappend txt $l
+}
+lappend txt "VIB VREF VREF_QB 0" "VIR VT VT_RH 0"
+dict set nl text [join $txt \n]
 set npns {}
-foreach d $devs { if {[string match -nocase npn13G2* [lindex $d 1]]} { lappend npns $d } }
-if {[llength $npns] != 1} { puts "FAIL: expected one npn13G2 in $netlist, found [llength $npns]"; exit 1 }
+# Q1 is the npn13G2 whose base is VREF (the diode Qd has its base on its collector)
+foreach d $devs { if {[string match -nocase npn13G2* [lindex $d 1]] && [lindex $d 3] eq "VREF"} { lappend npns $d } }
+if {[llength $npns] != 1} { puts "FAIL: expected one npn13G2 with its base on VREF in $netlist, found [llength $npns]"; exit 1 }
 lassign [lindex $npns 0] qname _ qc qb qe
 
 set R [dict create]
@@ -36,8 +53,9 @@ foreach corner {tt ss} {
     puts $f ".control"
     foreach t $temps {
         puts $f "set temp=$t\ndc VT 2.0 3.0 0.1"
-        puts $f "let ivt = -i(VT)\nlet vce = v($qc)-v($qe)\nlet vbe = v($qb)-v($qe)\nlet vbc = v($qb)-v($qc)"
-        puts $f "wrdata vt_${corner}_$t.dat v(VREF) ivt vce vbe vbc"
+        puts $f "let ivt = -i(VT)\nlet vce = v($qc)-v($qe)\nlet vbe = v(VREF_QB)-v($qe)\nlet vbc = v(VREF_QB)-v($qc)"
+        puts $f "let irh = i(VIR)\nlet ib = i(VIB)"
+        puts $f "wrdata vt_${corner}_$t.dat v(VREF) ivt vce vbe vbc irh ib"
     }
     foreach vt {2.0 2.5 3.0} {
         puts $f "alter VT $vt\ndc temp -40 125 5"
@@ -48,13 +66,20 @@ foreach corner {tt ss} {
     sp::run $out vref_$corner.sp
     foreach t $temps {
         foreach row [sp::table $out/vt_${corner}_$t.dat] {
-            lassign $row vt vref ivt vce vbe vbc
+            lassign $row vt vref ivt vce vbe vbc irh ib
             set d [expr {$vt - $vref}]
             dict lappend R off,$corner,$t [list $vt $d]
             dict lappend R ivt,$corner [expr {$ivt}]
             dict lappend R vce,$corner [expr {$vce}]
             if {abs($d - $VS/2) > $BAND} { lappend fails "$corner $t C VT=$vt: VT-VREF = [sp::fmt $d 1 1000] mV outside [expr {$VS/2*1000}] +- [expr {$BAND*1000}] mV" }
-            if {$vbe <= 0 || abs($d/$vbe - 0.5) > 0.5*$RATIO_TOL} { lappend fails "$corner $t C VT=$vt: VT-VREF [sp::fmt $d 1 1000] mV is not 0.5 VBE ([sp::fmt $vbe 1 1000] mV) within [expr {$RATIO_TOL*100}] %" }
+            set ir [expr {$irh - $ib}]
+            if {$irh <= 0 || $ir <= 0 || $vbe <= 0} {
+                lappend fails "$corner $t C VT=$vt: no current in the multiplier (I(R/2) [sp::fmt $irh 2 1e6] uA, IB [sp::fmt $ib 2 1e6] uA)"
+            } else {
+                set ratio [expr {($vbe / $ir) / ($d / $irh)}]
+                dict lappend R ratio,$corner $ratio
+                if {abs($ratio/2.0 - 1.0) > $RATIO_TOL} { lappend fails "$corner $t C VT=$vt: R/(R/2) = [format %.3f $ratio], not 2 within [expr {$RATIO_TOL*100}] %" }
+            }
             if {$vce > $BVCEO} { lappend fails "$corner $t C VT=$vt: $qname VCE [sp::fmt $vce 3] V > BVceo $BVCEO V" }
             if {$vbc >= 0} { lappend fails "$corner $t C VT=$vt: $qname saturated (VBC [sp::fmt $vbc 3] V)" }
             if {$ivt > $IMAX} { lappend fails "$corner $t C VT=$vt: I(VT) [sp::fmt $ivt 1 1e6] uA > [expr {$IMAX*1e6}] uA" }
@@ -75,6 +100,7 @@ foreach corner {tt ss} {
     foreach vt {2.0 2.5 3.0} { puts $fh "drift $corner $vt [sp::fmt [dict get $R drift,$corner,$vt] 1 1000]" }
     puts $fh "ivt_max $corner [sp::fmt [sp::max [dict get $R ivt,$corner]] 1 1e6]"
     puts $fh "ivt_min $corner [sp::fmt [sp::min [dict get $R ivt,$corner]] 1 1e6]"
+    if {[dict exists $R ratio,$corner]} { puts $fh "ratio $corner [format %.4f [sp::min [dict get $R ratio,$corner]]] [format %.4f [sp::max [dict get $R ratio,$corner]]]" }
     puts $fh "vce_max $corner [sp::fmt [sp::max [dict get $R vce,$corner]] 3]"
 }
 puts $fh "fails [llength $fails]"

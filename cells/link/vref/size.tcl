@@ -3,6 +3,8 @@
 # Netlists vref.sch with xschem (X form, top_is_subckt), writes ngspice decks under
 # /work/main/build/link_vref_size/, runs ngspice -b, and parses the results in Tcl.
 # Usage: tclsh size.tcl            (needs PDK_ROOT; sets PDK=ihp-sg13g2)
+# Circuit: Q1 VBE multiplier (R/2 = 2 rppd units, R = 4 units), sink Rs = 2 units in parallel
+# in series with Qd (diode-connected npn13G2) from E to VSS, Mp1 sg13_hv_pmos shunt VT->E.
 # Everything printed is measured by this run; nothing is hard-coded.
 
 set here  [file dirname [file normalize [info script]]]
@@ -48,7 +50,10 @@ proc run_corner {name libs} {
         puts $f "let d = v(vt)-v(vref)"
         puts $f "let vce = v(vt)-v(x1.e)"
         puts $f "let vbe = v(vref)-v(x1.e)"
-        puts $f "wrdata res_${name}_$tag.dat v(vref) d ivt vce vbe"
+        # vbc(Q1) = vref-vt (Q1 saturates if > 0); vd = diode Qd voltage v(x1.d)
+        puts $f "let vbc = v(vref)-v(vt)"
+        puts $f "let vd = v(x1.d)"
+        puts $f "wrdata res_${name}_$tag.dat v(vref) d ivt vce vbe vbc vd"
     }
     puts $f "quit"
     puts $f ".endc"
@@ -67,8 +72,8 @@ proc run_corner {name libs} {
         while {[gets $fh line] >= 0} {
             set line [string trim $line]
             if {$line eq "" || ![string is double [lindex $line 0]]} continue
-            # x vref x d x ivt x vce x vbe
-            lappend rows [list [lindex $line 0] [lindex $line 1] [lindex $line 3] [lindex $line 5] [lindex $line 7] [lindex $line 9]]
+            # x vref x d x ivt x vce x vbe x vbc x vd
+            lappend rows [list [lindex $line 0] [lindex $line 1] [lindex $line 3] [lindex $line 5] [lindex $line 7] [lindex $line 9] [lindex $line 11] [lindex $line 13]]
         }
         close $fh
         dict set R $t $rows
@@ -79,12 +84,18 @@ proc run_corner {name libs} {
 set allmaxvce {-1 {}}
 set allmaxi   {-1 {}}
 set allminvbe {99 {}}
+set allmaxvbc {-99 {}}
+set allmind {99 {}}
+set allmaxd {-99 {}}
 foreach {cn libs} $corners {
     set R [run_corner $cn $libs]
     set RES($cn) $R
     dict for {t rows} $R {
         foreach r $rows {
-            lassign $r vt vref d i vce vbe
+            lassign $r vt vref d i vce vbe vbc vd
+            if {$vbc > [lindex $allmaxvbc 0]} { set allmaxvbc [list $vbc "$cn T=$t VT=[format %.2f $vt]"] }
+            if {$d < [lindex $allmind 0]} { set allmind [list $d "$cn T=$t VT=[format %.2f $vt]"] }
+            if {$d > [lindex $allmaxd 0]} { set allmaxd [list $d "$cn T=$t VT=[format %.2f $vt]"] }
             if {$vce > [lindex $allmaxvce 0]} { set allmaxvce [list $vce "$cn T=$t VT=[format %.2f $vt]"] }
             if {$i > [lindex $allmaxi 0]} { set allmaxi [list $i "$cn T=$t VT=[format %.2f $vt]"] }
             if {$vbe < [lindex $allminvbe 0]} { set allminvbe [list $vbe "$cn T=$t VT=[format %.2f $vt]"] }
@@ -128,4 +139,11 @@ puts [format "max VCE(Q1) = %.3f V at %s (limit 1.4 V: %s)" [lindex $allmaxvce 0
     [expr {[lindex $allmaxvce 0] < 1.4 ? "OK" : "VIOLATED"}]]
 puts [format "max supply current I(VT) = %.1f uA at %s" [expr {[lindex $allmaxi 0]*1e6}] [lindex $allmaxi 1]]
 puts [format "min VBE(Q1) = %.3f V at %s (VBE = VREF - E)" [lindex $allminvbe 0] [lindex $allminvbe 1]]
+puts [format "max VBC(Q1) = %.3f V at %s (Q1 saturated if > 0: %s)" [lindex $allmaxvbc 0] [lindex $allmaxvbc 1] \
+    [expr {[lindex $allmaxvbc 0] < 0 ? "not saturated" : "SATURATED"}]]
+set dmin [lindex $allmind 0]; set dmax [lindex $allmaxd 0]
+puts [format "VT-VREF range = %.1f .. %.1f mV (min at %s, max at %s; band 320..440 mV: %s)" \
+    [expr {$dmin*1e3}] [expr {$dmax*1e3}] [lindex $allmind 1] [lindex $allmaxd 1] \
+    [expr {$dmin >= 0.320 && $dmax <= 0.440 ? "OK" : "VIOLATED"}]]
+puts [format "I(VT) limit 250 uA: %s" [expr {[lindex $allmaxi 0] <= 250e-6 ? "OK" : "VIOLATED"}]]
 puts "decks and raw data: $bdir"

@@ -1,16 +1,18 @@
 # Vref generator layout (SAPIX link block). Run by flow/magic.tcl:
 #   Q1 npn13G2 VBE multiplier, R/2 = R1a+R1b and R = R2a..R2d (rppd units 0.5 x 20 um),
-#   Rs = E to VSS, Mp1 sg13_hv_pmos (S = VT, D = E, G = VSS) in an ntap ring at VT.
+#   Rs = two units in parallel from E to D, Qd a diode-connected npn13G2 from D to VSS (the
+#   temperature-compensating diode), Mp1 sg13_hv_pmos (S = VT, D = E, G = VSS) in an ntap
+#   ring at VT.
 # Metal2 runs horizontal (tracks), Metal1 and Metal3 vertical.
 sx::begin vref
 
 # --- resistor row: units at x = 2i, PLUS (bottom) pad y -0.43..-0.13, MINUS (top) 20.13..20.43
 set rb -0.28 ; set rt 20.28
-for {set i 0} {$i < 7} {incr i} { sx::dev R$i sapix_dev_ru [expr {2.0*$i}] 0 }
+for {set i 0} {$i < 8} {incr i} { sx::dev R$i sapix_dev_ru [expr {2.0*$i}] 0 }
 proc rx {i} { expr {2.0*$i + 0.25} }
 # serpentine straps: top R0-R1 (n1), bottom R1-R2 (VREF), top R2-R3, bottom R3-R4,
-# top R4-R5, bottom R5-R6 (E)
-foreach {a b y} [list 0 1 $rt  1 2 $rb  2 3 $rt  3 4 $rb  4 5 $rt  5 6 $rb] {
+# top R4-R5 (n4), bottom R5-R6-R7 (E); R6 and R7 (Rs, in parallel) joined on top (D)
+foreach {a b y} [list 0 1 $rt  1 2 $rb  2 3 $rt  3 4 $rb  4 5 $rt  5 7 $rb  6 7 $rt] {
     sx::wire metal1 0.3 [rx $a] $y [rx $b] $y
 }
 
@@ -19,7 +21,10 @@ set yVT -1.5 ; set yVREF -2.3 ; set yE -3.1 ; set yVSS -14.0
 # --- devices
 set qx 6.0 ; set qy -9.0
 sx::dev Q1 sapix_dev_q1 $qx $qy
-set mp [sx::mos MP1 sg13_hv_pmos 14.0 -9.0 w 2 l 1.2 nf 1]
+set mp [sx::mos MP1 sg13_hv_pmos 14.0 -9.0 w 0.8 l 1.2 nf 1]
+# diode Qd (C = B = D, E = VSS) above-right of the resistor row
+set dx 18.5 ; set dy 16.0
+sx::dev QD sapix_dev_q1 $dx $dy
 set gp [sx::hookup $mp $yE -12.2 1]
 lassign [dict get $mp cols] mpd mps
 
@@ -51,16 +56,21 @@ sx::wire metal3 0.3 10.5 $qy 10.5 $yE
 sx::via 2 10.5 $yE
 sx::wire metal2 0.3 10.5 $yE $mpd $yE
 
-# VSS: R6 top, Mp1 gate, Q1 substrate tap, bottom track
-sx::stack12 [rx 6] $rt
-sx::wire metal3 0.3 [rx 6] $rt [rx 6] $yVSS
-sx::via 2 [rx 6] $yVSS
+# D: R6/R7 top strap to the diode's collector and base (Metal1)
+sx::wire metal1 0.3 [rx 7] $rt 16.0 $rt 16.0 [expr {$dy - 1.14}] [expr {$dx - 0.9}] [expr {$dy - 1.14}]
+sx::wire metal1 0.3 16.0 [expr {$dy + 1.13}] [expr {$dx - 0.9}] [expr {$dy + 1.13}]
+
+# VSS: diode emitter (Metal2) and its substrate tap, Mp1 gate, Q1 substrate tap, bottom track
+sx::via 2 $dx $dy
+sx::stack12 $dx [expr {$dy - 2.88}]
+sx::wire metal3 0.3 $dx $dy $dx $yVSS
+sx::via 2 $dx $yVSS
 lassign $gp gx gy
 sx::wire metal3 0.3 $gx $gy $gx $yVSS
 sx::via 2 $gx $yVSS
 sx::via 1 $qx [expr {$qy - 2.88}]
 sx::wire metal2 0.3 $qx [expr {$qy - 2.88}] $qx $yVSS
-sx::wire metal2 0.3 -2.0 $yVSS $gx $yVSS
+sx::wire metal2 0.3 -2.0 $yVSS $dx $yVSS
 
 # pins
 sx::pin VT   metal2 -2.0 [expr {$yVT-0.15}] -1.4 [expr {$yVT+0.15}] inout signal

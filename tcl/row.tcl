@@ -1,0 +1,124 @@
+# SAPIX row template (sourced in Magic after tcl/layout.tcl).
+# 5.04 um high, 0.48 um site; VSS rail on Metal1 along y = 0, VDD rail along y = 5.04, both
+# 0.48 um wide and centred on the cell edge (shared by abutment and by flipped rows);
+# NWell from 2.52 um to the top edge; a ptap ring round the NMOS half and an ntap ring round
+# the PMOS half, each closed inside the cell so that neighbours' rings merge on abutment.
+namespace eval row {
+    variable H 5.04
+    variable SITE 0.48
+    variable RW 0.26          ;# ring diffusion width (sides, inner edges): pSD.a 0.31
+    variable TAPH 0.30        ;# rail-side tap row height (inside the cell)
+    variable PTOP {1.95 2.21} ;# ptap ring inner (top) edge, y range
+    variable NBOT {2.78 3.04} ;# ntap ring inner (bottom) edge, y range
+    variable NW 2.52
+}
+
+proc row::frame {W} {
+    variable H; variable RW; variable TAPH; variable PTOP; variable NBOT; variable NW
+    # NWell over the PMOS half; it overhangs the top and side edges by the ntap enclosure (NW.e),
+    # merging with the neighbours and the flipped row above
+    sx::rect nwell -0.24 $NW [expr {$W + 0.24}] [expr {$H + 0.40}]
+    # ptap ring: rail row (contacted under VSS), two sides, inner edge (diffusion only)
+    sx::rect psd 0 0 $W $TAPH
+    sx::rect psd 0 0 $RW [lindex $PTOP 1]
+    sx::rect psd [expr {$W-$RW}] 0 $W [lindex $PTOP 1]
+    sx::rect psd 0 [lindex $PTOP 0] $W [lindex $PTOP 1]
+    # ntap ring
+    sx::rect nsd 0 [expr {$H-$TAPH}] $W $H
+    sx::rect nsd 0 [lindex $NBOT 0] $RW $H
+    sx::rect nsd [expr {$W-$RW}] [lindex $NBOT 0] $W $H
+    sx::rect nsd 0 [lindex $NBOT 0] $W [lindex $NBOT 1]
+    # rails
+    sx::rect metal1 0 -0.24 $W 0.24
+    sx::rect metal1 0 [expr {$H-0.24}] $W [expr {$H+0.24}]
+    # tap contacts under the rails (one 0.16 cut every 0.48 um, centred on the site grid)
+    for {set x 0.24} {$x < $W} {set x [expr {$x + 0.48}]} {
+        sx::rect psc [expr {$x-0.08}] 0.07 [expr {$x+0.08}] 0.23
+        sx::rect nsc [expr {$x-0.08}] [expr {$H-0.23}] [expr {$x+0.08}] [expr {$H-0.07}]
+    }
+    # cell boundary for LEF
+    property FIXED_BBOX "0 0 [expr {round($W*200)}] [expr {round($H*200)}]"
+}
+
+# Snap up to the 0.48 um site grid.
+proc row::sites {x} { variable SITE; return [expr {ceil($x / $SITE - 1e-6) * $SITE}] }
+
+# Place an lv MOS pair column-aligned: NMOS (gate row on top) in the ptap ring, PMOS (gate row
+# at the bottom) in the ntap ring, first diffusion column at X. Returns a dict:
+#   ncols pcols  diffusion-column x (even = drain side, odd = source side)
+#   nyc pyc      diffusion centre y;  ngy pgy  gate-row y;  nw pw  widths
+proc row::pair {name x wn nfn wp nfp} {
+    variable PTOP; variable NBOT; variable H; variable TAPH
+    set pn [dict create w $wn l 0.13 nf $nfn guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+    set pp [dict create w $wp l 0.13 nf $nfp guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+    set cn [sx::gencell sg13_lv_nmos $pn]
+    set cp [sx::gencell sg13_lv_pmos $pp]
+    set dn [sx::termxy $cn]
+    set dp [sx::termxy $cp]
+    # NMOS: gate pad top 0.15 below the ring's inner edge less 0.10 spacing
+    set yn [expr {[lindex $PTOP 0] - 0.10 - 0.15 - [dict get $dn gy]}]
+    set yp [expr {[lindex $NBOT 1] + 0.10 + 0.15 - [dict get $dp gy]}]
+    set xn [expr {$x - [dict get $dn dx]}]
+    set xp [expr {$x - [dict get $dp dx]}]
+    set nyc [expr {$yn + [dict get $dn dy]}]
+    set pyc [expr {$yp + [dict get $dp dy]}]
+    if {$nyc - $wn/2.0 < $TAPH + 0.27} { error "row::pair $name: NMOS w $wn does not fit under the ring" }
+    if {$pyc + $wp/2.0 > $H - $TAPH - 0.27} { error "row::pair $name: PMOS w $wp does not fit under the ring" }
+    box 0 0 0 0
+    getcell $cn child 0 0 parent [sx::um $xn] [sx::um $yn]
+    identify ${name}N
+    box 0 0 0 0
+    getcell $cp child 0 0 parent [sx::um $xp] [sx::um $yp]
+    identify ${name}P
+    set ncols {}; set pcols {}
+    for {set i 0} {$i <= $nfn} {incr i} { lappend ncols [expr {$x + $i*[dict get $dn pitch]}] }
+    for {set i 0} {$i <= $nfp} {incr i} { lappend pcols [expr {$x + $i*[dict get $dp pitch]}] }
+    return [dict create ncols $ncols pcols $pcols nyc $nyc pyc $pyc nw $wn pw $wp \
+        ngy [expr {$yn + [dict get $dn gy]}] pgy [expr {$yp + [dict get $dp gy]}]]
+}
+
+# Sources to the rails (NMOS down to VSS, PMOS up to VDD), Metal1 straps 0.26 wide.
+proc row::sources {m} {
+    variable H
+    set i 0
+    foreach c [dict get $m ncols] {
+        if {$i % 2} { sx::rect metal1 [expr {$c-0.13}] 0 [expr {$c+0.13}] [dict get $m nyc] }
+        incr i
+    }
+    set i 0
+    foreach c [dict get $m pcols] {
+        if {$i % 2} { sx::rect metal1 [expr {$c-0.13}] [dict get $m pyc] [expr {$c+0.13}] $H }
+        incr i
+    }
+}
+
+# Drains joined on Metal2 (Via1 on every drain column); returns the Metal2 spine x.
+proc row::drains {m} {
+    set ys {}
+    foreach k {n p} {
+        set yc [dict get $m ${k}yc]
+        set cols {}
+        set i 0
+        foreach c [dict get $m ${k}cols] { if {$i % 2 == 0} { lappend cols $c; sx::via 1 $c $yc 0.26 0.36 }; incr i }
+        if {[llength $cols] > 1} { sx::wire metal2 0.26 [lindex $cols 0] $yc [lindex $cols end] $yc }
+    }
+    set x [lindex [dict get $m ncols] 0]
+    sx::wire metal2 0.26 $x [dict get $m nyc] $x [dict get $m pyc]
+    return $x
+}
+
+# Both gate rows joined by a Metal1 spine at XG (left of the first column); returns {y1 y2}.
+proc row::gates {m xg} {
+    set ngy [dict get $m ngy]; set pgy [dict get $m pgy]
+    set x0 [lindex [dict get $m ncols] 0]
+    sx::rect metal1 [expr {$xg-0.13}] [expr {$ngy-0.15}] [expr {$x0+0.26}] [expr {$ngy+0.15}]
+    sx::rect metal1 [expr {$xg-0.13}] [expr {$pgy-0.15}] [expr {$x0+0.26}] [expr {$pgy+0.15}]
+    sx::rect metal1 [expr {$xg-0.13}] [expr {$ngy-0.15}] [expr {$xg+0.13}] [expr {$pgy+0.15}]
+    return [list [expr {$ngy-0.15}] [expr {$pgy+0.15}]]
+}
+
+proc row::rails {W} {
+    variable H
+    sx::pin VSS metal1 0 -0.24 $W 0.24 inout ground
+    sx::pin VDD metal1 0 [expr {$H-0.24}] $W [expr {$H+0.24}] inout power
+}

@@ -34,7 +34,7 @@ stack is sized so that no npn13G2 exceeds it.
   The stated range starts at 2.0 V; the UIB (issue 3) must hold VBE low enough (larger
   emitter or lower current density) to close that 42 mV gap at -40 C, and the budget check will hold it to it.
 - **Vref generator**: Q1 has VCE = 1.5 VBE. Its measured maximum over the range, tt and ss,
-  -40..125 C, is **1.243 V** (extracted netlist), below BVceo.
+  -40..125 C, is **1.285 V** (extracted netlist), below BVceo.
 - **Load control**: MOS only; its VT-side PMOS sees at most VT = 3.0 V.
 - **UOD1** (issue 3): with the output low, Q3 sees VCE = VT - VS - (z - 1) VBE; with z = 1.5 this stays
   below BVceo for VT <= BVceo + VS + 0.5 VBE = 2.64 V. With the tail off its emitter
@@ -43,8 +43,8 @@ stack is sized so that no npn13G2 exceeds it.
 
 ## Swing, termination and tail current
 - The UIB compares each input with VREF, so VREF must sit mid-swing: VS = 2 (VT - VREF).
-  The built Vref generator gives VT - VREF = 383.44 mV (tt, 25 C, VT = 2.5 V, extracted), so
-  2 (VT - VREF) = 0.767 V; we state **VS = 0.76 V**.
+  The built Vref generator gives VT - VREF = 388.81 mV (tt, 25 C, VT = 2.5 V, extracted), so
+  2 (VT - VREF) = 0.778 V; we state **VS = 0.76 V**.
 - Termination: a 50 ohm line terminated at both ends to VT, i.e. **25 ohm** seen by the
   driver (the paper's double termination).
 - Tail current = VS / R = 0.76 V / 25 ohm = **30.4 mA**
