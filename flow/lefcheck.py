@@ -16,6 +16,35 @@ if not m:
 macro = m.group(1)
 org = re.search(r"ORIGIN\s+(\S+)\s+(\S+)", macro)
 ox, oy = (float(org.group(1)), float(org.group(2))) if org else (0.0, 0.0)
+# connectivity: Metal1..Metal4 through Via1..Via3, net names from the text layers
+l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, tc, []))
+conn = {}
+prev = None
+for name, via in (("Metal1", None), ("Metal2", (19, 0)), ("Metal3", (29, 0)), ("Metal4", (49, 0))):
+    l, d, td = LAYERS[name]
+    li = ly.find_layer(l, d)
+    ml = l2n.make_layer(li if li is not None else ly.layer(l, d), name)
+    conn[name] = ml
+    for lt in (td, 2):
+        lti = ly.find_layer(l, lt)
+        if lti is not None:
+            tl = l2n.make_text_layer(lti, name + "_t%d" % lt)
+            l2n.connect(ml, tl)
+    l2n.connect(ml)
+    if via and prev is not None:
+        vi = ly.find_layer(*via)
+        if vi is not None:
+            vl = l2n.make_layer(vi, "via_" + name)
+            l2n.connect(vl)
+            l2n.connect(prev, vl)
+            l2n.connect(vl, ml)
+    prev = ml
+l2n.extract_netlist()
+def net_of(layer, box):
+    c = box.center()
+    n = l2n.probe_net(conn[layer], pya.DPoint(c.x, c.y))
+    return n.expanded_name() if n is not None else None
+
 problems = 0
 npins = 0
 regions = {}
@@ -58,10 +87,9 @@ for pm in re.finditer(r"PIN\s+(\S+)(.*?)END\s+\1\b", macro, re.S):
                 print("lefcheck: %s pin %s RECT %s %s %s %s on %s is not on a drawn shape" % (top, pin, x1, y1, x2, y2, layer))
                 problems += 1
                 continue
-            owner = regions[layer].interacting(box)
-            if not any(owner.interacting(pya.Region(pya.Box(p, p).enlarged(1))).count() > 0 and s == pin
-                       for s, p in labels[layer]):
-                print("lefcheck: %s pin %s RECT on %s: that shape carries no %s label" % (top, pin, layer, pin))
+            nn = net_of(layer, pya.DBox(x1, y1, x2, y2))
+            if nn is None or pin not in nn.split(","):
+                print("lefcheck: %s pin %s RECT %s %s %s %s on %s is on net %s, not %s" % (top, pin, x1, y1, x2, y2, layer, nn, pin))
                 problems += 1
     if nrect == 0:
         print("lefcheck: %s pin %s has no RECT" % (top, pin)); problems += 1

@@ -3,6 +3,7 @@
 # SX_SRC: the cell's layout Tcl; SX_OUT: output folder; SX_DEVS: optional PCell GDS to read.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/layout.tcl
+source $root/tcl/row.tcl
 set out $env(SX_OUT)
 file mkdir $out
 cd $out
@@ -18,5 +19,15 @@ if {[catch {source $env(SX_SRC)} err]} {
 sx::finish $out
 # LEF abstract: pins and obstruction (-hide: the inside is one obstruction per layer)
 load $sx::top
-lef write $out/$sx::top.lef -hide
+if {[info exists ::sx::lefsize]} { lef write $out/$sx::top.lef } else { lef write $out/$sx::top.lef -hide }
+# row cells: the macro is the template boundary (0,0)-(W,5.04), not the drawn extent
+if {[info exists ::sx::lefsize]} {
+    lassign $::sx::lefsize W H
+    set fh [open $out/$sx::top.lef]; set lef [read $fh]; close $fh
+    regsub {ORIGIN\s+\S+\s+\S+ ;} $lef "ORIGIN 0.000 0.000 ;" lef
+    regsub {SIZE\s+\S+\s+BY\s+\S+ ;} $lef [format "SIZE %.3f BY %.3f ;" $W $H] lef
+    # obstructions below Metal1 mean nothing to a router
+    regsub -all {\n\s*LAYER (GatPoly|Activ|Cont|NWell|pSD)[^\n]*;(\n\s*RECT[^\n]*;)*} $lef "" lef
+    set fh [open $out/$sx::top.lef w]; puts -nonewline $fh $lef; close $fh
+}
 quit -noprompt

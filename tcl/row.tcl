@@ -36,8 +36,6 @@ proc row::frame {W} {
         sx::rect psc [expr {$x-0.08}] 0.07 [expr {$x+0.08}] 0.23
         sx::rect nsc [expr {$x-0.08}] [expr {$H-0.23}] [expr {$x+0.08}] [expr {$H-0.07}]
     }
-    # cell boundary for LEF
-    property FIXED_BBOX "0 0 [expr {round($W*200)}] [expr {round($H*200)}]"
 }
 
 # Snap up to the 0.48 um site grid.
@@ -111,14 +109,128 @@ proc row::drains {m} {
 proc row::gates {m xg} {
     set ngy [dict get $m ngy]; set pgy [dict get $m pgy]
     set x0 [lindex [dict get $m ncols] 0]
-    sx::rect metal1 [expr {$xg-0.13}] [expr {$ngy-0.15}] [expr {$x0+0.26}] [expr {$ngy+0.15}]
-    sx::rect metal1 [expr {$xg-0.13}] [expr {$pgy-0.15}] [expr {$x0+0.26}] [expr {$pgy+0.15}]
-    sx::rect metal1 [expr {$xg-0.13}] [expr {$ngy-0.15}] [expr {$xg+0.13}] [expr {$pgy+0.15}]
-    return [list [expr {$ngy-0.15}] [expr {$pgy+0.15}]]
+    # bars as tall as the generator's gate pads (0.16), so they keep its spacing to the columns
+    sx::rect metal1 [expr {$xg-0.13}] [expr {$ngy-0.08}] [expr {$x0+0.26}] [expr {$ngy+0.08}]
+    sx::rect metal1 [expr {$xg-0.13}] [expr {$pgy-0.08}] [expr {$x0+0.26}] [expr {$pgy+0.08}]
+    sx::rect metal1 [expr {$xg-0.13}] [expr {$ngy-0.08}] [expr {$xg+0.13}] [expr {$pgy+0.08}]
+    return [list [expr {$ngy-0.08}] [expr {$pgy+0.08}]]
 }
 
 proc row::rails {W} {
     variable H
     sx::pin VSS metal1 0 -0.24 $W 0.24 inout ground
     sx::pin VDD metal1 0 [expr {$H-0.24}] $W [expr {$H+0.24}] inout power
+}
+
+# One inverting stage at X (the input spine, on the pin grid). NFN/NFP fingers of WN/WP.
+# Returns a dict: xg (input spine x), xy (output spine x), W (right edge needed), pair dict.
+# The output spine is a Metal1 vertical from y 0.62 to 4.42 at xy, tied to the drains' Metal2.
+# OUT: "spine" (default) draws the output spine; "none" leaves the drains on Metal2 only.
+proc row::stage {name xg nfn wn nfp wp {out spine}} {
+    variable SITE
+    set x0 [expr {$xg + $SITE}]
+    set m [row::pair $name $x0 $wn $nfn $wp $nfp]
+    row::sources $m
+    set xd [row::drains $m]
+    row::gates $m $xg
+    set xl [lindex [lsort -real [concat [dict get $m ncols] [dict get $m pcols]]] end]
+    # output spine on the pin grid, clear of the last column and of the gate rows
+    set xy [expr {[row::sites [expr {$xl + 0.44 + 0.24}]] - 0.24}]
+    if {$out eq "spine"} {
+        sx::rect metal1 [expr {$xy-0.13}] 0.62 [expr {$xy+0.13}] 4.42
+        sx::wire metal2 0.26 $xd 2.5 $xy 2.5
+        sx::via 1 $xy 2.5 0.26 0.36
+    }
+    set W [row::sites [expr {max($xy + 0.24, $xl + 0.72)}]]
+    return [dict create xg $xg xy $xy xd $xd W $W pair $m]
+}
+
+# A Metal1 pin over an existing spine: label and port on the spine rectangle.
+proc row::pinspine {name x y1 y2 class} {
+    sx::pin $name metal1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2 $class signal
+}
+
+# LEF properties of a row cell
+proc row::lefprops {W} {
+    variable H
+    # cell boundary for the LEF writer (Magic's FIXED_BBOX property was seen stored rescaled)
+    set ::sx::lefsize [list $W $H]
+    property LEFclass CORE
+    property LEFsite sapix_site
+    property LEFsymmetry "X Y"
+}
+
+# Inverter and buffer cells: a chain of stages; returns the cell width.
+#   stages: list of {nfn wn nfp wp}; input pin IN on the first spine, output pin OUT on the last.
+proc row::chain {cell stages in out} {
+    sx::begin $cell
+    set xg 0.24
+    set first 1
+    foreach st $stages {
+        lassign $st nfn wn nfp wp
+        set s [row::stage S[incr n] $xg $nfn $wn $nfp $wp]
+        if {$first} {
+            lassign [row::gates [dict get $s pair] $xg] ya1 ya2
+            row::pinspine $in $xg $ya1 $ya2 input
+            set first 0
+        }
+        set xg [dict get $s xy]
+        set W [dict get $s W]
+    }
+    row::pinspine $out $xg 0.62 4.42 output
+    row::frame $W
+    row::rails $W
+    row::lefprops $W
+    return $W
+}
+
+# Tie cells. HI: a diode-connected NMOS holds the PMOS gate low; the PMOS drain is L_HI.
+# LO: a diode-connected PMOS holds the NMOS gate high; the NMOS drain is L_LO.
+proc row::tie {cell kind} {
+    variable SITE
+    sx::begin $cell
+    set xg 0.24
+    set x0 [expr {$xg + $SITE}]
+    set m [row::pair T $x0 0.74 1 0.56 1]
+    row::sources $m
+    lassign [row::gates $m $xg] ya1 ya2
+    set c0 [lindex [dict get $m ncols] 0]
+    set nyc [dict get $m nyc]; set pyc [dict get $m pyc]
+    sx::via 1 $c0 $nyc 0.26 0.36
+    sx::via 1 $c0 $pyc 0.26 0.36
+    set xl [lindex [dict get $m pcols] end]
+    set xy [expr {[row::sites [expr {$xl + 0.44 + 0.24}]] - 0.24}]
+    sx::rect metal1 [expr {$xy-0.13}] 0.62 [expr {$xy+0.13}] 4.42
+    if {$kind eq "hi"} {
+        # NMOS drain -> gate spine (extended down), PMOS drain -> output
+        sx::rect metal1 [expr {$xg-0.13}] [expr {$nyc-0.18}] [expr {$xg+0.13}] $ya1
+        sx::wire metal2 0.26 $xg $nyc $c0 $nyc
+        sx::via 1 $xg $nyc 0.26 0.36
+        sx::wire metal2 0.26 $c0 $pyc $xy $pyc
+        sx::via 1 $xy $pyc 0.26 0.36
+        set pin L_HI
+    } else {
+        sx::rect metal1 [expr {$xg-0.13}] $ya2 [expr {$xg+0.13}] [expr {$pyc+0.18}]
+        sx::wire metal2 0.26 $xg $pyc $c0 $pyc
+        sx::via 1 $xg $pyc 0.26 0.36
+        sx::wire metal2 0.26 $c0 $nyc $xy $nyc
+        sx::via 1 $xy $nyc 0.26 0.36
+        set pin L_LO
+    }
+    row::pinspine $pin $xy 0.62 4.42 output
+    set W [row::sites [expr {max($xy + 0.24, $xl + 0.72)}]]
+    row::frame $W
+    row::rails $W
+    row::lefprops $W
+    return $W
+}
+
+# Cells with no devices: the frame (rings, rails, well) alone.
+proc row::empty {cell W {class CORE}} {
+    sx::begin $cell
+    row::frame $W
+    row::rails $W
+    row::lefprops $W
+    if {$class ne "CORE"} { property LEFclass $class }
+    return $W
 }

@@ -1,0 +1,29 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sapix_inv_2: Y = !A (drive 2)} -120 -220 0 0 0.3 0.3 {}
+N -20 -60 -60 -60 {lab=A}
+N -60 -60 -60 60 {lab=A}
+N -60 60 -20 60 {lab=A}
+N 20 -30 20 30 {lab=Y}
+N 20 0 120 0 {lab=Y}
+N 20 -90 20 -130 {lab=VDD}
+N 20 -60 60 -60 {lab=VDD}
+N 60 -60 60 -130 {lab=VDD}
+N 20 -130 60 -130 {lab=VDD}
+N 20 90 20 130 {lab=VSS}
+N 20 60 60 60 {lab=VSS}
+N 60 60 60 130 {lab=VSS}
+N 20 130 60 130 {lab=VSS}
+N -100 0 -60 0 {lab=A}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1 l=0.13u w=2.24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1 l=0.13u w=1.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 -130 0 1 {name=lv0 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 130 0 1 {name=ls0 sig_type=std_logic lab=VSS}
+C {ipin.sym} -100 0 0 0 {name=p1 lab=A}
+C {opin.sym} 120 0 0 0 {name=p2 lab=Y}
+C {iopin.sym} -100 -130 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -100 130 0 1 {name=p4 lab=VSS}
