@@ -19,22 +19,24 @@ proc row::frame {W} {
     # merging with the neighbours and the flipped row above
     sx::rect nwell -0.24 $NW [expr {$W + 0.24}] [expr {$H + 0.40}]
     # ptap ring: rail row (contacted under VSS), two sides, inner edge (diffusion only)
-    sx::rect psd 0 0 $W $TAPH
+    sx::rect psd 0 -0.15 $W $TAPH
     sx::rect psd 0 0 $RW [lindex $PTOP 1]
     sx::rect psd [expr {$W-$RW}] 0 $W [lindex $PTOP 1]
     sx::rect psd 0 [lindex $PTOP 0] $W [lindex $PTOP 1]
     # ntap ring
-    sx::rect nsd 0 [expr {$H-$TAPH}] $W $H
+    sx::rect nsd 0 [expr {$H-$TAPH}] $W [expr {$H+0.15}]
     sx::rect nsd 0 [lindex $NBOT 0] $RW $H
     sx::rect nsd [expr {$W-$RW}] [lindex $NBOT 0] $W $H
     sx::rect nsd 0 [lindex $NBOT 0] $W [lindex $NBOT 1]
     # rails
     sx::rect metal1 0 -0.24 $W 0.24
     sx::rect metal1 0 [expr {$H-0.24}] $W [expr {$H+0.24}]
-    # tap contacts under the rails (one 0.16 cut every 0.48 um, centred on the site grid)
+    # tap contacts under the rails (one 0.16 cut every 0.48 um, centred on the site grid),
+    # centred on the cell edge: the flipped row's contacts then coincide with them (Cnt.b),
+    # and the tap rows overhang the edge by 0.15 um, as the flipped row's do
     for {set x 0.24} {$x < $W} {set x [expr {$x + 0.48}]} {
-        sx::rect psc [expr {$x-0.08}] 0.07 [expr {$x+0.08}] 0.23
-        sx::rect nsc [expr {$x-0.08}] [expr {$H-0.23}] [expr {$x+0.08}] [expr {$H-0.07}]
+        sx::rect psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08
+        sx::rect nsc [expr {$x-0.08}] [expr {$H-0.08}] [expr {$x+0.08}] [expr {$H+0.08}]
     }
 }
 
@@ -217,11 +219,13 @@ proc row::tie {cell kind} {
         sx::via 1 $xy $nyc 0.26 0.36
         set pin L_LO
     }
+    set tieclass [expr {$kind eq "hi" ? "CORE TIEHIGH" : "CORE TIELOW"}]
     row::pinspine $pin $xy 0.62 4.42 output
     set W [row::sites [expr {max($xy + 0.24, $xl + 0.72)}]]
     row::frame $W
     row::rails $W
     row::lefprops $W
+    property LEFclass $tieclass
     return $W
 }
 

@@ -43,10 +43,21 @@ proc sp::flatten {file subckt {prefix ""}} {
     return [dict create ports $ports text [join $out \n]]
 }
 
-# Run ngspice in batch in DIR on DECK (file name); copies the kit .spiceinit.
-proc sp::run {dir deck} {
+# The kit's .spiceinit (OSDI models, search path) plus one thread per ngspice run: its
+# OpenMP model evaluation thrashed when several runs shared two cores.
+proc sp::spiceinit {dir} {
     set kit $::env(PDK_ROOT)/ihp-sg13g2
-    file copy -force $kit/libs.tech/ngspice/.spiceinit $dir/.spiceinit
+    set fh [open $kit/libs.tech/ngspice/.spiceinit]; set t [read $fh]; close $fh
+    set fh [open $dir/.spiceinit w]
+    puts $fh $t
+    puts $fh "* SAPIX: runs go in parallel, each on one thread
+set num_threads=1"
+    close $fh
+}
+
+# Run ngspice in batch in DIR on DECK (file name), with sp::spiceinit.
+proc sp::run {dir deck} {
+    sp::spiceinit $dir
     set ::env(PDK) ihp-sg13g2
     set cwd [pwd]
     cd $dir

@@ -72,6 +72,47 @@ foreach c $cells {
         check "dc $c (extracted, tt+ss)" tclsh cells/$c/bench.tcl [dir $c]/[nm $c]_pex.spice [dir $c]/bench
     }
 }
+set rows {}
+foreach c $cells { if {[string match row/* $c]} { lappend rows $c } }
+# row cells: the extracted netlist against the committed Verilog model, tt and ss
+foreach c $rows {
+    check "logic $c vs Verilog model (extracted, tt+ss)" tclsh flow/logic.tcl cells/$c [dir $c]/[nm $c]_pex.spice lib/verilog/sapix.v [dir $c]/logic
+}
+
+stage rings
+foreach c $rows { check "rings $c (closed ptap round NMOS, ntap round PMOS)" klayout -zz -r flow/ringcheck.py -rd gds=[dir $c]/[nm $c].gds -rd top=[nm $c] }
+
+stage abutment
+if {[llength $rows]} {
+    set gl {}
+    foreach c $rows { lappend gl [dir $c]/[nm $c].gds }
+    lassign [sh klayout -zz -r flow/abut.py -rd cells=[join $gl { }] -rd out=$B/abut.gds] ok out
+    result $ok "abutment array built" $out
+    if {$ok} { check "drc abutment array (every row cell beside every other, flipped rows)" tclsh flow/drc.tcl $B/abut.gds sapix_abut $B/abut_drc }
+}
+
+stage liberty
+if {[llength $rows]} {
+    set specs {}
+    foreach c $rows { lappend specs cells/$c:[dir $c]/[nm $c]_pex.spice }
+    file mkdir $B/lib
+    foreach corner {tt ss} {
+        set new $B/lib/sapix_$corner.lib
+        if {[check "characterise $corner (extracted netlists)" tclsh flow/char.tcl $corner $new {*}$specs]} {
+            result [lindex [sh cmp -s $new lib/liberty/sapix_$corner.lib] 0] "liberty committed == regenerated $corner"
+            lassign [sh sh -c "echo 'read_liberty $new' | sta -no_init -exit 2>&1"] ok out
+            result [expr {$ok && ![regexp -nocase {warning|error} $out]}] "opensta reads sapix_$corner.lib with no warning" [lindex [split $out \n] 0]
+            check "arc re-simulation within 10 % of the table ($corner, one arc per cell)" tclsh flow/arccheck.tcl lib/liberty/sapix_$corner.lib $corner {*}$specs
+        }
+    }
+    # method validation on the kit's own inv_1 (a report: the aim is 3 %, see docs/char-validation.md)
+    lassign [sh tclsh flow/char.tcl tt $B/lib/kit_inv_tt.lib tests/cases/sg13g2_inv_1:tests/fixtures/sg13g2_inv_1/sg13g2_inv_1.spice] ok out
+    if {$ok} {
+        lassign [sh tclsh flow/charcheck.tcl $B/lib/kit_inv_tt.lib sg13g2_inv_1] ok2 out2
+        regexp -line {^all .*$} $out2 summary
+        puts "REPORT characteriser on the kit's sg13g2_inv_1 vs the kit Liberty (aim: mean within 3 %): [expr {[info exists summary] ? $summary : $out2}]"
+    }
+}
 
 stage budget
 set links {}
@@ -81,8 +122,28 @@ check "budget (VCE <= BVceo, device regions, all link blocks)" tclsh flow/budget
 stage lef
 foreach c $cells {
     check "lef pins on layout $c" klayout -zz -r flow/lefcheck.py -rd lef=[dir $c]/[nm $c].lef -rd gds=[dir $c]/[nm $c].gds -rd top=[nm $c]
-    set ok [expr {[file exists lib/lef/[nm $c].lef] && [lindex [sh cmp -s lib/lef/[nm $c].lef [dir $c]/[nm $c].lef] 0]}]
-    result $ok "lef committed == regenerated $c"
+    if {[string match link/* $c]} {
+        set ok [expr {[file exists lib/lef/[nm $c].lef] && [lindex [sh cmp -s lib/lef/[nm $c].lef [dir $c]/[nm $c].lef] 0]}]
+        result $ok "lef committed == regenerated $c"
+    }
+}
+if {[llength $rows]} {
+    set ll {}
+    foreach c $rows { lappend ll [dir $c]/[nm $c].lef }
+    if {[check "row library lef written" tclsh flow/leflib.tcl $B/sapix_row.lef {*}$ll]} {
+        result [lindex [sh cmp -s $B/sapix_row.lef lib/lef/sapix_row.lef] 0] "lef committed == regenerated sapix_row.lef"
+    }
+}
+
+# compare one MACRO of a LEF with the same MACRO in a library LEF: {ok out code}
+proc lefmacro_cmp {lef liblef name} {
+    foreach f [list $lef $liblef] v {a b} {
+        set fh [open $f]; set t [read $fh]; close $fh
+        if {![regexp "(MACRO\\s+$name\\s.*?END\\s+$name)\\s" $t -> m]} { return [list 0 "no MACRO $name in $f" 1] }
+        set $v $m
+    }
+    if {$a eq $b} { return [list 1 "" 0] }
+    return [list 0 "MACRO $name differs" 1]
 }
 
 # ---- damage suite: each case damages a copy and names the checks that must fail
@@ -97,7 +158,27 @@ foreach case [lsort [glob -nocomplain tests/cases/*.damage]] {
     set n [nm $c]
     set gds $D/$n.gds
     set lef $D/$n.lef
-    if {[regexp -line {^lefmove\s+(\S+)\s+(\S+)\s+(\S+)} $txt -> pin dx dy]} {
+    set dlib ""
+    if {[regexp -line {^libscale\s+(\S+)\s+(\S+)} $txt -> kind fac]} {
+        # damage a copy of the committed typical Liberty: scale one cell's KIND tables
+        set dlib $D/sapix_tt.lib
+        set fh [open lib/liberty/sapix_tt.lib]; set l [read $fh]; close $fh
+        set incell 0; set inkind 0; set outl {}
+        foreach line [split $l \n] {
+            if {[regexp {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} $line -> lcn]} { set incell [expr {$lcn eq $n}] }
+            if {$incell && [regexp "^\\s*$kind\\s*\\(" $line]} { set inkind 1 }
+            if {$incell && $inkind && [regexp {^(\s*)(values\s*\(\s*)?"([^"]*)"(.*)$} $line -> ind vh vals tl]} {
+                set nv {}
+                foreach v [split $vals ,] { lappend nv [format %.6g [expr {[string trim $v] * $fac}]] }
+                set line "$ind$vh\"[join $nv {, }]\"$tl"
+            }
+            if {$inkind && [regexp {^\s*\}} $line]} { set inkind 0 }
+            lappend outl $line
+        }
+        set fh [open $dlib w]; puts -nonewline $fh [join $outl \n]; close $fh
+        file copy -force [dir $c]/$n.gds $gds
+        file copy -force [dir $c]/$n.lef $lef
+    } elseif {[regexp -line {^lefmove\s+(\S+)\s+(\S+)\s+(\S+)} $txt -> pin dx dy]} {
         # damage the LEF: shift every RECT of one pin
         set fh [open [dir $c]/$n.lef]; set l [read $fh]; close $fh
         set in 0; set outl {}
@@ -127,7 +208,12 @@ foreach case [lsort [glob -nocomplain tests/cases/*.damage]] {
             budget { set r [sh tclsh flow/pex.tcl $gds $n $D/pexb $D/${n}_b.spice]
                      if {[lindex $r 0]} { set r [sh tclsh flow/budget.tcl check $D/budget $D/${n}_b.spice:$n] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }
             lefpins { set r [sh klayout -zz -r flow/lefcheck.py -rd lef=$lef -rd gds=$gds -rd top=$n] }
-            lefcmp  { set r [sh cmp -s $lef lib/lef/$n.lef] }
+            lefcmp  { if {[string match row/* $c]} { set r [lefmacro_cmp $lef lib/lef/sapix_row.lef $n] } else { set r [sh cmp -s $lef lib/lef/$n.lef] } }
+            ring    { set r [sh klayout -zz -r flow/ringcheck.py -rd gds=$gds -rd top=$n] }
+            logic   { set r [sh tclsh flow/pex.tcl $gds $n $D/pexl $D/${n}_l.spice]
+                      if {[lindex $r 0]} { set r [sh tclsh flow/logic.tcl cells/$c $D/${n}_l.spice lib/verilog/sapix.v $D/logic] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }
+            arc     { set r [sh tclsh flow/arccheck.tcl $dlib tt cells/$c:[dir $c]/${n}_pex.spice] }
+            libcmp  { set r [sh cmp -s $dlib $B/lib/sapix_tt.lib] }
             default { set r [list 0 "unknown check $chk" 2] }
         }
         # caught = the check ran and gave a failing verdict (exit 1), not a broken run

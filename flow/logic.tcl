@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# Row cell check on its extracted netlist at typical (mos_tt, 1.20 V, 25 C) and slow
+# (mos_ss, 1.08 V, 125 C): every input combination is applied in ngspice and the outputs,
+# read at the end of each step, must equal what the cell's Verilog model gives in Icarus.
+# Cells with no pins but the rails get a DC test instead: VDD and VSS separate nets in the
+# extraction and |I(VDD)| <= 1 nA at both corners.
+#   usage: tclsh flow/logic.tcl CELLDIR NETLIST VERILOG OUTDIR      exit 0 = pass, 1 = fail
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tcl/spice.tcl
+source $root/tcl/cellspec.tcl
+if {[catch {
+lassign $argv celldir netlist vfile out
+set cell [file tail $celldir]
+file mkdir $out
+set d [cs::read $celldir/$cell.char]
+set ins [dict get $d inputs]; set outs [dict get $d outputs]
+set n [llength $ins]
+set nvec [expr {1 << $n}]
+# ---- expected outputs from the Verilog model
+set expect {}
+if {[llength $outs]} {
+    set tb [open $out/tb.v w]
+    puts $tb "`timescale 1ns/1ps\nmodule tb;"
+    foreach i $ins { puts $tb "  reg $i;" }
+    foreach o $outs { puts $tb "  wire $o;" }
+    set conn {}
+    foreach p [concat $outs $ins] { lappend conn ".$p\($p\)" }
+    puts $tb "  $cell dut ([join $conn {, }]);"
+    puts $tb "  integer k;\n  initial begin\n    for (k = 0; k < $nvec; k = k + 1) begin"
+    set b 0
+    foreach i $ins { puts $tb "      $i = (k >> $b) & 1;"; incr b }
+    puts $tb "      #10;"
+    set fmt [string repeat "%b" [llength $outs]]
+    puts $tb "      \$display(\"V %0d $fmt\", k, [join $outs {, }]);"
+    puts $tb "    end\n    \$finish;\n  end\nendmodule"
+    close $tb
+    exec iverilog -gspecify -o $out/tb.vvp $out/tb.v $vfile
+    foreach line [split [exec vvp -n $out/tb.vvp] \n] {
+        if {[regexp {^V (\d+) (\S+)} $line -> k bits]} { dict set expect $k $bits }
+    }
+    if {[dict size $expect] != $nvec} { error "the Verilog model gave [dict size $expect] of $nvec vectors" }
+}
+set nl [sp::flatten $netlist $cell]
+set ports [dict get $nl ports]
+# the extraction must keep the rails apart (a short merges them into one net)
+foreach r {VDD VSS} {
+    if {[lsearch -exact $ports $r] < 0} { puts "logic $cell: FAILED: rail $r is not a net of its own in the extraction (ports: $ports)"; exit 1 }
+}
+set fails {}
+set T 2e-9
+foreach {corner vdd temp} {tt 1.20 25 ss 1.08 125} {
+    set f [open $out/logic_$corner.sp w]
+    puts $f "* $cell logic check ($corner)\n[sp::libs $corner]\n[dict get $nl text]"
+    puts $f "VDD VDD 0 $vdd\nVSS VSS 0 0"
+    set b 0
+    foreach i $ins {
+        # bit b of the vector index, one vector every T, 50 ps edges
+        set pwl "0 0"
+        for {set k 0} {$k < $nvec} {incr k} {
+            set v [expr {(($k >> $b) & 1) ? $vdd : 0}]
+            lappend pwl [expr {$k*$T + 50e-12}] $v [expr {($k+1)*$T}] $v
+        }
+        puts $f "V$i $i 0 PWL([join $pwl { }])"
+        incr b
+    }
+    foreach o $outs { puts $f "C$o $o 0 5f" }
+    puts $f ".options temp=$temp\n.control"
+    if {[llength $outs]} {
+        puts $f "tran 10p [expr {$nvec*$T}]"
+        for {set k 0} {$k < $nvec} {incr k} {
+            foreach o $outs { puts $f "meas tran v_${o}_$k FIND v($o) AT=[expr {($k+1)*$T - 0.1e-9}]" }
+        }
+    } else {
+        puts $f "op\nlet ivdd = -i(VDD)\nprint ivdd > meas_$corner.txt"
+    }
+    puts $f "quit\n.endc\n.end"
+    close $f
+    set log [sp::run $out logic_$corner.sp]
+    if {[llength $outs]} { set mt $log } else { set fh [open $out/meas_$corner.txt]; set mt [read $fh]; close $fh }
+    if {[llength $outs]} {
+        for {set k 0} {$k < $nvec} {incr k} {
+            set bits ""
+            foreach o $outs {
+                if {![regexp -nocase "v_${o}_$k\\s*=\\s*(\\S+)" $mt -> v]} { error "no measurement v_${o}_$k" }
+                if {$v > 0.8*$vdd} { append bits 1 } elseif {$v < 0.2*$vdd} { append bits 0 } else { append bits X }
+            }
+            if {$bits ne [dict get $expect $k]} { lappend fails "$corner vector $k: spice $bits, verilog [dict get $expect $k]" }
+        }
+    } else {
+        regexp -nocase {ivdd\s*=\s*(\S+)} $mt -> i
+        if {abs($i) > 1e-9} { lappend fails "$corner: |I(VDD)| = $i A > 1 nA" }
+        lappend leak $corner $i
+    }
+}
+if {[llength $fails]} { puts "logic $cell: FAILED: [lrange $fails 0 3]"; exit 1 }
+if {[llength $outs]} {
+    puts "logic $cell: $nvec vectors match the Verilog model at tt and ss"
+} else {
+    puts "logic $cell: DC test passed (|I(VDD)| <= 1 nA; $leak)"
+}
+} err]} { puts "ERROR: $err"; exit 2 }

@@ -1,0 +1,165 @@
+#!/usr/bin/env tclsh
+# Row-cell datasheets and the row-vs-kit report, from our Liberty (tt, ss; flow/char.tcl on
+# the extracted netlists) and the kit's Liberty for the cell of the same function.
+#   tclsh flow/rowsheet.tcl CELL OUT.md
+#   tclsh flow/rowsheet.tcl --report OUT.md CELL ...
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tcl/liberty.tcl
+set kitlib $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+set L(tt) [lib::parse $root/lib/liberty/sapix_tt.lib]
+set L(ss) [lib::parse $root/lib/liberty/sapix_ss.lib]
+set K(tt) [lib::parse $kitlib/sg13g2_stdcell_typ_1p20V_25C.lib]
+set K(ss) [lib::parse $kitlib/sg13g2_stdcell_slow_1p08V_125C.lib]
+proc kitname {cell} {
+    set k [string map {sapix_ sg13g2_} $cell]
+    if {$k eq "sg13g2_tap"} { return "" }
+    return $k
+}
+proc cellg {libg cell} { return [lindex [lib::kids $libg cell $cell] 0] }
+proc f {v {d 1} {s 1.0}} { if {$v eq ""} { return "-" }; return [format %.${d}f [expr {$v*$s}]] }
+# table value at (i, j) of OUT/REL/KIND, ps
+proc tv {libg cell out rel kind i j} {
+    set c [cellg $libg $cell]
+    if {$c eq ""} { return "" }
+    foreach p [lib::kids $c pin $out] {
+        foreach t [lib::kids $p timing] {
+            if {[lib::attr $t related_pin] ne $rel} continue
+            foreach tb [lib::kids $t $kind] { return [lindex [lib::values $tb] $i $j] }
+        }
+    }
+    return ""
+}
+proc pw {libg cell out rel kind i j} {
+    set c [cellg $libg $cell]
+    if {$c eq ""} { return "" }
+    foreach p [lib::kids $c pin $out] {
+        foreach t [lib::kids $p internal_power] {
+            if {[lib::attr $t related_pin] ne $rel} continue
+            foreach tb [lib::kids $t $kind] { return [lindex [lib::values $tb] $i $j] }
+        }
+    }
+    return ""
+}
+proc index {libg cell out rel} {
+    set c [cellg $libg $cell]
+    foreach p [lib::kids $c pin $out] {
+        foreach t [lib::kids $p timing] {
+            if {[lib::attr $t related_pin] ne $rel} continue
+            foreach tb [lib::kids $t cell_rise] {
+                set i1 [regexp -all -inline {[-0-9.eE+]+} [lib::attr $tb index_1]]
+                set i2 [regexp -all -inline {[-0-9.eE+]+} [lib::attr $tb index_2]]
+                return [list $i1 $i2]
+            }
+        }
+    }
+    return {}
+}
+proc pins {libg cell} {
+    set out {}
+    set c [cellg $libg $cell]
+    foreach p [lib::kids $c pin] {
+        lappend out [list [lindex $p 1 0] [lib::attr $p direction] [lib::attr $p capacitance] [lib::attr $p function]]
+    }
+    return $out
+}
+proc arcs {libg cell} {
+    set out {}
+    set c [cellg $libg $cell]
+    foreach p [lib::kids $c pin] {
+        foreach t [lib::kids $p timing] { lappend out [list [lib::attr $t related_pin] [lindex $p 1 0]] }
+    }
+    return [lsort -unique $out]
+}
+proc attr {libg cell name} { set c [cellg $libg $cell]; if {$c eq ""} { return "" }; return [lib::attr $c $name] }
+set pts {{1 1} {3 3}}
+
+proc sheet {cell out} {
+    global L K pts root
+    set kc [kitname $cell]
+    set o [open $out w]
+    set area [attr $L(tt) $cell area]
+    set W [expr {$area / 5.04}]
+    puts $o "# $cell"
+    set fn {}
+    foreach p [pins $L(tt) $cell] { if {[lindex $p 3] ne ""} { lappend fn "[lindex $p 0] = [lindex $p 3]" } }
+    puts $o "\nSAPIX row cell, 5.04 um template. Function: [expr {[llength $fn] ? [join $fn {; }] : {none (rails, rings and well only)}}]."
+    puts $o "Area [f $area 2] um2 ([f $W 2] x 5.04 um, [expr {round($W/0.48)}] sites). Views in \`cells/row/$cell/\`
+(schematic, layout source, .char), \`lib/lef/sapix_row.lef\`, \`lib/liberty/sapix_{tt,ss}.lib\`, \`lib/verilog/sapix.v\`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: $kc from the kit's typ/slow Liberty.\n"
+    puts $o "## Pins\n| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |\n|---|---|---|---|---|"
+    foreach p [pins $L(tt) $cell] {
+        lassign $p pn dir cap
+        set cs [lindex [lsearch -inline -index 0 [pins $L(ss) $cell] $pn] 2]
+        set ck [expr {$kc ne "" ? [lindex [lsearch -inline -index 0 [pins $K(tt) $kc] $pn] 2] : ""}]
+        puts $o "| $pn | $dir | [f $cap 2 1000] | [f $cs 2 1000] | [f $ck 2 1000] |"
+    }
+    foreach a [arcs $L(tt) $cell] {
+        lassign $a rel pin
+        lassign [index $L(tt) $cell $pin $rel] i1 i2
+        puts $o "\n## $rel -> $pin (ps; slew 20-80 %, delay 50 %)"
+        puts $o "| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |\n|---|---|---|---|---|---|---|---|---|"
+        foreach pt $pts {
+            lassign $pt i j
+            foreach c {tt ss} {
+                set r {}
+                foreach k {cell_rise cell_fall rise_transition fall_transition} { lappend r [f [tv $L($c) $cell $pin $rel $k $i $j] 1 1000] }
+                set kr [expr {$kc ne "" ? [f [tv $K($c) $kc $pin $rel cell_rise $i $j] 1 1000] : "-"}]
+                set kf [expr {$kc ne "" ? [f [tv $K($c) $kc $pin $rel cell_fall $i $j] 1 1000] : "-"}]
+                puts $o "| [f [lindex $i1 $i] 1 1000] | [f [lindex $i2 $j] 2 1000] | $c | [join $r { | }] | $kr | $kf |"
+            }
+        }
+        puts $o "\nInternal energy at the second point (fJ per transition, tt): rise [f [pw $L(tt) $cell $pin $rel rise_power 3 3] 2 1000], fall [f [pw $L(tt) $cell $pin $rel fall_power 3 3] 2 1000]; kit [f [pw $K(tt) $kc $pin $rel rise_power 3 3] 2 1000] / [f [pw $K(tt) $kc $pin $rel fall_power 3 3] 2 1000]."
+    }
+    puts $o "\n## Leakage (pW, mean over input states)\n| corner | ours | kit |\n|---|---|---|"
+    foreach c {tt ss} {
+        set kl [expr {$kc ne "" ? [attr $K($c) $kc cell_leakage_power] : ""}]
+        puts $o "| $c | [f [attr $L($c) $cell cell_leakage_power] 1] | [f $kl 1] |"
+    }
+    set ka [expr {$kc ne "" ? [attr $K(tt) $kc area] : ""}]
+    puts $o "\nKit area for the same function: [f $ka 2] um2 ($kc, 3.78 um template without guard rings)."
+    close $o
+}
+
+if {[lindex $argv 0] eq "--report"} {
+    set out [lindex $argv 1]
+    set o [open $out w]
+    puts $o "# Row library against the kit (generated by \`make\` from our Liberty and the kit's)
+
+Our cells carry a ptap ring round the NMOS and an ntap ring round the PMOS on a 5.04 um
+template; the kit's sit on 3.78 um without rings, so ours are larger. Delays at the Liberty
+index point (slew 174 ps, load 39 fF x drive), ps; leakage pW; energy fJ (rise/fall mean)
+at that point.
+
+| cell | kit cell | area um2 (ours / kit) | tt rise | tt fall | kit tt rise | kit tt fall | ss rise | ss fall | kit ss rise | kit ss fall | leak tt (ours/kit) | leak ss (ours/kit) | energy tt (ours/kit) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach cell [lrange $argv 2 end] {
+        set kc [kitname $cell]
+        set a [lindex [arcs $L(tt) $cell] 0]
+        lassign $a rel pin
+        set row [list $cell [expr {$kc eq "" ? "-" : $kc}] "[f [attr $L(tt) $cell area] 2] / [f [expr {$kc ne "" ? [attr $K(tt) $kc area] : ""}] 2]"]
+        foreach c {tt ss} {
+            foreach lg [list $L($c) $K($c)] nm [list $cell $kc] {
+                foreach k {cell_rise cell_fall} {
+                    lappend row [expr {$a eq "" || $nm eq "" ? "-" : [f [tv $lg $nm $pin $rel $k 2 2] 1 1000]}]
+                }
+            }
+        }
+        foreach c {tt ss} {
+            lappend row "[f [attr $L($c) $cell cell_leakage_power] 1] / [f [expr {$kc ne "" ? [attr $K($c) $kc cell_leakage_power] : ""}] 1]"
+        }
+        if {$a ne ""} {
+            set eo [expr {([pw $L(tt) $cell $pin $rel rise_power 2 2] + [pw $L(tt) $cell $pin $rel fall_power 2 2]) / 2.0}]
+            set ek [pw $K(tt) $kc $pin $rel rise_power 2 2]
+            set ek2 [pw $K(tt) $kc $pin $rel fall_power 2 2]
+            lappend row "[f $eo 2 1000] / [expr {$ek ne "" ? [f [expr {($ek+$ek2)/2.0}] 2 1000] : "-"}]"
+        } else { lappend row "-" }
+        puts $o "| [join $row { | }] |"
+    }
+    puts $o "\nCharacteriser validation on the kit's own sg13g2_inv_1 netlist: see docs/char-validation.md."
+    close $o
+    puts "report $out"
+} else {
+    sheet [lindex $argv 0] [lindex $argv 1]
+    puts "datasheet [lindex $argv 1]"
+}

@@ -1,0 +1,31 @@
+# sapix_buf_1
+
+SAPIX row cell, 5.04 um template. Function: X = A.
+Area 26.61 um2 (5.28 x 5.04 um, 11 sites). Views in `cells/row/sapix_buf_1/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_buf_1 from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+| X | output | - | - | - |
+| A | input | 4.65 | 4.44 | 2.26 |
+
+## A -> X (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 23.40 | tt | 151.5 | 147.6 | 105.9 | 83.0 | 149.2 | 142.1 |
+| 96.6 | 23.40 | ss | 224.8 | 221.4 | 164.6 | 136.2 | 217.9 | 208.1 |
+| 329.4 | 64.80 | tt | 317.7 | 292.8 | 269.2 | 206.7 | 317.8 | 287.2 |
+| 329.4 | 64.80 | ss | 474.3 | 447.6 | 417.9 | 340.6 | 475.8 | 439.0 |
+
+Internal energy at the second point (fJ per transition, tt): rise 9.27, fall 9.12; kit 5.91 / 6.12.
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 113.1 | 110.3 |
+| ss | 597.4 | 531.7 |
+
+Kit area for the same function: 7.26 um2 (sg13g2_buf_1, 3.78 um template without guard rings).

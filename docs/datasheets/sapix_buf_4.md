@@ -1,0 +1,31 @@
+# sapix_buf_4
+
+SAPIX row cell, 5.04 um template. Function: X = A.
+Area 45.96 um2 (9.12 x 5.04 um, 19 sites). Views in `cells/row/sapix_buf_4/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_buf_4 from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+| X | output | - | - | - |
+| A | input | 8.83 | 8.48 | 3.70 |
+
+## A -> X (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 93.60 | tt | 162.9 | 163.5 | 104.3 | 84.1 | 189.4 | 165.1 |
+| 96.6 | 93.60 | ss | 239.9 | 241.9 | 162.0 | 136.9 | 272.8 | 237.8 |
+| 329.4 | 259.20 | tt | 338.2 | 318.8 | 267.3 | 207.2 | 384.9 | 325.1 |
+| 329.4 | 259.20 | ss | 499.9 | 479.7 | 415.1 | 340.6 | 559.1 | 485.9 |
+
+Internal energy at the second point (fJ per transition, tt): rise 26.32, fall 25.77; kit 18.63 / 19.30.
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 351.9 | 337.4 |
+| ss | 1794.5 | 1653.2 |
+
+Kit area for the same function: 14.52 um2 (sg13g2_buf_4, 3.78 um template without guard rings).

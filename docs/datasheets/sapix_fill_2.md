@@ -1,0 +1,19 @@
+# sapix_fill_2
+
+SAPIX row cell, 5.04 um template. Function: none (rails, rings and well only).
+Area 4.84 um2 (0.96 x 5.04 um, 2 sites). Views in `cells/row/sapix_fill_2/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_fill_2 from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 0.0 | 0.0 |
+| ss | 0.0 | 0.0 |
+
+Kit area for the same function: 3.63 um2 (sg13g2_fill_2, 3.78 um template without guard rings).

@@ -1,0 +1,31 @@
+# sapix_inv_1
+
+SAPIX row cell, 5.04 um template. Function: Y = !A.
+Area 14.52 um2 (2.88 x 5.04 um, 6 sites). Views in `cells/row/sapix_inv_1/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_inv_1 from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+| Y | output | - | - | - |
+| A | input | 4.65 | 4.46 | 2.87 |
+
+## A -> Y (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 23.40 | tt | 131.6 | 116.9 | 116.8 | 92.9 | 127.4 | 117.8 |
+| 96.6 | 23.40 | ss | 183.2 | 165.7 | 170.1 | 140.3 | 172.2 | 162.2 |
+| 329.4 | 64.80 | tt | 365.8 | 327.5 | 321.9 | 260.4 | 363.3 | 337.2 |
+| 329.4 | 64.80 | ss | 502.5 | 456.5 | 458.2 | 382.5 | 488.5 | 460.3 |
+
+Internal energy at the second point (fJ per transition, tt): rise 2.91, fall 2.44; kit 1.69 / 1.72.
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 50.2 | 63.0 |
+| ss | 297.6 | 306.5 |
+
+Kit area for the same function: 5.44 um2 (sg13g2_inv_1, 3.78 um template without guard rings).

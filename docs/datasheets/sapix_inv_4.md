@@ -1,0 +1,31 @@
+# sapix_inv_4
+
+SAPIX row cell, 5.04 um template. Function: Y = !A.
+Area 29.03 um2 (5.76 x 5.04 um, 12 sites). Views in `cells/row/sapix_inv_4/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_inv_4 from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+| Y | output | - | - | - |
+| A | input | 17.24 | 16.45 | 11.22 |
+
+## A -> Y (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 93.60 | tt | 128.9 | 114.7 | 114.3 | 91.1 | 126.8 | 117.7 |
+| 96.6 | 93.60 | ss | 179.1 | 162.1 | 165.6 | 136.6 | 171.1 | 161.6 |
+| 329.4 | 259.20 | tt | 363.0 | 325.1 | 319.3 | 258.5 | 363.0 | 338.0 |
+| 329.4 | 259.20 | ss | 498.3 | 452.8 | 453.8 | 379.1 | 487.8 | 460.6 |
+
+Internal energy at the second point (fJ per transition, tt): rise 9.04, fall 7.75; kit 6.22 / 5.76.
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 200.7 | 251.9 |
+| ss | 1190.1 | 1225.7 |
+
+Kit area for the same function: 10.89 um2 (sg13g2_inv_4, 3.78 um template without guard rings).

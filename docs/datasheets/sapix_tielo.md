@@ -1,0 +1,20 @@
+# sapix_tielo
+
+SAPIX row cell, 5.04 um template. Function: L_LO = 0.
+Area 12.10 um2 (2.40 x 5.04 um, 5 sites). Views in `cells/row/sapix_tielo/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_tielo from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+| L_LO | output | - | - | - |
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 19.6 | 57.8 |
+| ss | 4.1 | 12.6 |
+
+Kit area for the same function: 7.26 um2 (sg13g2_tielo, 3.78 um template without guard rings).
