@@ -17,9 +17,9 @@ B     := build
 ROW   := $(foreach d,$(wildcard cells/row/*),$(if $(wildcard $(d)/$(notdir $(d)).tcl),$(notdir $(d))))
 ROWPEX = $(foreach c,$(ROW),cells/row/$(c):$(B)/row/$(c)/pex.spice)
 
-.PHONY: all tools cells rowlib test clean
+.PHONY: all tools cells rowlib pnr test clean
 .SECONDARY:
-all: tools cells rowlib docs/link-budget.md
+all: tools cells rowlib docs/link-budget.md pnr
 
 tools:
 	@sh flow/tools.sh
@@ -48,7 +48,7 @@ docs/link-budget.md: $(foreach c,$(LINK),$(B)/link/$(c)/bench/results.txt) flow/
 	tclsh flow/budget.tcl doc $(B)/budget $@ $(B)/link/vref/bench/results.txt $(B)/link/loadctl/bench/results.txt
 
 # ---- row library
-rowlib: lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/verilog/sapix.v \
+rowlib: lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib lib/verilog/sapix.v \
         $(foreach c,$(ROW),docs/datasheets/$(c).md) docs/row-vs-kit.md docs/char-validation.md
 
 $(B)/row/%/built: cells/row/%/* tcl/layout.tcl tcl/row.tcl flow/build.tcl flow/magic.tcl | tools
@@ -75,6 +75,12 @@ docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib fl
 
 docs/row-vs-kit.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl
 	tclsh flow/rowsheet.tcl --report $@ $(ROW)
+
+# a block using every row cell, placed and routed with OpenROAD (flow/pnr), signed off
+pnr: $(B)/pnr/pnr_block/done
+$(B)/pnr/pnr_block/done: rowlib flow/pnr/* tests/cases/pnr_block.v
+	bash flow/pnr/run.sh pnr_block
+	@touch $@
 
 # the characteriser run on the kit's own inv_1 netlist, compared with the kit's Liberty
 docs/char-validation.md: flow/char.tcl flow/charcheck.tcl tcl/liberty.tcl tests/fixtures/sg13g2_inv_1/*

@@ -22,7 +22,7 @@
 #   drive N                  load-axis scale (default: the _N suffix of the cell name, else 1);
 #                            loads are the kit's 0.001 .. 0.3 pF axis with all but the first
 #                            point times N, max_capacitance is the last point.
-#   lef PATH                 LEF holding MACRO <cell> SIZE (default build/row/<cell>/<cell>.lef);
+#   lef PATH                 LEF holding MACRO <cell> SIZE (default: <cell>.lef beside NETLIST);
 #                            $PDK_ROOT etc. are substituted.
 #   power NET / ground NET   rail port names (default VDD / VSS).
 #   attr NAME VALUE          a cell attribute written verbatim (e.g. `attr dont_use true`).

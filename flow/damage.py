@@ -7,6 +7,8 @@
 #   add    LAYER x1 y1 x2 y2      add a LAYER rectangle (a short, a spacing violation)
 #   unlabel TEXT                   delete every text label TEXT
 #   swaplabels A B                 exchange the texts A and B (e.g. two inputs)
+#   kitlayers KITCELL              replace Activ, GatPoly and Metal1 by those of a kit standard
+#                                  cell (a planted copy, for the originality check only)
 # LAYER is a kit name (Activ, GatPoly, Cont, Metal1..Metal3, Via1, Via2, pSD, NWell) or L/D.
 import pya, sys
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -67,6 +69,19 @@ for raw in open(ops):
                         s.text = tx
         if hit == 0:
             sys.exit("damage: no label %s" % " ".join(names))
+    elif op == "kitlayers":
+        import os
+        kl = pya.Layout()
+        kl.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+        kc = kl.cell(t[1])
+        if kc is None:
+            sys.exit("damage: no kit cell %s" % t[1])
+        for name in ("Activ", "GatPoly", "Metal1"):
+            l, d = LAYERS[name]
+            src = pya.Region(kc.begin_shapes_rec(kl.layer(l, d)))
+            li = layer(ly, name)
+            tc.shapes(li).clear()
+            tc.shapes(li).insert(src)
     else:
         sys.exit("damage: unknown operation %s" % op)
     n_ops += 1

@@ -322,7 +322,8 @@ proc lib::cell_setup {spec {root .}} {
     regsub -all {!} $body {_} body
     set subckt ".subckt $cell $ports\n$body\n.ends $cell\n"
     set lef [dict get $ch lef]
-    if {$lef eq ""} { set lef $root/build/row/$cell/$cell.lef }
+    # default: the cell's LEF written beside its netlist by the build (build/row or build/test/row)
+    if {$lef eq ""} { set lef [file dirname [file normalize $net]]/$cell.lef }
     lassign [lib::lef_size $lef $cell] w h
     return [dict create name $cell char $ch ports $ports inputs $ins outputs $outs sub $sub \
         subckt $subckt area [expr {$w * $h}] power $pw ground $gn]

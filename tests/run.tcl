@@ -91,12 +91,19 @@ if {[llength $rows]} {
     if {$ok} { check "drc abutment array (every row cell beside every other, flipped rows)" tclsh flow/drc.tcl $B/abut.gds sapix_abut $B/abut_drc }
 }
 
+stage xor
+if {[llength $rows]} {
+    set gl {}
+    foreach c $rows { lappend gl [dir $c]/[nm $c].gds }
+    check "xor against every kit cell (Activ, GatPoly, Metal1): none equal" klayout -zz -r flow/xorkit.py -rd cells=[join $gl { }]
+}
+
 stage liberty
 if {[llength $rows]} {
     set specs {}
     foreach c $rows { lappend specs cells/$c:[dir $c]/[nm $c]_pex.spice }
     file mkdir $B/lib
-    foreach corner {tt ss} {
+    foreach corner {tt ss ff} {
         set new $B/lib/sapix_$corner.lib
         if {[check "characterise $corner (extracted netlists)" tclsh flow/char.tcl $corner $new {*}$specs]} {
             result [lindex [sh cmp -s $new lib/liberty/sapix_$corner.lib] 0] "liberty committed == regenerated $corner"
@@ -112,6 +119,20 @@ if {[llength $rows]} {
         regexp -line {^all .*$} $out2 summary
         puts "REPORT characteriser on the kit's sg13g2_inv_1 vs the kit Liberty (aim: mean within 3 %): [expr {[info exists summary] ? $summary : $out2}]"
     }
+}
+
+stage pnr
+if {[llength $rows]} {
+    # a block using every row cell, synthesised, placed and routed on our rows (flow/pnr)
+    set env(ROWDIR) $B/row
+    set env(PNR_OUT) $B/pnr
+    lassign [sh bash flow/pnr/run.sh pnr_block] ok out
+    puts [join [lrange [split $out \n] end-12 end] \n]
+    result [regexp {SAPIX-PNR: DRT violations 0\M} $out] "pnr_block routed with zero detailed-route violations"
+    result [regexp {DRC pnr_block: clean} $out] "drc pnr_block (merged GDS, kit deck)"
+    result [regexp {LVS pnr_block: match} $out] "lvs pnr_block (deep, against the routed netlist + cell schematics)"
+    result [expr {[regexp {STA tt: worst slack max} $out] && [regexp {STA ss: worst slack max} $out] && ![regexp {negative slack|no timing report} $out]}] "opensta pnr_block meets its SDC at tt and ss"
+    result $ok "pnr flow exit status"
 }
 
 stage budget
@@ -178,6 +199,13 @@ foreach case [lsort [glob -nocomplain tests/cases/*.damage]] {
         set fh [open $dlib w]; puts -nonewline $fh [join $outl \n]; close $fh
         file copy -force [dir $c]/$n.gds $gds
         file copy -force [dir $c]/$n.lef $lef
+    } elseif {[regexp -line {^libtruncate\s+(\S+)} $txt -> frac]} {
+        # a truncated copy of the committed typical Liberty (a broken file)
+        set dlib $D/sapix_tt.lib
+        set fh [open lib/liberty/sapix_tt.lib]; set l [split [read $fh] \n]; close $fh
+        set fh [open $dlib w]; puts $fh [join [lrange $l 0 [expr {int([llength $l]*$frac)}]] \n]; close $fh
+        file copy -force [dir $c]/$n.gds $gds
+        file copy -force [dir $c]/$n.lef $lef
     } elseif {[regexp -line {^lefmove\s+(\S+)\s+(\S+)\s+(\S+)} $txt -> pin dx dy]} {
         # damage the LEF: shift every RECT of one pin
         set fh [open [dir $c]/$n.lef]; set l [read $fh]; close $fh
@@ -210,10 +238,13 @@ foreach case [lsort [glob -nocomplain tests/cases/*.damage]] {
             lefpins { set r [sh klayout -zz -r flow/lefcheck.py -rd lef=$lef -rd gds=$gds -rd top=$n] }
             lefcmp  { if {[string match row/* $c]} { set r [lefmacro_cmp $lef lib/lef/sapix_row.lef $n] } else { set r [sh cmp -s $lef lib/lef/$n.lef] } }
             ring    { set r [sh klayout -zz -r flow/ringcheck.py -rd gds=$gds -rd top=$n] }
+            xor     { set r [sh klayout -zz -r flow/xorkit.py -rd cells=$gds] }
             logic   { set r [sh tclsh flow/pex.tcl $gds $n $D/pexl $D/${n}_l.spice]
                       if {[lindex $r 0]} { set r [sh tclsh flow/logic.tcl cells/$c $D/${n}_l.spice lib/verilog/sapix.v $D/logic] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }
             arc     { set r [sh tclsh flow/arccheck.tcl $dlib tt cells/$c:[dir $c]/${n}_pex.spice] }
             libcmp  { set r [sh cmp -s $dlib $B/lib/sapix_tt.lib] }
+            sta     { lassign [sh sh -c "echo 'read_liberty $dlib' | sta -no_init -exit 2>&1"] ok out
+                      set r [list [expr {$ok && ![regexp -nocase {warning|error} $out]}] $out [expr {($ok && ![regexp -nocase {warning|error} $out]) ? 0 : 1}]] }
             default { set r [list 0 "unknown check $chk" 2] }
         }
         # caught = the check ran and gave a failing verdict (exit 1), not a broken run

@@ -1,0 +1,61 @@
+# SAPIX hand-written OpenROAD flow. env: DESIGN, NETLIST, SDC, OUTDIR, PDK_ROOT, REPO
+set design $::env(DESIGN)
+set out    $::env(OUTDIR)
+set repo   $::env(REPO)
+set techlef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef $techlef
+read_lef $repo/lib/lef/sapix_row.lef
+read_liberty $repo/lib/liberty/sapix_tt.lib
+read_verilog $::env(NETLIST)
+link_design $design
+read_sdc $::env(SDC)
+
+# ---- floorplan --------------------------------------------------------------------------
+initialize_floorplan -utilization $::env(UTIL) -aspect_ratio 1.0 -core_space 4.8 -site sapix_site
+# tracks on our 0.48 um pin grid (x offset 0.24) and 0.42 um horizontal pitch
+foreach l {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $l -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+}
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96
+
+# ---- taps (no endcap cell in the library: taps only, no endcaps) -------------------------
+tapcell -distance 25 -tapcell_master sapix_tap
+
+# ---- PDN: Metal1 follow-pins, Metal4 vertical + Metal5 horizontal straps ----------------
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name core -pins {Metal5}
+add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer Metal4 -width 1.6 -pitch 20.16 -offset 5.04
+add_pdn_stripe -grid core -layer Metal5 -width 1.6 -pitch 20.16 -offset 5.04
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal4 Metal5}
+pdngen
+
+# ---- placement --------------------------------------------------------------------------
+global_placement -density 0.5
+repair_tie_fanout -separation 1.0 sapix_tiehi/L_HI
+repair_tie_fanout -separation 1.0 sapix_tielo/L_LO
+detailed_placement
+check_placement -verbose
+report_design_area
+
+# ---- routing ----------------------------------------------------------------------------
+set_routing_layers -signal Metal2-Metal5
+global_route -congestion_report_file $out/grt_congestion.rpt
+filler_placement {sapix_fill_4 sapix_fill_2 sapix_fill_1}
+check_placement -verbose
+detailed_route -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 0
+set ndrc [detailed_route_num_drvs]
+puts "SAPIX-PNR: DRT violations $ndrc"
+
+# ---- outputs ------------------------------------------------------------------------------
+report_design_area
+report_cell_usage
+write_def $out/$design.def
+write_verilog $out/$design.v
+write_verilog -include_pwr_gnd $out/${design}_pg.v
+write_db $out/$design.odb
+if {$ndrc != 0} { exit 1 }

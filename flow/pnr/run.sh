@@ -1,0 +1,67 @@
+#!/usr/bin/env bash
+# SAPIX place-and-route flow: synth -> OpenROAD -> GDS merge -> kit DRC/LVS -> OpenSTA.
+# usage: flow/pnr/run.sh DESIGN      (RTL tests/cases/DESIGN.v, SDC flow/pnr/DESIGN.sdc)
+# output: build/pnr/DESIGN/   needs build/row/<cell>/<cell>.{gds,cdl} (run `make` first)
+set -euo pipefail
+DESIGN=${1:?usage: run.sh DESIGN}
+export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+REPO=$(cd "$(dirname "$0")/../.." && pwd)
+HERE=$REPO/flow/pnr
+# ROWDIR: where the row cells were built (make: build/row; make test: build/test/row)
+ROWDIR=${ROWDIR:-$REPO/build/row}
+OUT=${PNR_OUT:-$REPO/build/pnr}/$DESIGN
+UTIL=${UTIL:-40}
+rm -rf "$OUT"; mkdir -p "$OUT"
+CELLS="sapix_inv_1 sapix_inv_2 sapix_inv_4 sapix_buf_1 sapix_buf_2 sapix_buf_4 sapix_tiehi sapix_tielo sapix_tap sapix_fill_1 sapix_fill_2 sapix_fill_4"
+GDS=""; CDL=""
+for c in $CELLS; do
+  for f in "$ROWDIR/$c/$c.gds" "$ROWDIR/$c/$c.cdl"; do
+    [ -f "$f" ] || { echo "missing $f (run make)"; exit 2; }
+  done
+  GDS="$GDS $ROWDIR/$c/$c.gds"; CDL="$CDL $ROWDIR/$c/$c.cdl"
+done
+T0=$(date +%s)
+stage() { echo "== $1 ($(( $(date +%s) - T0 )) s)"; }
+
+stage synth
+DESIGN=$DESIGN RTL=$REPO/tests/cases/$DESIGN.v LIB=$REPO/lib/liberty/sapix_tt.lib OUT=$OUT/${DESIGN}_syn.v \
+  yosys -q -l "$OUT/yosys.log" -c "$HERE/synth.tcl"
+if grep -q "sg13g2_" "$OUT/${DESIGN}_syn.v"; then echo "kit cell in netlist"; exit 1; fi
+
+stage openroad
+DESIGN=$DESIGN NETLIST=$OUT/${DESIGN}_syn.v SDC=$HERE/$DESIGN.sdc OUTDIR=$OUT REPO=$REPO UTIL=$UTIL \
+  openroad -no_init -exit -log "$OUT/openroad.log" "$HERE/pnr.tcl" > /dev/null
+grep "SAPIX-PNR" "$OUT/openroad.log"
+ndrt=$(sed -n 's/^SAPIX-PNR: DRT violations \([0-9]*\)$/\1/p' "$OUT/openroad.log")
+rc=0
+[ "$ndrt" = "0" ] || { echo "PNR: detailed route left ${ndrt:-unknown} violations"; rc=1; }
+
+stage gds
+klayout -zz -r "$HERE/def2gds.py" -rd def="$OUT/$DESIGN.def" -rd top="$DESIGN" \
+  -rd lefs="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $REPO/lib/lef/sapix_row.lef" \
+  -rd map="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map" -rd gds="$GDS" -rd out="$OUT/$DESIGN.gds" \
+  > "$OUT/def2gds.log" 2>&1
+tail -1 "$OUT/def2gds.log"
+
+stage cdl
+tclsh "$HERE/v2cdl.tcl" "$OUT/$DESIGN.v" "$OUT/$DESIGN.cdl" $CDL ${V2CDL_OPTS:-}
+
+stage drc
+tclsh "$REPO/flow/drc.tcl" "$OUT/$DESIGN.gds" "$DESIGN" "$OUT/drc" || rc=1
+
+stage lvs
+tclsh "$REPO/flow/lvs.tcl" "$OUT/$DESIGN.gds" "$OUT/$DESIGN.cdl" "$DESIGN" "$OUT/lvs" || rc=1
+
+stage sta
+for corner in tt ss; do
+  LIB=$REPO/lib/liberty/sapix_$corner.lib NETLIST=$OUT/$DESIGN.v DESIGN=$DESIGN SDC=$HERE/$DESIGN.sdc \
+    sta -no_init -no_splash -exit "$HERE/sta.tcl" > "$OUT/sta_$corner.rpt" 2>&1
+  echo "STA $corner: $(grep -E '^worst slack' "$OUT/sta_$corner.rpt" | tr '\n' ' ')"
+  # the block must meet its SDC at both corners (setup and hold)
+  for s in $(sed -n 's/^worst slack \(max\|min\) \(.*\)$/\2/p' "$OUT/sta_$corner.rpt"); do
+    awk -v s="$s" 'BEGIN { exit !(s >= 0) }' || { echo "STA $corner: negative slack $s"; rc=1; }
+  done
+  grep -q '^worst slack max' "$OUT/sta_$corner.rpt" || { echo "STA $corner: no timing report"; rc=1; }
+done
+stage done
+exit $rc
