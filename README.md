@@ -29,6 +29,7 @@ into `.venv` (Python 3.12), and stops with a message naming whatever is missing.
 | `cells/row/<cell>/` | one folder per row cell: `<cell>.sch`, `<cell>.tcl` (layout source calling `tcl/row.tcl`), `<cell>.char` (function and arcs for the characteriser and the Verilog writer) |
 | `tcl/row.tcl` | the row template (rings, rails, well, tap rows) and the cell builders (MOS pairs from Magic's lv generators, stages, ties, empty cells) |
 | `tcl/liberty.tcl`, `tcl/cellspec.tcl` | Liberty reading/writing helpers, `.char` reader |
+| `flow/pnr/` | the OpenROAD flow on our rows: `run.sh DESIGN` (Yosys onto our Liberty, floorplan on sapix_site, taps, Metal1 follow-pins + Metal4/5 grid, place, route, fill), `def2gds.py` (merge with our cell GDS), `v2cdl.tcl`, `sta.tcl`; the test block is `tests/cases/pnr_block.v` |
 | `lib/` | committed `lef/sapix_row.lef` (with the SITE), `lef/<block>.lef`, `liberty/sapix_{tt,ss}.lib`, `verilog/sapix.v` |
 | `tcl/layout.tcl` | Magic layout library: device placement with the kit's Magic generators, guard-ring taps, MOS hook-up, wires, vias, pins, GDS writer |
 | `tcl/spice.tcl` | tclsh ngspice helpers: corners, extracted-netlist flattening, runs, wrdata tables |
@@ -52,7 +53,9 @@ closed ptap/ntap rings; kit DRC on an abutment array (every cell beside every ot
 mirror orientations, flipped rows sharing rails); re-characterisation at tt and ss compared
 byte for byte with the committed Liberty; OpenSTA reading both Liberty files with no warning;
 one arc per cell re-simulated within 10 % of its table; the row LEF library equal to the
-committed one; the originality XOR (Activ, GatPoly, Metal1) against every kit cell.
+committed one; the originality XOR (Activ, GatPoly, Metal1) against every kit cell; a block
+using every row cell synthesised, placed and routed (zero detailed-route violations), its
+merged GDS through kit DRC and LVS, and OpenSTA at tt and ss.
 Then the damage suite: each `tests/cases/*.damage` damages a copy
 (`flow/damage.py`: cut, add, unlabel, swap labels; or a moved LEF pin) and every check it
 names must return a failing verdict (exit 1, not a broken run). Every check has such a case.
@@ -76,11 +79,22 @@ names must return a failing verdict (exit 1, not a broken run). Every check has 
   the kit runner (which purges empty circuits) has nothing to compare: `flow/lvs.tcl` then
   checks that the layout has no devices and that VDD and VSS are separate nets.
 - **Characteriser**: our own (`flow/char.tcl`, tclsh + ngspice), NLDM 7x7 on the kit's axes,
-  50 % delay, 20-80 % slew. The input is a ramp smoothed by an RC (tau = 0.4 T); on the kit's
-  own sg13g2_inv_1 it lands at a mean difference of about 3.0 % from the kit's tables
-  (`docs/char-validation.md`; aim 3 %). ngspice runs one thread each (`set num_threads=1`
+  50 % delay, 20-80 % slew. The input waveform is the normalised edge of a real driver (a
+  fanout-4 chain of plain lv MOS inverters simulated once per corner), stretched so that its
+  20-80 % time equals each index slew: its shape comes from the transistors, not from a fit
+  to the kit. On the kit's own sg13g2_inv_1 it lands at a mean difference of about 3.4 % from
+  the kit's tables (`docs/char-validation.md`; aim 3 %, not reached: the error sits where
+  input and output slews are alike). An RC-smoothed ramp whose time constant was fitted to
+  the kit came to 3.0 %; we dropped it because a validation against the data it was fitted
+  to proves nothing. ngspice runs one thread each (`set num_threads=1`
   in our `.spiceinit` copy): its OpenMP model evaluation thrashed with two runs on two cores.
 
 ## Run time
-`make test` prints a per-stage time table at the end. Measured from a clean clone:
-see the table below (updated when measured).
+`make test` prints a per-stage time table at the end. The checks run one after another
+(ngspice and the characteriser run two jobs at a time), so 8 cores help little. Measured from
+a clean clone of this repository with `.ci/run`:
+
+| machine | total | slowest stages |
+|---|---|---|
+| 2 cores (`taskset -c 0,1`, other jobs running on the host) | 11.2 min | drc 138 s, damage 132 s, liberty 117 s, pex 70 s |
+| 8 cores | about 7-8 min | same order |
