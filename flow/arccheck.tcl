@@ -1,6 +1,8 @@
 # Spot check of a Liberty written by flow/char.tcl: for every cell with arcs, re-simulate the
 # first arc's middle table point (index [3][3]) in a stand-alone single-transient deck and
-# compare the cell_rise value with the table (10 % limit).
+# compare the cell_rise value with the table (10 % limit). The input waveform is the one
+# flow/char.tcl uses: the predriver chain's normalised edge (lib::driver_wave, re-simulated
+# here at the corner) stretched so that its 20-80 % time is the index slew.
 #   tclsh flow/arccheck.tcl LIB CORNER CELLDIR:NETLIST ...
 # Exit 1 if any point is outside the limit or a cell/table is missing.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,6 +16,7 @@ set ::env(PDK) ihp-sg13g2
 set limit 10.0
 set g [lib::parse $libfile]
 set fail 0
+set wave [lib::driver_wave $mos $vdd $temp $root/build/char/arccheck/$corner/_predriver]
 foreach spec $specs {
     set c [lib::cell_setup $spec $root]
     set name [dict get $c name]
@@ -27,16 +30,19 @@ foreach spec $specs {
     set load [expr {[lindex [lib::loads_for [dict get [dict get $c char] drive]] 3] * 1e-12}]
     set st [lib::arc_state [dict get [dict get $c char] functions $out] [dict get $c inputs] $rel $sense $when]
     # output rise: input rises for a positive arc, falls for a negative one
-    set T [expr {$slew / [lib::wave_2080 $lib::wave_r]}]; set tau [expr {$T * $lib::wave_r + 1e-15}]
-    set t1 1e-9; set t2 [expr {$t1 + 2*$T + 8*$tau + 30e-9 + 1e-9}]; set tstop [expr {$t2 + 2*$T + 8*$tau + 30e-9}]
-    set s [lib::bench $c $mos $vdd $temp]
+    # the same input waveform as flow/char.tcl: the predriver edges, 20-80 % time = slew
+    set xe [expr {max([lib::pwl_end [dict get $wave rise]], [lib::pwl_end [dict get $wave fall]])}]
+    set te [expr {$xe * $slew}]
+    set t1 1e-9; set t2 [expr {$t1 + $te + 30e-9 + 1e-9}]; set tstop [expr {$t2 + $te + 30e-9}]
+    set T $slew
+    set s [lib::bench $c $mos $vdd $temp $wave]
     append s ".control\n"
     foreach i [dict get $c inputs] {
         set v [expr {[dict exists $st $i] && [dict get $st $i] ? $vdd : 0}]
         if {$i ne $rel} { append s "alter vl_$i dc = $v\n" } else { append s "alter vs_$i dc = 1\n" }
     }
-    append s "alter vw_t dc = $T\nalter vw_tau dc = $tau\nalter vw_c1 dc = $t1\nalter vw_c2 dc = $t2\n"
-    append s "alter @vbp\[pulse\] = \[ 0 1 $t1 $T $T [expr {$t2 - $t1 - $T}] 1 \]\n"
+    append s "alter vw_t dc = $slew\nalter vw_c1 dc = $t1\nalter vw_c2 dc = $t2\n"
+    append s "alter @vbp\[pulse\] = \[ 0 1 $t1 $te $te [expr {$t2 - $t1 - $te}] 1 \]\n"
     append s "alter c_$out $load\n"
     append s "tran [expr {$T/50}] $tstop 0 [expr {$T/5}]\n"
     if {$sense eq "positive_unate"} { set ie rise; set td $t1 } else { set ie fall; set td $t2 }

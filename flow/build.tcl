@@ -29,6 +29,10 @@ set env(SX_OUT) $out
 set env(SX_DEVS) $devs
 run $out/magic.log magic -dnull -noconsole -rcfile $kit/libs.tech/magic/ihp-sg13g2.magicrc $root/flow/magic.tcl
 if {![file exists $out/$name.gds]} { puts stderr "build: no $name.gds (see $out/magic.log)"; exit 1 }
+# row cells: the cut layers go into the LEF as obstructions for the router
+if {[info exists ::env(SX_DEVS)] && [string match */row/* $celldir]} {
+    run $out/lefvias.log klayout -zz -r $root/flow/lefvias.py -rd gds=$out/$name.gds -rd top=$name -rd lef=$out/$name.lef
+}
 set xrc $kit/libs.tech/xschem/xschemrc
 run $out/xschem_cdl.log xschem -n -s -q -x -r --rcfile $xrc --tcl "set lvs_netlist 1; set top_is_subckt 1" \
     -o $out -N $name.cdl $celldir/$name.sch

@@ -32,11 +32,20 @@
 #   e.g. `ff IQ CLK D [clear ..] [preset ..]`, `arc CLK Q rising_edge`, `setup D CLK`,
 #   `hold D CLK`; today any unknown keyword stops the run.
 #
-# Method (kit conventions, libs.ref/sg13g2_stdcell/lib): delay at 50 % of VDD, slew 20-80 %;
-# the input is a linear ramp of duration T smoothed by an RC of tau = 0.4 T (lib::wave_r), T set
-# so that its 20-80 % time is the index slew; 0.4 is the value (of 0, 0.3, 0.4, 0.5, 0.6, 0.7
-# tried) that brought our sg13g2_inv_1 tables closest to the kit's (flow/charcheck.tcl); a
-# plain linear ramp (wave_r 0) left a band of -10..-19 % slews where input and output slews meet.
+# Method (kit conventions, libs.ref/sg13g2_stdcell/lib): delay at 50 % of VDD, slew 20-80 %.
+# Input waveform: a real predriver's edge, not a fitted shape (lib::driver_wave). Once per run
+# a chain of plain lv MOS inverters written in the deck (not a kit cell; the devices of
+# sapix_inv_1, nmos 0.74/0.13 um, pmos 1.12/0.13 um), each stage at fanout 4, is simulated at
+# the corner; the rising and falling edges of its 4th stage (past the chain's fixed point:
+# they no longer depend on the chain's own input ramp) are normalised to 0..1 of VDD and to
+# time in units of their own 20-80 % time, and kept as polylines within 0.1 % of VDD (the
+# Miller bump ahead of the edge included). Every input edge is that shape stretched so that
+# its 20-80 % time equals the index slew (as a Liberty normalized_driver_waveform is used):
+# the shape comes from the transistors, with no parameter chosen against the kit's tables.
+# The source is ideal (the DUT pin does not load the shape back). Measured on sg13g2_inv_1
+# (flow/charcheck.tcl): mean 3.42 % (max 18.2 %); the former RC-smoothed ramp, whose tau
+# (0.4 T) was picked as the best of six against the kit, gave 3.03 %. Timestep: tmax = w/400
+# of the point's window as before; at tmax w/3200 the new figure is 3.47 % (old: 3.07 %).
 # One ngspice deck per cell: .control loops over all 7x7 points of every arc, one transient
 # per point with a rising then a falling input edge. Internal energy per output edge is
 #   E = VDD * (Q_VDD + Q_VSS) / 2 - C_load * VDD^2 / 2
@@ -83,16 +92,15 @@ proc arc_control {c a arc vdd} {
     set v50 [expr {$vdd * $lib::dth}]; set vlo [expr {$vdd * $lib::slo}]; set vhi [expr {$vdd * $lib::shi}]
     # edge 1: input rises; edge 2: input falls
     if {$sense eq "positive_unate"} { set e1 rise; set e2 fall } else { set e1 fall; set e2 rise }
-    # ramp time T per unit slew, RC tau per unit slew
-    set kr [expr {1.0 / [lib::wave_2080 $lib::wave_r]}]
-    set kt [expr {$kr * $lib::wave_r + 1e-6}]
+    # the edge lasts xe index slews (the longer of the two predriver edges)
+    set xe [expr {max([lib::pwl_end [dict get $::wave rise]], [lib::pwl_end [dict get $::wave fall]])}]
     append s "compose sl values $sl\ncompose ld values $ld\nlet i = 0\nwhile i < 7\n let j = 0\n while j < 7\n"
-    append s "  let tr = sl\[i\]*$kr\n  let tau = sl\[i\]*$kt\n  let c = ld\[j\]\n"
-    append s "  let w = 2*tr + 8*tau + 30e-9*c/$cmax + 1e-9\n  let t1 = 0.1e-9\n  let t2 = t1 + w\n  let tstop = t2 + w\n"
+    append s "  let tr = sl\[i\]\n  let c = ld\[j\]\n"
+    append s "  let w = $xe*tr + 30e-9*c/$cmax + 1e-9\n  let t1 = 0.1e-9\n  let t2 = t1 + w\n  let tstop = t2 + w\n"
     append s "  let tstep = tr/40\n  let tmax = w/400\n"
-    append s "  alter vw_t dc = \$&tr\n  alter vw_tau dc = \$&tau\n  alter vw_c1 dc = \$&t1\n  alter vw_c2 dc = \$&t2\n"
-    # a pulse on a dummy node gives the simulator breakpoints at the ramps' corners
-    append s "  let pw = w - tr\n  alter @vbp\[pulse\] = \[ 0 1 \$&t1 \$&tr \$&tr \$&pw 1 \]\n"
+    append s "  alter vw_t dc = \$&tr\n  alter vw_c1 dc = \$&t1\n  alter vw_c2 dc = \$&t2\n"
+    # a pulse on a dummy node gives the simulator breakpoints at the edges' start and end
+    append s "  let te = $xe*tr\n  let pw = w - te\n  alter @vbp\[pulse\] = \[ 0 1 \$&t1 \$&te \$&te \$&pw 1 \]\n"
     append s "  alter c_$out \$&c\n"
     append s "  tran \$&tstep \$&tstop 0 \$&tmax\n"
     foreach n {d1 d2 s1 s2 qd1 qs1 qd2 qs2 qi1 qi2} { append s "  let $n = -1e30\n" }
@@ -116,7 +124,7 @@ proc arc_control {c a arc vdd} {
 }
 
 proc cell_deck {c mos vdd temp} {
-    set s [lib::bench $c $mos $vdd $temp]
+    set s [lib::bench $c $mos $vdd $temp $::wave]
     append s ".control\nset numdgt=7\n"
     # leakage per input state
     set k 0
@@ -140,6 +148,8 @@ proc cell_deck {c mos vdd temp} {
 # ------------------------------------------------------------------ run (N at a time)
 set cells {}
 foreach spec $argv { lappend cells [lib::cell_setup $spec $root] }
+# the input waveform: the predriver chain's normalised edges at this corner
+set wave [lib::driver_wave $mos $vdd $temp $base/$corner/_predriver]
 set queue {}
 foreach c $cells {
     set dir $base/$corner/[dict get $c name]

@@ -1,6 +1,9 @@
 # Compare the timing tables (cell_rise, cell_fall, rise_transition, fall_transition) of cells
 # in our Liberty with a reference Liberty (default: the kit's typ library).
 #   tclsh flow/charcheck.tcl OURS.lib CELL ... [-ref REF.lib]
+# The tables compared are those flow/char.tcl writes with its predriver input waveform
+# (lib::driver_wave: a lv MOS inverter chain's edge stretched to each index slew; no parameter
+# of it is fitted to the reference).
 # Prints per table and overall the max and mean |difference| in % of the reference value,
 # and where the max is; exits 1 if the overall mean exceeds 3 %.
 set root [file dirname [file dirname [file normalize [info script]]]]

@@ -15,24 +15,111 @@ namespace eval lib {
     variable slo 0.2
     variable shi 0.8
     variable dth 0.5
-    # Input waveform: a linear ramp of duration T filtered by an RC of tau = wave_r * T
-    # (wave_r 0: a plain linear ramp), T chosen so that the 20-80 % time is the index slew.
-    variable wave_r 0.4
+    # Input waveform: the normalised output edge of a real predriver (lib::driver_wave),
+    # stretched in time so that its 20-80 % time is the index slew.
+    # Predriver: a chain of plain lv MOS inverters written in the deck (not a kit cell), each
+    # nmos W/L 0.74/0.13 um, pmos 1.12/0.13 um (the devices of sapix_inv_1), every stage
+    # loaded by fanout 4 (the next stage and 3 more inverters), fed by a fast linear ramp.
+    # After three stages the edge no longer depends on that ramp (the chain's fixed point:
+    # stage 3 and 5 20-80 % times agree to 0.1 %); stage 4's rising and falling edges are used.
+    variable drv_stages 5
+    variable drv_fanout 4
+    variable drv_tap 4
+    # a chord through the simulated edge may depart from it by at most this (fraction of VDD)
+    variable drv_tol 0.001
 }
 
-# 20-80 % time of the unit ramp (T = 1) through RC tau = r (numerically)
-proc lib::rcr {x tau} { if {$x < 0} { set x 0 }; expr {$tau > 0 ? $x - $tau*(1 - exp(-$x/$tau)) : $x} }
-proc lib::wave {t r} { expr {[lib::rcr $t $r] - [lib::rcr [expr {$t - 1.0}] $r]} }
-proc lib::wave_2080 {r} {
-    variable slo; variable shi
-    set dt 1e-4; set t20 ""; set t80 ""
-    for {set k 0} {$t80 eq ""} {incr k} {
-        set t [expr {$k * $dt}]; set y [lib::wave $t $r]
-        if {$t20 eq "" && $y >= $slo} { set t20 [expr {$t - $dt * ($y - $slo) / ($y - [lib::wave [expr {$t-$dt}] $r])}] }
-        if {$y >= $shi} { set t80 [expr {$t - $dt * ($y - $shi) / ($y - [lib::wave [expr {$t-$dt}] $r])}] }
+# Simulate the predriver chain at a corner in DIR; returns a dict
+#   rise {x0 y0 x1 y1 ...}  fall {x0 y0 ...}
+# y the edge as a rising fraction of VDD (v/VDD for rise, 1 - v/VDD for fall), x the time
+# from the edge's start in units of its own 20-80 % time, so that a source
+# VDD * y((t - t0) / S) has a 20-80 % time of exactly S. The edge runs from the first time
+# y leaves [-drv_tol, drv_tol] to the last time it is outside [1-drv_tol, 1+drv_tol]
+# (so the Miller bump ahead of the edge is kept), then 0 and 1 exactly.
+proc lib::driver_wave {mos vdd temp dir} {
+    variable drv_stages; variable drv_fanout; variable drv_tap; variable drv_tol
+    file mkdir $dir
+    set s "* SAPIX predriver: chain of lv MOS inverters, fanout $drv_fanout\n.lib cornerMOSlv.lib $mos\n.temp $temp\n"
+    append s ".subckt sapix_pdinv a y vdd vss\n"
+    append s "xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06\n"
+    append s "xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06\n.ends\n"
+    append s "vdd vdd 0 $vdd\nvin n0 0 pulse(0 $vdd 0.1n 0.05n 0.05n 1.5n 3.2n)\n"
+    for {set k 1} {$k <= $drv_stages} {incr k} {
+        append s "x$k n[expr {$k-1}] n$k vdd 0 sapix_pdinv\n"
+        if {$k > 1 && $drv_fanout > 1} { append s "xd$k n[expr {$k-1}] d$k vdd 0 sapix_pdinv m=[expr {$drv_fanout - 1}]\n" }
     }
-    return [expr {$t80 - $t20}]
+    append s "xl n$drv_stages nl vdd 0 sapix_pdinv m=$drv_fanout\n"
+    append s ".control\nset wr_singlescale\nset numdgt=9\ntran 2p 3.2n 0 2p\nwrdata drv.dat v(n$drv_tap)\nquit\n.endc\n.end\n"
+    set fh [open $dir/drv.sp w]; puts -nonewline $fh $s; close $fh
+    sp::run $dir drv.sp
+    set t {}; set v {}
+    set fh [open $dir/drv.dat]
+    foreach line [split [read $fh] \n] {
+        if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} {
+            lappend t [lindex $line 0]; lappend v [expr {[lindex $line 1] / $vdd}]
+        }
+    }
+    close $fh
+    # stage 4 (even) rises with the input's first edge (at 0.1 ns), falls with its second (1.65 ns)
+    set split 1.65e-9
+    set out {}
+    foreach e {rise fall} {
+        set tt {}; set yy {}
+        foreach ti $t vi $v {
+            if {($e eq "rise") != ($ti < $split)} continue
+            lappend tt $ti; lappend yy [expr {$e eq "rise" ? $vi : 1.0 - $vi}]
+        }
+        set n [llength $tt]
+        set a 0
+        while {abs([lindex $yy $a]) <= $drv_tol} { incr a }
+        set b [expr {$n - 1}]
+        while {abs([lindex $yy $b] - 1.0) <= $drv_tol} { incr b -1 }
+        incr a -1; incr b
+        set t20 [lib::_cross $tt $yy $lib::slo]; set t80 [lib::_cross $tt $yy $lib::shi]
+        set S [expr {$t80 - $t20}]; set t0 [lindex $tt $a]
+        # greedy decimation: keep a point when the chord from the last kept one strays > tol
+        set keep [list $a]; set k $a
+        for {set m [expr {$a + 2}]} {$m <= $b} {incr m} {
+            set ta [lindex $tt $k]; set ya [lindex $yy $k]; set tb [lindex $tt $m]; set yb [lindex $yy $m]
+            set bad 0
+            for {set q [expr {$k + 1}]} {$q < $m} {incr q} {
+                set yl [expr {$ya + ($yb - $ya) * ([lindex $tt $q] - $ta) / ($tb - $ta)}]
+                if {abs($yl - [lindex $yy $q]) > $drv_tol} { set bad 1; break }
+            }
+            if {$bad} { set k [expr {$m - 1}]; lappend keep $k }
+        }
+        lappend keep $b
+        set pw {}
+        foreach k $keep {
+            set y [expr {$k == $a ? 0.0 : ($k == $b ? 1.0 : [lindex $yy $k])}]
+            lappend pw [expr {([lindex $tt $k] - $t0) / $S}] $y
+        }
+        # rescale x so that the kept polyline itself has a 20-80 % time of exactly 1
+        set S2 [lib::pwl_2080 $pw]
+        set p2 {}
+        foreach {x y} $pw { lappend p2 [format %.6g [expr {$x / $S2}]] [format %.6g $y] }
+        dict set out $e $p2
+    }
+    return $out
 }
+# first time y crosses level (rising), linear interpolation
+proc lib::_cross {t y lev} {
+    for {set k 1} {$k < [llength $y]} {incr k} {
+        if {[lindex $y $k] >= $lev && [lindex $y [expr {$k-1}]] < $lev} {
+            set y0 [lindex $y [expr {$k-1}]]; set y1 [lindex $y $k]; set t0 [lindex $t [expr {$k-1}]]
+            return [expr {$t0 + ([lindex $t $k] - $t0) * ($lev - $y0) / ($y1 - $y0)}]
+        }
+    }
+    error "lib::_cross: level $lev not reached"
+}
+# 20-80 % time of a pwl edge {x y ...} (rising, first crossings)
+proc lib::pwl_2080 {pw} {
+    set x {}; set y {}
+    foreach {a b} $pw { lappend x $a; lappend y $b }
+    return [expr {[lib::_cross $x $y $lib::shi] - [lib::_cross $x $y $lib::slo]}]
+}
+# end of a pwl edge in units of its 20-80 % time
+proc lib::pwl_end {pw} { return [lindex $pw end-1] }
 
 proc lib::corner {c} {
     variable corners
@@ -331,7 +418,7 @@ proc lib::cell_setup {spec {root .}} {
 proc lib::node {p} { return [regsub -all {[^A-Za-z0-9_]} $p _] }
 
 # Instance line and rails/sources common to every deck of a cell.
-proc lib::bench {c mos vdd temp} {
+proc lib::bench {c mos vdd temp wave} {
     set s "* SAPIX characterisation: [dict get $c name]\n.lib cornerMOSlv.lib $mos\n"
     append s ".temp $temp\n"
     append s [dict get $c subckt]
@@ -341,13 +428,17 @@ proc lib::bench {c mos vdd temp} {
     }
     append s "xdut $nodes [dict get $c name]\n"
     append s "vdd [dict get $c power] 0 $vdd\nvss [dict get $c ground] 0 0\n"
-    # input waveform (see lib::wave): control voltages w_t (ramp time), w_tau (RC), w_c1/w_c2
-    # (edge starts); per input a level l_<pin> and a switch s_<pin>; v_<pin> measures its charge.
-    append s ".func rcr(x,tau) {max(x,0) - tau*(1 - exp(-max(x,0)/tau))}\n"
-    append s "vw_t w_t 0 1e-9\nvw_tau w_tau 0 1e-12\nvw_c1 w_c1 0 1e-9\nvw_c2 w_c2 0 2e-9\nvbp w_bp 0 pulse(0 1 1e-9 1e-9 1e-9 1e-9 1)\nrbp w_bp 0 1e6\n"
+    # input waveform (see lib::driver_wave; WAVE is its result): control voltages w_t (the
+    # 20-80 % time), w_c1/w_c2 (edge starts); per input a level l_<pin> and a switch s_<pin>;
+    # v_<pin> measures its charge. Before an edge's start its pwl holds 0, after its end 1.
+    foreach e {rise fall} {
+        set pw [dict get $wave $e]
+        set g($e) "-1e6, 0, [join $pw {, }], 1e6, 1"
+    }
+    append s "vw_t w_t 0 1e-9\nvw_c1 w_c1 0 1e-9\nvw_c2 w_c2 0 2e-9\nvbp w_bp 0 pulse(0 1 1e-9 1e-9 1e-9 1e-9 1)\nrbp w_bp 0 1e6\n"
     foreach i [dict get $c inputs] {
         append s "vl_$i l_$i 0 0\nvs_$i s_$i 0 0\n"
-        append s "b_$i x_$i 0 v = v(l_$i) + v(s_$i)*$vdd/v(w_t)*(rcr(time-v(w_c1),v(w_tau)) - rcr(time-v(w_c1)-v(w_t),v(w_tau)) - rcr(time-v(w_c2),v(w_tau)) + rcr(time-v(w_c2)-v(w_t),v(w_tau)))\n"
+        append s "b_$i x_$i 0 v = v(l_$i) + v(s_$i)*$vdd*(pwl((time-v(w_c1))/v(w_t), $g(rise)) - pwl((time-v(w_c2))/v(w_t), $g(fall)))\n"
         append s "v_$i x_$i $i 0\n"
     }
     foreach o [dict get $c outputs] { append s "c_$o $o 0 1e-15\n" }

@@ -12,7 +12,9 @@ ROWDIR=${ROWDIR:-$REPO/build/row}
 OUT=${PNR_OUT:-$REPO/build/pnr}/$DESIGN
 UTIL=${UTIL:-40}
 rm -rf "$OUT"; mkdir -p "$OUT"
-CELLS="sapix_inv_1 sapix_inv_2 sapix_inv_4 sapix_buf_1 sapix_buf_2 sapix_buf_4 sapix_tiehi sapix_tielo sapix_tap sapix_fill_1 sapix_fill_2 sapix_fill_4"
+# every row cell (a folder of cells/row with its layout source)
+CELLS=""
+for d in "$REPO"/cells/row/*/; do c=$(basename "$d"); [ -f "$d/$c.tcl" ] && CELLS="$CELLS $c"; done
 GDS=""; CDL=""
 for c in $CELLS; do
   for f in "$ROWDIR/$c/$c.gds" "$ROWDIR/$c/$c.cdl"; do

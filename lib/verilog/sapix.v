@@ -2,12 +2,25 @@
 `timescale 1ns/1ps
 
 `celldefine
+module sapix_and2_1 (X, A, B);
+  output X;
+  input A;
+  input B;
+  assign X = A&B;
+  specify
+    (A +=> X) = (0.250065, 0.196626);
+    (B +=> X) = (0.248283, 0.189533);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module sapix_buf_1 (X, A);
   output X;
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.194542, 0.182437);
+    (A +=> X) = (0.203393, 0.185278);
   endspecify
 endmodule
 `endcelldefine
@@ -18,7 +31,7 @@ module sapix_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.210591, 0.203744);
+    (A +=> X) = (0.219055, 0.205154);
   endspecify
 endmodule
 `endcelldefine
@@ -29,7 +42,7 @@ module sapix_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.205977, 0.198623);
+    (A +=> X) = (0.214629, 0.20026);
   endspecify
 endmodule
 `endcelldefine
@@ -50,12 +63,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+module sapix_ha_1 (SUM, COUT, A, B);
+  output SUM;
+  output COUT;
+  input A;
+  input B;
+  assign SUM = A^B;
+  assign COUT = A&B;
+  specify
+    (A +=> SUM) = (0.261339, 0.284597);
+    (A -=> SUM) = (0.261339, 0.284597);
+    (B +=> SUM) = (0.267701, 0.287799);
+    (B -=> SUM) = (0.267701, 0.287799);
+    (A +=> COUT) = (0.304005, 0.249624);
+    (B +=> COUT) = (0.305668, 0.244702);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module sapix_inv_1 (Y, A);
   output Y;
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.177831, 0.155289);
+    (A -=> Y) = (0.174152, 0.160769);
   endspecify
 endmodule
 `endcelldefine
@@ -66,7 +98,7 @@ module sapix_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.176344, 0.154014);
+    (A -=> Y) = (0.17267, 0.159529);
   endspecify
 endmodule
 `endcelldefine
@@ -77,7 +109,23 @@ module sapix_inv_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.175357, 0.153194);
+    (A -=> Y) = (0.171701, 0.158732);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sapix_mux2_1 (X, A0, A1, S);
+  output X;
+  input A0;
+  input A1;
+  input S;
+  assign X = (S&A1)|(~S&A0);
+  specify
+    (A0 +=> X) = (0.258965, 0.276874);
+    (A1 +=> X) = (0.258503, 0.275742);
+    (S +=> X) = (0.26025, 0.282434);
+    (S -=> X) = (0.26025, 0.282434);
   endspecify
 endmodule
 `endcelldefine

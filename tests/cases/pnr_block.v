@@ -10,8 +10,18 @@ module pnr_block (
   output wire [3:0]  yb,         // b through explicit buffer chains
   output wire [3:0]  yc,         // b through explicit inverter chains
   output wire [7:0]  yk,         // constants
-  output wire [7:0]  yt          // clk_in tree
+  output wire [7:0]  yt,         // clk_in tree
+  output wire [3:0]  yg,         // a & b       (abc: and2)
+  output wire [3:0]  ym,         // en ? b : a  (abc: mux2)
+  output wire [3:0]  ys,         // half-adder sums of a[3:0], b
+  output wire [3:0]  yh          // half-adder carries
 );
+  assign yg = a[3:0] & b;
+  assign ym = en ? b : a[7:4];
+  genvar j;
+  generate for (j = 0; j < 4; j = j + 1) begin : hadd
+    sapix_ha_1 uh (.A(a[j]), .B(b[j]), .SUM(ys[j]), .COUT(yh[j]));
+  end endgenerate
   // behavioural part: abc maps these to sapix_inv_*
   assign ya = ~a;
   assign yf = {16{~en}};

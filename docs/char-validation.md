@@ -5,10 +5,10 @@ entry by entry with the kit's sg13g2_stdcell_typ_1p20V_25C.lib by flow/charcheck
 The aim is a mean difference within 3 %.
 
 ```
-sg13g2_inv_1   Y A cell_rise                max   7.08 %  mean  2.64 %  (max at [6][3] ours 0.840837 kit 0.904929)
-sg13g2_inv_1   Y A cell_fall                max   7.65 %  mean  3.34 %  (max at [1][0] ours 0.0366503 kit 0.0396842)
-sg13g2_inv_1   Y A rise_transition          max   9.58 %  mean  3.10 %  (max at [6][2] ours 0.569346 kit 0.629664)
-sg13g2_inv_1   Y A fall_transition          max  10.13 %  mean  3.04 %  (max at [6][2] ours 0.512879 kit 0.570687)
-all 196 entries: max 10.13 % (sg13g2_inv_1 Y A fall_transition [6][2] ours 0.512879 ref 0.570687), mean 3.03 %
-FAIL: mean |difference| 3.03 % > 3.0 %
+sg13g2_inv_1   Y A cell_rise                max   8.74 %  mean  2.14 %  (max at [6][1] ours 0.462971 kit 0.507299)
+sg13g2_inv_1   Y A cell_fall                max   9.10 %  mean  3.76 %  (max at [3][1] ours 0.221303 kit 0.20284)
+sg13g2_inv_1   Y A rise_transition          max  13.09 %  mean  2.74 %  (max at [6][0] ours 0.184746 kit 0.212562)
+sg13g2_inv_1   Y A fall_transition          max  18.18 %  mean  5.04 %  (max at [4][1] ours 0.244735 kit 0.207079)
+all 196 entries: max 18.18 % (sg13g2_inv_1 Y A fall_transition [4][1] ours 0.244735 ref 0.207079), mean 3.42 %
+FAIL: mean |difference| 3.42 % > 3.0 %
 ```

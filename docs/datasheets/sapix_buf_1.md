@@ -10,17 +10,17 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_buf_1 from the ki
 | pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
 |---|---|---|---|---|
 | X | output | - | - | - |
-| A | input | 4.65 | 4.44 | 2.26 |
+| A | input | 4.66 | 4.47 | 2.26 |
 
 ## A -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 151.5 | 147.6 | 105.9 | 83.0 | 149.2 | 142.1 |
-| 96.6 | 23.40 | ss | 224.8 | 221.4 | 164.6 | 136.2 | 217.9 | 208.1 |
-| 329.4 | 64.80 | tt | 317.7 | 292.8 | 269.2 | 206.7 | 317.8 | 287.2 |
-| 329.4 | 64.80 | ss | 474.3 | 447.6 | 417.9 | 340.6 | 475.8 | 439.0 |
+| 96.6 | 23.40 | tt | 160.4 | 150.6 | 105.7 | 82.6 | 149.2 | 142.1 |
+| 96.6 | 23.40 | ss | 231.3 | 221.9 | 164.4 | 135.8 | 217.9 | 208.1 |
+| 329.4 | 64.80 | tt | 328.5 | 296.0 | 269.6 | 206.9 | 317.8 | 287.2 |
+| 329.4 | 64.80 | ss | 490.1 | 453.2 | 417.8 | 340.2 | 475.8 | 439.0 |
 
-Internal energy at the second point (fJ per transition, tt): rise 9.27, fall 9.12; kit 5.91 / 6.12.
+Internal energy at the second point (fJ per transition, tt): rise 9.03, fall 8.97; kit 5.91 / 6.12.
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |

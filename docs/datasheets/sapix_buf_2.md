@@ -10,17 +10,17 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_buf_2 from the ki
 | pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
 |---|---|---|---|---|
 | X | output | - | - | - |
-| A | input | 4.65 | 4.45 | 2.62 |
+| A | input | 4.66 | 4.46 | 2.62 |
 
 ## A -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 46.80 | tt | 167.5 | 168.6 | 105.9 | 85.6 | 164.7 | 160.1 |
-| 96.6 | 46.80 | ss | 247.0 | 249.8 | 164.5 | 139.4 | 238.0 | 231.7 |
-| 329.4 | 129.60 | tt | 344.5 | 326.0 | 269.1 | 208.4 | 344.4 | 317.0 |
-| 329.4 | 129.60 | ss | 509.3 | 489.9 | 417.7 | 343.0 | 508.2 | 476.6 |
+| 96.6 | 46.80 | tt | 176.0 | 170.2 | 105.7 | 85.0 | 164.7 | 160.1 |
+| 96.6 | 46.80 | ss | 252.3 | 248.2 | 164.3 | 139.0 | 238.0 | 231.7 |
+| 329.4 | 129.60 | tt | 364.3 | 333.5 | 269.0 | 208.9 | 344.4 | 317.0 |
+| 329.4 | 129.60 | ss | 531.5 | 498.6 | 417.4 | 342.1 | 508.2 | 476.6 |
 
-Internal energy at the second point (fJ per transition, tt): rise 14.32, fall 13.78; kit 10.05 / 10.17.
+Internal energy at the second point (fJ per transition, tt): rise 14.34, fall 13.75; kit 10.05 / 10.17.
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |

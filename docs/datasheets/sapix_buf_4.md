@@ -10,17 +10,17 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_buf_4 from the ki
 | pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
 |---|---|---|---|---|
 | X | output | - | - | - |
-| A | input | 8.83 | 8.48 | 3.70 |
+| A | input | 8.88 | 8.49 | 3.70 |
 
 ## A -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 93.60 | tt | 162.9 | 163.5 | 104.3 | 84.1 | 189.4 | 165.1 |
-| 96.6 | 93.60 | ss | 239.9 | 241.9 | 162.0 | 136.9 | 272.8 | 237.8 |
-| 329.4 | 259.20 | tt | 338.2 | 318.8 | 267.3 | 207.2 | 384.9 | 325.1 |
-| 329.4 | 259.20 | ss | 499.9 | 479.7 | 415.1 | 340.6 | 559.1 | 485.9 |
+| 96.6 | 93.60 | tt | 171.6 | 165.4 | 104.1 | 83.5 | 189.4 | 165.1 |
+| 96.6 | 93.60 | ss | 245.4 | 240.7 | 161.9 | 136.5 | 272.8 | 237.8 |
+| 329.4 | 259.20 | tt | 356.4 | 325.8 | 267.8 | 207.4 | 384.9 | 325.1 |
+| 329.4 | 259.20 | ss | 521.2 | 488.1 | 414.9 | 340.0 | 559.1 | 485.9 |
 
-Internal energy at the second point (fJ per transition, tt): rise 26.32, fall 25.77; kit 18.63 / 19.30.
+Internal energy at the second point (fJ per transition, tt): rise 26.26, fall 25.67; kit 18.63 / 19.30.
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |

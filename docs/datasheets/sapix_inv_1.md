@@ -10,17 +10,17 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_inv_1 from the ki
 | pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
 |---|---|---|---|---|
 | Y | output | - | - | - |
-| A | input | 4.65 | 4.46 | 2.87 |
+| A | input | 4.65 | 4.45 | 2.87 |
 
 ## A -> Y (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 131.6 | 116.9 | 116.8 | 92.9 | 127.4 | 117.8 |
-| 96.6 | 23.40 | ss | 183.2 | 165.7 | 170.1 | 140.3 | 172.2 | 162.2 |
-| 329.4 | 64.80 | tt | 365.8 | 327.5 | 321.9 | 260.4 | 363.3 | 337.2 |
-| 329.4 | 64.80 | ss | 502.5 | 456.5 | 458.2 | 382.5 | 488.5 | 460.3 |
+| 96.6 | 23.40 | tt | 130.4 | 124.1 | 109.8 | 89.1 | 127.4 | 117.8 |
+| 96.6 | 23.40 | ss | 178.8 | 169.0 | 164.4 | 136.1 | 172.2 | 162.2 |
+| 329.4 | 64.80 | tt | 367.6 | 355.1 | 300.6 | 251.1 | 363.3 | 337.2 |
+| 329.4 | 64.80 | ss | 492.5 | 471.6 | 433.6 | 367.1 | 488.5 | 460.3 |
 
-Internal energy at the second point (fJ per transition, tt): rise 2.91, fall 2.44; kit 1.69 / 1.72.
+Internal energy at the second point (fJ per transition, tt): rise 2.92, fall 2.52; kit 1.69 / 1.72.
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |

@@ -10,17 +10,17 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_inv_2 from the ki
 | pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
 |---|---|---|---|---|
 | Y | output | - | - | - |
-| A | input | 8.84 | 8.46 | 5.67 |
+| A | input | 8.86 | 8.49 | 5.67 |
 
 ## A -> Y (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 46.80 | tt | 130.0 | 115.5 | 115.3 | 91.8 | 126.7 | 117.2 |
-| 96.6 | 46.80 | ss | 180.8 | 163.5 | 167.4 | 138.1 | 171.0 | 161.1 |
-| 329.4 | 129.60 | tt | 364.1 | 326.1 | 320.3 | 259.3 | 362.5 | 336.5 |
-| 329.4 | 129.60 | ss | 500.0 | 454.2 | 455.6 | 380.5 | 487.4 | 459.4 |
+| 96.6 | 46.80 | tt | 128.9 | 122.8 | 108.2 | 87.9 | 126.7 | 117.2 |
+| 96.6 | 46.80 | ss | 176.5 | 166.9 | 161.6 | 134.0 | 171.0 | 161.1 |
+| 329.4 | 129.60 | tt | 366.1 | 353.7 | 299.1 | 249.9 | 362.5 | 336.5 |
+| 329.4 | 129.60 | ss | 490.1 | 469.5 | 431.1 | 365.2 | 487.4 | 459.4 |
 
-Internal energy at the second point (fJ per transition, tt): rise 5.09, fall 4.22; kit 3.10 / 2.97.
+Internal energy at the second point (fJ per transition, tt): rise 5.12, fall 4.36; kit 3.10 / 2.97.
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |

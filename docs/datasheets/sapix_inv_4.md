@@ -10,17 +10,17 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_inv_4 from the ki
 | pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
 |---|---|---|---|---|
 | Y | output | - | - | - |
-| A | input | 17.24 | 16.45 | 11.22 |
+| A | input | 17.22 | 16.49 | 11.22 |
 
 ## A -> Y (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 93.60 | tt | 128.9 | 114.7 | 114.3 | 91.1 | 126.8 | 117.7 |
-| 96.6 | 93.60 | ss | 179.1 | 162.1 | 165.6 | 136.6 | 171.1 | 161.6 |
-| 329.4 | 259.20 | tt | 363.0 | 325.1 | 319.3 | 258.5 | 363.0 | 338.0 |
-| 329.4 | 259.20 | ss | 498.3 | 452.8 | 453.8 | 379.1 | 487.8 | 460.6 |
+| 96.6 | 93.60 | tt | 127.9 | 122.0 | 107.2 | 87.0 | 126.8 | 117.7 |
+| 96.6 | 93.60 | ss | 174.9 | 165.5 | 159.7 | 132.4 | 171.1 | 161.6 |
+| 329.4 | 259.20 | tt | 365.1 | 352.8 | 298.3 | 249.1 | 363.0 | 338.0 |
+| 329.4 | 259.20 | ss | 488.5 | 468.1 | 429.4 | 363.8 | 487.8 | 460.6 |
 
-Internal energy at the second point (fJ per transition, tt): rise 9.04, fall 7.75; kit 6.22 / 5.76.
+Internal energy at the second point (fJ per transition, tt): rise 9.08, fall 8.02; kit 6.22 / 5.76.
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |

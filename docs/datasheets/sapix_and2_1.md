@@ -1,0 +1,42 @@
+# sapix_and2_1
+
+SAPIX row cell, 5.04 um template. Function: X = A&B.
+Area 21.77 um2 (4.32 x 5.04 um, 9 sites). Views in `cells/row/sapix_and2_1/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_and2_1 from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+| X | output | - | - | - |
+| A | input | 3.78 | 3.61 | 2.54 |
+| B | input | 4.17 | 4.00 | 2.54 |
+
+## A -> X (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 23.40 | tt | 196.3 | 161.8 | 129.0 | 80.8 | 168.2 | 147.2 |
+| 96.6 | 23.40 | ss | 290.4 | 236.0 | 199.7 | 132.5 | 247.4 | 215.3 |
+| 329.4 | 64.80 | tt | 399.7 | 319.6 | 334.1 | 204.1 | 338.0 | 295.7 |
+| 329.4 | 64.80 | ss | 598.4 | 481.0 | 515.7 | 335.9 | 505.8 | 450.8 |
+
+Internal energy at the second point (fJ per transition, tt): rise 8.61, fall 8.18; kit 6.70 / 5.98.
+
+## B -> X (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 23.40 | tt | 194.5 | 154.9 | 129.2 | 80.3 | 171.4 | 155.0 |
+| 96.6 | 23.40 | ss | 285.0 | 227.1 | 199.8 | 131.7 | 254.5 | 225.3 |
+| 329.4 | 64.80 | tt | 396.8 | 305.1 | 334.8 | 204.7 | 342.0 | 309.9 |
+| 329.4 | 64.80 | ss | 592.0 | 464.1 | 516.3 | 335.7 | 515.0 | 468.0 |
+
+Internal energy at the second point (fJ per transition, tt): rise 7.83, fall 7.31; kit 7.87 / 6.19.
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 111.7 | 137.6 |
+| ss | 583.2 | 635.4 |
+
+Kit area for the same function: 9.07 um2 (sg13g2_and2_1, 3.78 um template without guard rings).

@@ -1,0 +1,53 @@
+# sapix_mux2_1
+
+SAPIX row cell, 5.04 um template. Function: X = (S&A1)|(!S&A0).
+Area 41.13 um2 (8.16 x 5.04 um, 17 sites). Views in `cells/row/sapix_mux2_1/`
+(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_mux2_1 from the kit's typ/slow Liberty.
+
+## Pins
+| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
+|---|---|---|---|---|
+| X | output | - | - | - |
+| S | input | 8.17 | 7.85 | 5.05 |
+| A0 | input | 4.20 | 4.03 | 2.78 |
+| A1 | input | 4.19 | 4.01 | 2.88 |
+
+## A0 -> X (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 23.40 | tt | 205.2 | 213.0 | 139.4 | 146.3 | 182.6 | 204.3 |
+| 96.6 | 23.40 | ss | 301.5 | 324.1 | 214.9 | 241.2 | 268.5 | 302.3 |
+| 329.4 | 64.80 | tt | 409.1 | 438.8 | 345.2 | 370.6 | 359.1 | 369.7 |
+| 329.4 | 64.80 | ss | 610.1 | 687.4 | 531.7 | 610.5 | 534.2 | 551.8 |
+
+Internal energy at the second point (fJ per transition, tt): rise 8.37, fall 10.12; kit 8.91 / 9.06.
+
+## A1 -> X (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 23.40 | tt | 204.6 | 211.9 | 135.2 | 147.5 | 181.7 | 204.4 |
+| 96.6 | 23.40 | ss | 300.8 | 321.4 | 209.3 | 243.0 | 268.4 | 302.5 |
+| 329.4 | 64.80 | tt | 411.1 | 439.2 | 340.8 | 372.2 | 358.8 | 370.0 |
+| 329.4 | 64.80 | ss | 611.8 | 685.3 | 525.7 | 612.4 | 534.7 | 552.5 |
+
+Internal energy at the second point (fJ per transition, tt): rise 8.81, fall 9.30; kit 9.01 / 8.96.
+
+## S -> X (ps; slew 20-80 %, delay 50 %)
+| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
+|---|---|---|---|---|---|---|---|---|
+| 96.6 | 23.40 | tt | 206.6 | 218.5 | 135.1 | 148.1 | 183.3 | 204.8 |
+| 96.6 | 23.40 | ss | 306.7 | 329.8 | 209.3 | 244.0 | 272.6 | 306.4 |
+| 329.4 | 64.80 | tt | 413.0 | 453.5 | 340.1 | 372.6 | 360.7 | 360.8 |
+| 329.4 | 64.80 | ss | 617.3 | 702.1 | 525.3 | 613.5 | 539.2 | 546.9 |
+
+Internal energy at the second point (fJ per transition, tt): rise 14.01, fall 14.21; kit 9.44 / 9.78.
+
+## Leakage (pW, mean over input states)
+| corner | ours | kit |
+|---|---|---|
+| tt | 246.8 | 246.3 |
+| ss | 1230.0 | 1057.0 |
+
+Kit area for the same function: 18.14 um2 (sg13g2_mux2_1, 3.78 um template without guard rings).
