@@ -96,5 +96,5 @@ a clean clone of this repository with `.ci/run`:
 
 | machine | total | slowest stages |
 |---|---|---|
-| 2 cores (`taskset -c 0,1`, other jobs running on the host) | 11.2 min | drc 138 s, damage 132 s, liberty 117 s, pex 70 s |
-| 8 cores | about 7-8 min | same order |
+| 2 cores (`taskset -c 0,1`, clean clone, a second run on the other cores) | 17.4 min | liberty (tt/ss/ff, 15 cells) 372 s, drc 218 s, damage 97 s, pex 83 s |
+| 6 of 8 cores (`taskset -c 2-7`, at the same time) | 17.0 min | same: the checks run one after another, ngspice two jobs at a time |
