@@ -17,29 +17,20 @@ proc kitname {cell} {
 }
 proc cellg {libg cell} { return [lindex [lib::kids $libg cell $cell] 0] }
 proc f {v {d 1} {s 1.0}} { if {$v eq ""} { return "-" }; return [format %.${d}f [expr {$v*$s}]] }
-# table value at (i, j) of OUT/REL/KIND, ps
-proc tv {libg cell out rel kind i j} {
+# table value at (i, j) of OUT/REL/KIND in the first GROUP (timing or internal_power) of that arc
+proc tab {group libg cell out rel kind i j} {
     set c [cellg $libg $cell]
     if {$c eq ""} { return "" }
     foreach p [lib::kids $c pin $out] {
-        foreach t [lib::kids $p timing] {
+        foreach t [lib::kids $p $group] {
             if {[lib::attr $t related_pin] ne $rel} continue
             foreach tb [lib::kids $t $kind] { return [lindex [lib::values $tb] $i $j] }
         }
     }
     return ""
 }
-proc pw {libg cell out rel kind i j} {
-    set c [cellg $libg $cell]
-    if {$c eq ""} { return "" }
-    foreach p [lib::kids $c pin $out] {
-        foreach t [lib::kids $p internal_power] {
-            if {[lib::attr $t related_pin] ne $rel} continue
-            foreach tb [lib::kids $t $kind] { return [lindex [lib::values $tb] $i $j] }
-        }
-    }
-    return ""
-}
+proc tv {args} { return [tab timing {*}$args] }
+proc pw {args} { return [tab internal_power {*}$args] }
 proc index {libg cell out rel} {
     set c [cellg $libg $cell]
     foreach p [lib::kids $c pin $out] {

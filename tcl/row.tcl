@@ -47,10 +47,12 @@ proc row::sites {x} { variable SITE; return [expr {ceil($x / $SITE - 1e-6) * $SI
 # at the bottom) in the ntap ring, first diffusion column at X. Returns a dict:
 #   ncols pcols  diffusion-column x (even = drain side, odd = source side)
 #   nyc pyc      diffusion centre y;  ngy pgy  gate-row y;  nw pw  widths
-proc row::pair {name x wn nfn wp nfp} {
+#   ncell pcell  the generated cells
+# CONN 0 leaves the fingers' gates separate (series stacks and parallel pairs, tcl/rowgates.tcl).
+proc row::pair {name x wn nfn wp nfp {conn 1}} {
     variable PTOP; variable NBOT; variable H; variable TAPH
-    set pn [dict create w $wn l 0.13 nf $nfn guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
-    set pp [dict create w $wp l 0.13 nf $nfp guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+    set pn [dict create w $wn l 0.13 nf $nfn guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates $conn]
+    set pp [dict create w $wp l 0.13 nf $nfp guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates $conn]
     set cn [sx::gencell sg13_lv_nmos $pn]
     set cp [sx::gencell sg13_lv_pmos $pp]
     set dn [sx::termxy $cn]
@@ -73,7 +75,7 @@ proc row::pair {name x wn nfn wp nfp} {
     set ncols {}; set pcols {}
     for {set i 0} {$i <= $nfn} {incr i} { lappend ncols [expr {$x + $i*[dict get $dn pitch]}] }
     for {set i 0} {$i <= $nfp} {incr i} { lappend pcols [expr {$x + $i*[dict get $dp pitch]}] }
-    return [dict create ncols $ncols pcols $pcols nyc $nyc pyc $pyc nw $wn pw $wp \
+    return [dict create ncols $ncols pcols $pcols nyc $nyc pyc $pyc nw $wn pw $wp ncell $cn pcell $cp \
         ngy [expr {$yn + [dict get $dn gy]}] pgy [expr {$yp + [dict get $dp gy]}]]
 }
 

@@ -21,45 +21,22 @@ namespace eval rg {
     variable gencells {}
 }
 
-# Generator geometry (sx::termxy); the generated cells are remembered so that rg::finish can
-# erase their terminal labels: an internal node that no top-level shape names (the series
-# node S1 of a stack) would otherwise surface as a port "S1" in extraction. (Erasing at once
-# does not last: the generator redraws a cell of the same name when it is asked again.)
-proc rg::geom {cell} {
-    variable gencells
-    lappend gencells $cell
-    return [sx::termxy $cell]
-}
-
+# The aligned pair of row::pair with separate gates. The generated cells are remembered so
+# that rg::finish can erase their terminal labels: an internal node that no top-level shape
+# names (the series node S1 of a stack) would otherwise surface as a port "S1" in extraction.
+# (Erasing at once does not last: the generator redraws a cell of the same name when it is
+# asked again.)
 proc rg::pair {name c0 nfn wn nfp wp} {
-    set PTOP $::row::PTOP; set NBOT $::row::NBOT; set H $::row::H; set TAPH $::row::TAPH
-    set pn [dict create w $wn l 0.13 nf $nfn guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
-    set pp [dict create w $wp l 0.13 nf $nfp guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
-    set cn [sx::gencell sg13_lv_nmos $pn]
-    set cp [sx::gencell sg13_lv_pmos $pp]
-    set dn [rg::geom $cn]
-    set dp [rg::geom $cp]
-    foreach d [list $dn $dp] {
-        if {abs([dict get $d pitch] - $rg::PITCH) > 1e-6} { error "rg::pair $name: column pitch [dict get $d pitch]" }
+    variable gencells
+    set m [row::pair $name $c0 $wn $nfn $wp $nfp 0]
+    lappend gencells [dict get $m ncell] [dict get $m pcell]
+    foreach k {ncols pcols} {
+        set c [dict get $m $k]
+        if {abs([lindex $c 1] - [lindex $c 0] - $rg::PITCH) > 1e-6} { error "rg::pair $name: column pitch [expr {[lindex $c 1] - [lindex $c 0]}]" }
     }
-    set yn [expr {[lindex $PTOP 0] - 0.10 - 0.15 - [dict get $dn gy]}]
-    set yp [expr {[lindex $NBOT 1] + 0.10 + 0.15 - [dict get $dp gy]}]
-    set xn [expr {$c0 - [dict get $dn dx]}]
-    set xp [expr {$c0 - [dict get $dp dx]}]
-    set nyc [expr {$yn + [dict get $dn dy]}]
-    set pyc [expr {$yp + [dict get $dp dy]}]
-    if {$nyc - $wn/2.0 < $TAPH + 0.27} { error "rg::pair $name: NMOS w $wn does not fit under the ring" }
-    if {$pyc + $wp/2.0 > $H - $TAPH - 0.27} { error "rg::pair $name: PMOS w $wp does not fit under the ring" }
-    box 0 0 0 0
-    getcell $cn child 0 0 parent [sx::um $xn] [sx::um $yn]
-    identify ${name}N
-    box 0 0 0 0
-    getcell $cp child 0 0 parent [sx::um $xp] [sx::um $yp]
-    identify ${name}P
     set cols {}
     for {set i 0} {$i <= max($nfn,$nfp)} {incr i} { lappend cols [expr {$c0 + $i*$rg::PITCH}] }
-    return [dict create cols $cols nyc $nyc pyc $pyc \
-        ngy [expr {$yn + [dict get $dn gy]}] pgy [expr {$yp + [dict get $dp gy]}]]
+    return [dict create cols $cols nyc [dict get $m nyc] pyc [dict get $m pyc] ngy [dict get $m ngy] pgy [dict get $m pgy]]
 }
 
 # Via1 at X,Y: Metal1 pad 0.26 x 0.36 (end caps up/down, on a vertical), Metal2 pad 0.36 x 0.26.
