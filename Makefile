@@ -9,6 +9,15 @@ export TMPDIR = /tmp
 # ngspice evaluates device models with OpenMP: one thread per run, runs go in parallel instead
 export OMP_NUM_THREADS = 1
 
+# make runs independent cells and steps side by side (one job a core, at least 2); each step's
+# time goes to build/make-times.txt (flow/timed.tcl) and `make` ends with the stage table
+NPROC := $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -lt 2 ] && n=2; echo $$n)
+MAKEFLAGS += -j$(NPROC)
+export SAPIX_MAKE_JOBS := $(NPROC)
+export SAPIX_MAKE_T0 := $(shell date +%s)
+export SAPIX_MAKE_CLEAN := $(if $(wildcard build/row build/link),0,1)
+T = tclsh flow/timed.tcl $@
+
 # a block is a folder of cells/link holding its layout source <block>.tcl
 LINK  := $(foreach d,$(wildcard cells/link/*),$(if $(wildcard $(d)/$(notdir $(d)).tcl),$(notdir $(d))))
 B     := build
@@ -17,9 +26,10 @@ B     := build
 ROW   := $(foreach d,$(wildcard cells/row/*),$(if $(wildcard $(d)/$(notdir $(d)).tcl),$(notdir $(d))))
 ROWPEX = $(foreach c,$(ROW),cells/row/$(c):$(B)/row/$(c)/pex.spice)
 
-.PHONY: all tools cells rowlib pnr column test clean
+.PHONY: all tools cells rowlib pnr column test clean release
 .SECONDARY:
 all: tools cells rowlib docs/link-budget.md pnr column plots
+	@tclsh flow/timed.tcl --report
 
 tools:
 	@sh flow/tools.sh
@@ -28,24 +38,24 @@ tools:
 cells: $(foreach c,$(LINK),$(B)/link/$(c)/bench/results.txt lib/lef/$(c).lef docs/datasheets/$(c).md)
 
 $(B)/link/%/built: cells/link/%/* tcl/layout.tcl flow/build.tcl flow/magic.tcl flow/pcells.py | tools
-	tclsh flow/build.tcl cells/link/$* $(B)/link/$*
+	$(T) tclsh flow/build.tcl cells/link/$* $(B)/link/$*
 	@touch $@
 
 $(B)/link/%/pex.spice: $(B)/link/%/built flow/pex.tcl
-	tclsh flow/pex.tcl $(B)/link/$*/$*.gds $* $(B)/link/$*/pex $@
+	$(T) tclsh flow/pex.tcl $(B)/link/$*/$*.gds $* $(B)/link/$*/pex $@
 
 $(B)/link/%/bench/results.txt: $(B)/link/%/pex.spice cells/link/%/bench.tcl tcl/spice.tcl tcl/drvbench.tcl
-	tclsh cells/link/$*/bench.tcl $< $(B)/link/$*/bench
+	$(T) tclsh cells/link/$*/bench.tcl $< $(B)/link/$*/bench
 
 lib/lef/%.lef: $(B)/link/%/built
 	@mkdir -p lib/lef
 	cp $(B)/link/$*/$*.lef $@
 
 docs/datasheets/%.md: $(B)/link/%/bench/results.txt flow/datasheet.tcl
-	tclsh flow/datasheet.tcl $* $(B)/link/$* $@
+	$(T) tclsh flow/datasheet.tcl $* $(B)/link/$* $@
 
 docs/link-budget.md: $(foreach c,$(LINK),$(B)/link/$(c)/bench/results.txt) flow/budget.tcl flow/budget_doc.tcl
-	tclsh flow/budget.tcl doc $(B)/budget $@ $(B)/link/vref/bench/results.txt $(B)/link/loadctl/bench/results.txt \
+	$(T) tclsh flow/budget.tcl doc $(B)/budget $@ $(B)/link/vref/bench/results.txt $(B)/link/loadctl/bench/results.txt \
 	    $(foreach c,$(filter cml uod1 uib,$(LINK)),$(c)=$(B)/link/$(c)/bench/results.txt)
 
 # ---- row library
@@ -53,11 +63,11 @@ rowlib: lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib 
         docs/supply-noise.md $(foreach c,$(ROW),docs/datasheets/$(c).md) docs/row-vs-kit.md docs/char-validation.md
 
 $(B)/row/%/built: cells/row/%/* cells/row/gates/* tcl/layout.tcl tcl/row.tcl tcl/rowgates.tcl flow/build.tcl flow/magic.tcl | tools
-	tclsh flow/build.tcl cells/row/$* $(B)/row/$*
+	$(T) tclsh flow/build.tcl cells/row/$* $(B)/row/$*
 	@touch $@
 
 $(B)/row/%/pex.spice: $(B)/row/%/built flow/pex.tcl
-	tclsh flow/pex.tcl $(B)/row/$*/$*.gds $* $(B)/row/$*/pex $@
+	$(T) tclsh flow/pex.tcl $(B)/row/$*/$*.gds $* $(B)/row/$*/pex $@
 
 lib/lef/sapix_row.lef: $(foreach c,$(ROW),$(B)/row/$(c)/built) flow/leflib.tcl
 	@mkdir -p lib/lef
@@ -65,7 +75,7 @@ lib/lef/sapix_row.lef: $(foreach c,$(ROW),$(B)/row/$(c)/built) flow/leflib.tcl
 
 lib/liberty/sapix_%.lib: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(c)/$(c).char) flow/char.tcl tcl/liberty.tcl tcl/seqchar.tcl
 	@mkdir -p lib/liberty
-	tclsh flow/char.tcl $* $@ $(ROWPEX)
+	$(T) tclsh flow/char.tcl $* $@ $(ROWPEX)
 
 lib/verilog/sapix.v: lib/liberty/sapix_tt.lib $(foreach c,$(ROW),cells/row/$(c)/$(c).char) flow/verilog.tcl
 	@mkdir -p lib/verilog
@@ -73,7 +83,7 @@ lib/verilog/sapix.v: lib/liberty/sapix_tt.lib $(foreach c,$(ROW),cells/row/$(c)/
 
 # supply noise of every row cell (flow/noise.tcl, extracted netlists, tt): a report, no pass mark
 docs/supply-noise.md: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(c)/$(c).char) flow/noise.tcl
-	tclsh flow/noise.tcl $@ $(ROWPEX)
+	$(T) tclsh flow/noise.tcl $@ $(ROWPEX)
 
 docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl docs/supply-noise.md
 	tclsh flow/rowsheet.tcl sapix_$* $@
@@ -84,7 +94,7 @@ docs/row-vs-kit.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsh
 # a block using every row cell, placed and routed with OpenROAD (flow/pnr), signed off
 pnr: $(B)/pnr/pnr_block/done
 $(B)/pnr/pnr_block/done: rowlib flow/pnr/* tests/cases/pnr_block.v
-	bash flow/pnr/run.sh pnr_block
+	$(T) bash flow/pnr/run.sh pnr_block
 	@touch $@
 
 # the demonstrator column placed and routed with the link blocks as hard macros, signed off,
@@ -96,12 +106,12 @@ docs/demonstrator.md: lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty
                       $(foreach b,lsup uod1 vref loadctl,$(B)/link/$(b)/built lib/lef/$(b).lef) $(B)/link/uod1/pex.spice $(B)/link/lsup/pex.spice \
                       flow/pnr/* demo/column/rtl/* demo/column/tb/* demo/column/pnr/* demo/column/synth.tcl \
                       tests/cases/column_uod1_ip_open.sed docs/datasheets/uod1.md docs/datasheets/lsup.md cells/link/lsup/bench.tcl
-	sh demo/column/pnr/run.sh $@; rc=$$?; [ $$rc -le 1 ] || exit $$rc
+	$(T) sh demo/column/pnr/run.sh $@; rc=$$?; [ $$rc -le 1 ] || exit $$rc
 
 # the characteriser run on the kit's own inv_1 netlist, compared with the kit's Liberty
 docs/char-validation.md: flow/char.tcl flow/charcheck.tcl tcl/liberty.tcl tests/fixtures/sg13g2_inv_1/*
 	@mkdir -p $(B)/char
-	tclsh flow/char.tcl tt $(B)/char/kit_inv_tt.lib tests/cases/sg13g2_inv_1:tests/fixtures/sg13g2_inv_1/sg13g2_inv_1.spice
+	$(T) tclsh flow/char.tcl tt $(B)/char/kit_inv_tt.lib tests/cases/sg13g2_inv_1:tests/fixtures/sg13g2_inv_1/sg13g2_inv_1.spice
 	{ echo "# Characteriser validation on the kit's sg13g2_inv_1 (generated by make)"; echo; \
 	  echo "flow/char.tcl at tt on the kit's own sg13g2_inv_1 netlist (tests/fixtures), compared"; \
 	  echo "entry by entry with the kit's sg13g2_stdcell_typ_1p20V_25C.lib by flow/charcheck.tcl."; \
@@ -114,12 +124,25 @@ test: tools
 clean:
 	rm -rf $(B)
 
+# make release VERSION=x.y: every view rebuilt (make), the full sign-off (make test), then the
+# list of figures not yet met must be empty; writes docs/release-<x.y>.md and tags v<x.y>.
+# Refuses, with the list, while the list holds a row (flow/aims.tcl --release).
+release:
+	@[ -n "$(VERSION)" ] || { echo "usage: make release VERSION=x.y"; exit 2; }
+	rm -rf $(B)
+	$(MAKE) all
+	$(MAKE) test
+	cat $(B)/make-measures.txt $(B)/test/measures.txt > $(B)/release-measures.txt 2>/dev/null || cp $(B)/test/measures.txt $(B)/release-measures.txt
+	tclsh flow/aims.tcl --release tests/aims.tsv $(B)/release-measures.txt $(B)/release-not-met.txt
+	tclsh flow/release.tcl $(VERSION) $(B)/release-measures.txt docs/release-$(VERSION).md
+	git add docs/release-$(VERSION).md && git commit -m "release $(VERSION)" && git tag v$(VERSION)
+
 # eye and Fmax plots (PNG, build folder only) of the driver and receiver benches
 PLOTS := $(filter cml uod1 uib,$(LINK))
 .PHONY: plots
 plots: $(foreach c,$(PLOTS),$(B)/link/$(c)/plots/fmax.png)
 $(B)/link/%/plots/fmax.png: $(B)/link/%/bench/results.txt flow/plots.tcl tcl/png.tcl
-	tclsh flow/plots.tcl $* $(B)/link/$*/bench $(B)/link/$*/plots
+	$(T) tclsh flow/plots.tcl $* $(B)/link/$*/bench $(B)/link/$*/plots
 
 # the UIB bench runs with the load control's extracted netlist
 $(B)/link/uib/bench/results.txt: $(B)/link/loadctl/pex.spice

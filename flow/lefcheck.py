@@ -1,6 +1,7 @@
 # SAPIX LEF-vs-layout check: every PORT RECT of every PIN in the LEF must lie inside the
 # layout's drawn shapes on that layer, on a polygon that carries the pin's label.
 #   klayout -zz -r flow/lefcheck.py -rd lef=X.lef -rd gds=X.gds -rd top=CELL
+# The macro box (ORIGIN, SIZE) is checked against the layout too (below).
 # Prints one line per problem and exits 1 if there is any.
 import pya, re, sys
 LAYERS = {"Metal1": (8, 0, 25), "Metal2": (10, 0, 25), "Metal3": (30, 0, 25), "Metal4": (50, 0, 25)}
@@ -95,5 +96,55 @@ for pm in re.finditer(r"PIN\s+(\S+)(.*?)END\s+\1\b", macro, re.S):
         print("lefcheck: %s pin %s has no RECT" % (top, pin)); problems += 1
 if npins == 0:
     print("lefcheck: %s has no PIN" % top); problems += 1
+
+# the macro box (ORIGIN, SIZE) against the layout. Row cells (a SITE): exactly the template
+# boundary, i.e. from the left to the right end of the Metal1 rails and from the VSS rail's
+# centre line to the VDD rail's (5.04 um). Link blocks: the extent of the drawn conductor and
+# device layers (Activ, GatPoly, Cont, Metal1-5, vias, NWell), within 0.24 um (half a site)
+# on every side: Magic's macro box counts a few layers beyond them.
+sz = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)", macro)
+if not sz:
+    print("lefcheck: %s has no SIZE" % top); problems += 1
+else:
+    W, H = float(sz.group(1)), float(sz.group(2))
+    lbox = pya.DBox(-ox, -oy, -ox + W, -oy + H)
+    if re.search(r"\bSITE\s+\S+", macro):
+        m1 = regions["Metal1"]
+        bb = m1.bbox().to_dtype(ly.dbu)
+        # a rail: the band of Metal1 covering the cell's whole width at its bottom (top) edge;
+        # its centre line is the boundary
+        def covered(y):
+            line = pya.Region(pya.DBox(bb.left, y, bb.right, y + ly.dbu).to_itype(ly.dbu))
+            return (line - m1).is_empty()
+        def band(y0, step):
+            y = y0
+            while covered(y + (step if step < 0 else 0)) and abs(y - y0) < 2.0:
+                y += step
+            return y
+        if not covered(bb.bottom) or not covered(bb.top - ly.dbu):
+            print("lefcheck: %s: no full-width Metal1 rails at the bottom and top" % top); problems += 1
+        else:
+            lo = (bb.bottom + band(bb.bottom, 0.005)) / 2.0
+            hi = (bb.top + band(bb.top, -0.005)) / 2.0
+            want = pya.DBox(bb.left, lo, bb.right, hi)
+            if max(abs(lbox.left - want.left), abs(lbox.right - want.right), abs(lbox.bottom - want.bottom), abs(lbox.top - want.top)) > 0.006:
+                print("lefcheck: %s macro box %s is not the template boundary %s (rails)" % (top, lbox, want)); problems += 1
+    else:
+        ext = pya.Region()
+        for (l, d) in ((1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (31, 0)):
+            li = ly.find_layer(l, d)
+            if li is not None:
+                ext += pya.Region(tc.begin_shapes_rec(li))
+        eb = ext.bbox().to_dtype(ly.dbu)
+        full = pya.Region()
+        for li in ly.layer_indexes():
+            full += pya.Region(tc.begin_shapes_rec(li))
+        fb = full.bbox().to_dtype(ly.dbu)
+        tol = 0.24
+        if eb.left < lbox.left - 0.001 or eb.bottom < lbox.bottom - 0.001 or eb.right > lbox.right + 0.001 or eb.top > lbox.top + 0.001:
+            print("lefcheck: %s macro box %s does not hold the drawn extent %s" % (top, lbox, eb)); problems += 1
+        elif max(abs(lbox.left - fb.left), abs(lbox.right - fb.right), abs(lbox.bottom - fb.bottom), abs(lbox.top - fb.top)) > tol:
+            print("lefcheck: %s macro box %s differs from the layout's extent %s by more than %.2f um" % (top, lbox, fb, tol)); problems += 1
+
 print("lefcheck: %s %d pins, %d problems" % (top, npins, problems))
 sys.exit(1 if problems else 0)

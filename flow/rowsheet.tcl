@@ -5,6 +5,7 @@
 #   tclsh flow/rowsheet.tcl --report OUT.md CELL ...
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/liberty.tcl
+source $root/tcl/aims.tcl
 set kitlib $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 set L(tt) [lib::parse $root/lib/liberty/sapix_tt.lib]
 set L(ss) [lib::parse $root/lib/liberty/sapix_ss.lib]
@@ -64,6 +65,11 @@ proc tab {group libg cell out rel kind i j} {
         }
     }
     return ""
+}
+# an aimed ratio ours / kit (tests/aims.tsv), measured when both figures exist
+proc ratio {id corner ours kit} {
+    if {$ours eq "" || $kit eq "" || ![string is double -strict $ours] || ![string is double -strict $kit] || $kit == 0} return
+    aims::measure $id $corner [format %.3f [expr {double($ours) / $kit}]]
 }
 proc tv {args} { return [tab timing {*}$args] }
 proc pw {args} { return [tab internal_power {*}$args] }
@@ -212,6 +218,16 @@ at that point.
 
 | cell | kit cell | area um2 (ours / kit) | tt rise | tt fall | kit tt rise | kit tt fall | ss rise | ss fall | kit ss rise | kit ss fall | leak tt (ours/kit) | leak ss (ours/kit) | energy tt (ours/kit) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    # the counter cells against what a designer would build from kit cells
+    set comp {
+        sapix_dfrq_1 {sg13g2_dfrbp_1}
+        sapix_tfrq_1 {sg13g2_dfrbp_1}
+        sapix_rcb_1  {sg13g2_dfrbp_1}
+        sapix_scb_1  {sg13g2_dfrbp_1 sg13g2_xor2_1 sg13g2_and2_1}
+        sapix_lfsr_1 {sg13g2_dfrbp_1 sg13g2_xor2_1}
+        sapix_csb_1  {sg13g2_dfrbp_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_mux2_1}
+        sapix_hlatr_1 {sg13g2_dlhrq_1}
+    }
     foreach cell [lrange $argv 2 end] {
         set kc [kitname $cell]
         set a [lindex [arcs $L(tt) $cell] 0]
@@ -238,16 +254,20 @@ at that point.
             lappend row "[f $eo 2 1000] / [expr {$ek ne "" && $ek2 ne "" ? [f [expr {($ek+$ek2)/2.0}] 2 1000] : "-"}]"
         } else { lappend row "-" }
         puts $o "| [join $row { | }] |"
-    }
-    # the counter cells against what a designer would build from kit cells
-    set comp {
-        sapix_dfrq_1 {sg13g2_dfrbp_1}
-        sapix_tfrq_1 {sg13g2_dfrbp_1}
-        sapix_rcb_1  {sg13g2_dfrbp_1}
-        sapix_scb_1  {sg13g2_dfrbp_1 sg13g2_xor2_1 sg13g2_and2_1}
-        sapix_lfsr_1 {sg13g2_dfrbp_1 sg13g2_xor2_1}
-        sapix_csb_1  {sg13g2_dfrbp_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_mux2_1}
-        sapix_hlatr_1 {sg13g2_dlhrq_1}
+        # aims: area, delay at the index point (the worse of rise and fall), energy, leakage
+        if {$kc ne "" && ![dict exists $comp $cell]} {
+            ratio area_ratio/$cell tt [attr $L(tt) $cell area] [attr $K(tt) $kc area]
+            if {$a ne ""} {
+                set dr {}
+                foreach k {cell_rise cell_fall} {
+                    set ko [tv $K(tt) $kc $pin $rel $k 2 2]
+                    if {$ko ne ""} { lappend dr [expr {[tv $L(tt) $cell $pin $rel $k $pi $pi] / $ko}] }
+                }
+                if {[llength $dr]} { ratio delay_ratio/$cell tt [tcl::mathfunc::max {*}$dr] 1.0 }
+                if {$eo ne "" && $ek ne "" && $ek2 ne ""} { ratio energy_ratio/$cell tt $eo [expr {($ek + $ek2) / 2.0}] }
+            }
+            foreach c {tt ss} { ratio leak_ratio/$cell $c [attr $L($c) $cell cell_leakage_power] [attr $K($c) $kc cell_leakage_power] }
+        }
     }
     set seqrows {}
     foreach {cell kits} $comp {
@@ -266,6 +286,16 @@ at that point.
         lappend row "[f [lindex $su 3] 1 1000]/[f [lindex $su 4] 1 1000] ([lindex $su 0]) / [f [lindex $ksu 3] 1 1000]/[f [lindex $ksu 4] 1 1000]"
         lappend row "[f [lindex $ho 3] 1 1000]/[f [lindex $ho 4] 1 1000] / [f [lindex $kho 3] 1 1000]/[f [lindex $kho 4] 1 1000]"
         lappend row "[f [attr $L(tt) $cell cell_leakage_power] 1] / [f $kl 1]"
+        # aims: area against the composition, clock-to-Q at the index point against the
+        # kit's flip-flop (latch: HIT -> Q against GATE -> Q), leakage against the sum
+        ratio area_ratio/$cell tt [attr $L(tt) $cell area] $ka
+        set dr {}
+        foreach k {cell_rise cell_fall} {
+            set ko [tv $K(tt) [lindex $kits 0] Q $krel $k 2 2]; set oo [tv $L(tt) $cell Q $rel $k 1 1]
+            if {$ko ne "" && $oo ne ""} { lappend dr [expr {$oo / $ko}] }
+        }
+        if {[llength $dr]} { ratio delay_ratio/$cell tt [tcl::mathfunc::max {*}$dr] 1.0 }
+        ratio leak_ratio/$cell tt [attr $L(tt) $cell cell_leakage_power] $kl
         lappend seqrows "| [join $row { | }] |"
     }
     if {[llength $seqrows]} {

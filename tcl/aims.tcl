@@ -5,7 +5,7 @@ namespace eval aims {}
 
 # record one measured value: ID as in tests/aims.tsv (e.g. area_ratio/sapix_inv_1), CORNER
 # the condition it was measured at (tt, ss, "2 cores", ...), VALUE a number. Appends a line
-# to $SAPIX_MEASURES (set by make and make test) and prints it.
+# to $SAPIX_MEASURES (set by make test) and prints it on stderr (stdout may be a document).
 proc aims::measure {id corner value} {
     if {![string is double -strict $value]} { error "aims::measure $id: '$value' is not a number" }
     set line "$id\t$corner\t$value"
@@ -14,7 +14,7 @@ proc aims::measure {id corner value} {
         puts $fh $line
         close $fh
     }
-    puts "MEASURE $id $corner $value"
+    puts stderr "MEASURE $id $corner $value"
 }
 
 # the aims: a list of dicts {id figure op aim unit where}; '#' lines and the header skipped

@@ -9,10 +9,48 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lassign $argv B case
+# a damaged copy's figures are no measures of the library
+unset -nocomplain env(SAPIX_MEASURES)
 set B [file normalize $B]
 source $root/tests/common.tcl
 set cn [file rootname [file tail $case]]
 set fh [open $case]; set txt [read $fh]; close $fh
+if {[regexp -line {^measure(add|drop|set|allmet)\M} $txt]} {
+    # damage a copy of this run's measures (tcl/aims.tcl; B/measures.txt): add a measure, drop
+    # every measure of an id, or set one; then run flow/aims.tcl on it as make test and make
+    # release do (check `aims`: every measure names an aim and every make-test aim is
+    # measured; `release`: no release while the list holds a row)
+    regexp -line {^expect\s+(.*)$} $txt -> expect
+    set D $B/damage/$cn
+    file mkdir $D
+    set fh [open $B/measures.txt]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+    if {[regexp -line {^measureallmet\s*$} $txt]} {
+        # start instead from one measure per aim that meets it exactly (* in an id -> x)
+        source tcl/aims.tcl
+        set lines [lmap a [aims::read tests/aims.tsv] {format "%s\tx\t%s" [string map {* x} [dict get $a id]] [dict get $a aim]}]
+    }
+    foreach op [split $txt \n] {
+        if {[regexp {^measureadd\s+(\S+)\s+(\S+)\s+(\S+)} $op -> id co v]} { lappend lines "$id\t$co\t$v" }
+        if {[regexp {^measuredrop\s+(\S+)} $op -> id]} { set lines [lsearch -all -inline -not -glob $lines "$id\t*"] }
+        if {[regexp {^measureset\s+(\S+)\s+(\S+)\s+(\S+)} $op -> id co v]} {
+            set lines [lsearch -all -inline -not -glob $lines "$id\t$co\t*"]; lappend lines "$id\t$co\t$v"
+        }
+    }
+    set fh [open $D/measures.txt w]; puts $fh [join $lines \n]; close $fh
+    set caught {} ; set missed {}
+    foreach chk $expect {
+        switch -- $chk {
+            aims    { set r [sh tclsh flow/aims.tcl tests/aims.tsv $D/measures.txt $D/notmet.txt] }
+            release { set r [sh tclsh flow/aims.tcl --release tests/aims.tsv $D/measures.txt $D/notmet.txt] }
+            default { set r [list 0 "unknown check $chk" 2] }
+        }
+        set want [expr {[regexp -line {^neutral\s*$} $txt] ? 0 : 1}]
+        if {[lindex $r 2] == $want} { lappend caught $chk } else { lappend missed "$chk ([lindex [split [lindex $r 1] \n] end])" }
+    }
+    if {[regexp -line {^neutral\s*$} $txt]} { puts "damage $cn (neutral) passes: $caught" } else { puts "damage $cn caught by: $caught" }
+    if {[llength $missed]} { puts "missed by: $missed" }
+    exit [expr {[llength $missed] == 0 && [llength $caught] > 0 ? 0 : 1}]
+}
 regexp -line {^block\s+(\S+)} $txt -> c
 regexp -line {^expect\s+(.*)$} $txt -> expect
 set D $B/damage/$cn
@@ -60,6 +98,13 @@ if {[regexp -line {^libscale\s+(\S+)\s+(\S+)} $txt -> kind fac]} {
         lappend outl $line
     }
     set fh [open $lef w]; puts -nonewline $fh [join $outl \n]; close $fh
+    file copy -force [dir $c]/$n.gds $gds
+} elseif {[regexp -line {^lefsize\s+(\S+)} $txt -> dw]} {
+    # damage the LEF: the macro's SIZE DW wider (negative: narrower)
+    set fh [open [dir $c]/$n.lef]; set l [read $fh]; close $fh
+    if {![regexp {SIZE\s+(\S+)\s+BY} $l m w]} { puts "damage $cn: no SIZE in the LEF"; exit 2 }
+    regsub {SIZE\s+\S+\s+BY} $l [format "SIZE %.3f BY" [expr {$w + $dw}]] l
+    set fh [open $lef w]; puts -nonewline $fh $l; close $fh
     file copy -force [dir $c]/$n.gds $gds
 } else {
     file copy -force [dir $c]/$n.lef $lef

@@ -17,6 +17,8 @@ file delete -force $B
 file mkdir $B
 # every parallel job's wall time (tests/common.tcl pool)
 set env(SAPIX_POOL_LOG) $B/job-times.txt
+# every aimed figure a step measures (tcl/aims.tcl, tests/aims.tsv)
+set env(SAPIX_MEASURES) $B/measures.txt
 set npass 0 ; set nfail 0 ; set failed {}
 set stages {} ; set t0 [clock milliseconds]
 source $root/tests/common.tcl
@@ -89,7 +91,7 @@ if {[llength $rows]} {
     lappend jobs [list "xor against every kit cell (Activ, GatPoly, Metal1): none equal" [list klayout -zz -r flow/xorkit.py -rd cells=[join $gl { }]]]
 }
 foreach c $cells {
-    lappend jobs [list "lef pins on layout $c" [list klayout -zz -r flow/lefcheck.py -rd lef=[dir $c]/[nm $c].lef -rd gds=[dir $c]/[nm $c].gds -rd top=[nm $c]]]
+    lappend jobs [list "lef pins and macro box on layout $c" [list klayout -zz -r flow/lefcheck.py -rd lef=[dir $c]/[nm $c].lef -rd gds=[dir $c]/[nm $c].gds -rd top=[nm $c]]]
 }
 set r [checks $jobs drcall]
 lassign [dict get $r drcall] ok out
@@ -143,6 +145,8 @@ foreach j $plain {
     lassign [dict get $r [lindex $j 0]] ok out
     result $ok [lindex $j 0] [lindex [split $out \n] end]
 }
+# the link blocks' aimed figures, from their benches' results
+check "link-block figures measured (flow/measures.tcl)" tclsh flow/measures.tcl $B/link
 
 puts "-- liberty"
 # the arc re-simulations run in the damage stage's pool
@@ -157,6 +161,10 @@ foreach corner $corners {
     result [lindex [sh cmp -s $new lib/liberty/sapix_$corner.lib] 0] "liberty committed == regenerated $corner"
     lassign [sh sh -c "echo 'read_liberty $new' | sta -no_init -exit 2>&1"] ok out
     result [expr {$ok && ![regexp -nocase {warning|error} $out]}] "opensta reads sapix_$corner.lib with no warning" [lindex [split $out \n] 0]
+    if {$corner eq "tt"} {
+        # the row-vs-kit report from the Liberty (its ratios are aims: tests/aims.tsv)
+        check "row-vs-kit report written, ratios measured" tclsh flow/rowsheet.tcl --report $B/row-vs-kit.md {*}[lmap c $rows {nm $c}]
+    }
     lappend arcjobs [list "arc re-simulation within 10 % of the table ($corner, one arc per cell)" [list tclsh flow/arccheck.tcl lib/liberty/sapix_$corner.lib $corner {*}$specs]]
 }
 # method validation on the kit's own inv_1 (a report: the aim is 3 %, see docs/char-validation.md)
@@ -259,6 +267,22 @@ puts "\nstage times (s):"
 set tot 0
 foreach s $stages { puts [format "  %-8s %7.1f" {*}$s]; set tot [expr {$tot + [lindex $s 1]}] }
 puts [format "  %-8s %7.1f" total $tot]
+# the run's own time is an aim on 2 cores (tests/aims.tsv): measured only on 2
+source $root/tcl/aims.tcl
+if {$env(SAPIX_JOBS) == 2} { aims::measure time_make_test "2 cores" [format %.0f $tot] }
+# the list of figures not yet met, from this run's measures (and make's, when make ran here)
+set mf $B/measures.txt
+if {[file exists $root/build/make-measures.txt]} {
+    set fh [open $root/build/make-measures.txt]; set mm [read $fh]; close $fh
+    set fh [open $B/measures-all.txt w]; puts -nonewline $fh $mm
+    if {[file exists $mf]} { set f2 [open $mf]; puts -nonewline $fh [read $f2]; close $f2 }
+    close $fh
+    set mf $B/measures-all.txt
+}
+puts ""
+lassign [sh tclsh flow/aims.tcl tests/aims.tsv $mf $B/not-met.txt] ok out
+puts $out
+result $ok "aims: every measure names an aim, every aim of make test measured" [lindex [split $out \n] end]
 if {[llength $failed]} { puts "failed: [join $failed {; }]" }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -60,6 +60,29 @@ Python with klayout/docopt for the kit's `run_drc.py`/`run_lvs.py`), installs kl
 into `.venv` (Python 3.12), and stops with a message naming whatever is missing.
 `.ci/run` runs `make test`.
 
+## The list of figures not yet met (`tests/aims.tsv`)
+Every aim of the library that is not a sign-off check (a ratio to the kit, a speed, an
+accuracy, a run time) is a row of `tests/aims.tsv`: figure, aim, and the step that measures it.
+Those steps record what they measured with `aims::measure ID CORNER VALUE` (`tcl/aims.tcl`;
+`make test` collects them in `build/test/measures.txt`): the row-vs-kit ratios from
+`flow/rowsheet.tcl --report`, the characteriser's accuracy on kit cells from
+`flow/charcheck.tcl`, the link blocks' figures from their benches through `flow/measures.tcl`,
+and the run times. At its end `make test` prints, before the closing `N passed, N failed` line,
+the list of figures not yet met (`flow/aims.tcl`: figure, aim, measured value, corner; also in
+`build/test/not-met.txt`, which `.ci/run` prints again). A measure that names no aim, or an aim
+of make test that the run did not measure, fails make test (planted faults
+`aims_measure_without_aim`, `aims_unmeasured`). Sign-off checks (DRC, LVS, logic, equal views,
+planted faults) are never aims: they pass or make test fails.
+
+`make release VERSION=x.y` rebuilds everything (`make`), runs `make test`, and refuses with the
+list while it holds a row (`flow/aims.tcl --release`; planted fault `aims_release_refused` and its
+neutral twin `neutral_aims_all_met`); otherwise it writes `docs/release-x.y.md` (cells, views and
+corners, every measured figure) and tags `vx.y`. No release has been cut: the list is not empty.
+
+`make` runs independent cells and steps side by side (`make -j` with one job a core, set in the
+Makefile), times every step (`flow/timed.tcl`, `build/make-times.txt`) and ends with the stage
+table and its wall time; from an empty `build/` on 2 cores that wall time is the aim `time_make`.
+
 ## Where things are
 | path | what |
 |---|---|
@@ -100,7 +123,11 @@ byte for byte with the committed Liberty; OpenSTA reading both Liberty files wit
 one arc per cell re-simulated within 10 % of its table; the row LEF library equal to the
 committed one; the originality XOR (Activ, GatPoly, Metal1) against every kit cell; a block
 using every row cell synthesised, placed and routed (zero detailed-route violations), its
-merged GDS through kit DRC and LVS, and OpenSTA at tt and ss.
+merged GDS through kit DRC and LVS, and OpenSTA at tt and ss. The LEF check also compares
+each macro's box (ORIGIN, SIZE) with the layout: a row cell's box must be the template
+boundary drawn by its rails, a link block's must hold every drawn conductor and device shape
+and lie within 0.24 um of the layout's extent (planted faults `inv1_lef_size_wide`,
+`vref_lef_size_narrow`).
 Then the damage suite: each `tests/cases/*.damage` damages a copy
 (`flow/damage.py`: cut, add, unlabel, swap labels; or a moved LEF pin) and every check it
 names must return a failing verdict (exit 1, not a broken run). Every check has such a case.
