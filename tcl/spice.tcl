@@ -45,14 +45,20 @@ proc sp::flatten {file subckt {prefix ""}} {
 
 # The kit's .spiceinit (OSDI models, search path) plus one thread per ngspice run: its
 # OpenMP model evaluation thrashed when several runs shared two cores.
+# Written to a temporary file and renamed into place: an ngspice run already starting in DIR
+# reads the old file or the new one, never a truncated one (a bench that wrote .spiceinit again
+# for its second parallel run once left the first without its library path: "Could not find
+# library file cornerMOShv.lib").
 proc sp::spiceinit {dir} {
     set kit $::env(PDK_ROOT)/ihp-sg13g2
     set fh [open $kit/libs.tech/ngspice/.spiceinit]; set t [read $fh]; close $fh
-    set fh [open $dir/.spiceinit w]
+    set tmp $dir/.spiceinit.[pid].[clock microseconds]
+    set fh [open $tmp w]
     puts $fh $t
     puts $fh "* SAPIX: runs go in parallel, each on one thread
 set num_threads=1"
     close $fh
+    file rename -force $tmp $dir/.spiceinit
 }
 
 # Run ngspice in batch in DIR on DECK (file name), with sp::spiceinit.
