@@ -11,7 +11,7 @@ export OMP_NUM_THREADS = 1
 
 # make runs independent cells and steps side by side (one job a core, at least 2); each step's
 # time goes to build/make-times.txt (flow/timed.tcl) and `make` ends with the stage table
-NPROC := $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -lt 2 ] && n=2; echo $$n)
+NPROC := $(shell n=$$(env -u OMP_NUM_THREADS nproc 2>/dev/null || echo 2); [ $$n -lt 2 ] && n=2; echo $$n)
 MAKEFLAGS += -j$(NPROC)
 export SAPIX_MAKE_JOBS := $(NPROC)
 export SAPIX_MAKE_T0 := $(shell date +%s)

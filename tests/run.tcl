@@ -6,11 +6,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set B [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : "$root/build/test"}]
-# ngspice jobs of the characteriser: the cores this run may use (nproc honours taskset), at
-# least 2; the results do not depend on it (every deck runs on its own)
+# ngspice jobs of the characteriser: the cores this run may use (nproc honours taskset; the
+# OMP_NUM_THREADS=1 that make exports for ngspice would make it say 1), at least 2; the
+# results do not depend on it (every deck runs on its own)
 if {![info exists env(SAPIX_JOBS)]} {
     set np 2
-    catch {set np [string trim [exec nproc]]}
+    catch {set np [string trim [exec env -u OMP_NUM_THREADS nproc]]}
     set env(SAPIX_JOBS) [expr {max(2, $np)}]
 }
 file delete -force $B
