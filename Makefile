@@ -19,7 +19,7 @@ ROWPEX = $(foreach c,$(ROW),cells/row/$(c):$(B)/row/$(c)/pex.spice)
 
 .PHONY: all tools cells rowlib pnr column test clean
 .SECONDARY:
-all: tools cells rowlib docs/link-budget.md pnr column plots
+all: tools cells rowlib symbols docs/link-budget.md pnr column plots
 
 tools:
 	@sh flow/tools.sh
@@ -67,9 +67,15 @@ lib/liberty/sapix_%.lib: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(
 	@mkdir -p lib/liberty
 	tclsh flow/char.tcl $* $@ $(ROWPEX)
 
-lib/verilog/sapix.v: lib/liberty/sapix_tt.lib $(foreach c,$(ROW),cells/row/$(c)/$(c).char) flow/verilog.tcl
+lib/verilog/sapix.v: lib/liberty/sapix_tt.lib $(foreach c,$(ROW),cells/row/$(c)/$(c).char) flow/verilog.tcl tcl/tchecks.tcl
 	@mkdir -p lib/verilog
 	tclsh flow/verilog.tcl $@ lib/liberty/sapix_tt.lib
+
+# xschem symbols from the schematics' pins (committed; make test compares them)
+.PHONY: symbols
+symbols: $(foreach c,$(ROW),cells/row/$(c)/$(c).sym) $(foreach c,$(LINK),cells/link/$(c)/$(c).sym)
+cells/%.sym: cells/%.sch flow/symbol.tcl
+	tclsh flow/symbol.tcl $(patsubst %/,%,$(dir $@))
 
 # supply noise of every row cell (flow/noise.tcl, extracted netlists, tt): a report, no pass mark
 docs/supply-noise.md: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(c)/$(c).char) flow/noise.tcl

@@ -38,8 +38,9 @@ if {[info exists ::env(SX_DEVS)] && [string match */row/* $celldir]} {
     run $out/lefvias.log klayout -zz -r $root/flow/lefvias.py -rd gds=$out/$name.gds -rd top=$name -rd lef=$out/$name.lef
 }
 set xrc $kit/libs.tech/xschem/xschemrc
-# the row cells' gate symbols (cells/row/gates) are found as gates/<sym> from cells/row
-set xpath "append XSCHEM_LIBRARY_PATH :$root/cells/row"
+# the SAPIX symbols (cells/row/<cell>/<cell>.sym, cells/link/<block>/<block>.sym, the gates
+# cells/row/gates) are row/... and link/... under cells: the one line the README gives users
+set xpath "append XSCHEM_LIBRARY_PATH :$root/cells"
 run $out/xschem_cdl.log xschem -n -s -q -x -r --rcfile $xrc --tcl "$xpath; set lvs_netlist 1; set top_is_subckt 1" \
     -o $out -N $name.cdl $celldir/$name.sch
 run $out/xschem_spice.log xschem -n -s -q -x -r --rcfile $xrc --tcl "$xpath; set top_is_subckt 1" \

@@ -21,7 +21,40 @@ set n [nm $c]
 set gds $D/$n.gds
 set lef $D/$n.lef
 set dlib ""
-if {[regexp -line {^libscale\s+(\S+)\s+(\S+)} $txt -> kind fac]} {
+# the Verilog models the checks read (a damaged copy for vdrop/vsub)
+set dv lib/verilog/sapix.v
+if {[regexp -line {^vdrop\s+(.+)$} $txt -> re] || [regexp -line {^vsub\s+(.+?)\s+=>\s+(.+)$} $txt -> vfrom vto]} {
+    # damage a copy of the committed Verilog: drop every line matching RE (vdrop) or
+    # replace the text FROM by TO (vsub FROM => TO)
+    set dv $D/sapix.v
+    set fh [open lib/verilog/sapix.v]; set l [read $fh]; close $fh
+    if {[info exists re]} {
+        set outl [lsearch -all -inline -not -regexp [split $l \n] $re]
+        set n0 [expr {[llength [split $l \n]] - [llength $outl]}]
+        set l [join $outl \n]
+    } else {
+        set n0 [expr {[string first $vfrom $l] >= 0}]
+        set l [string map [list $vfrom $vto] $l]
+    }
+    if {$n0 == 0} { puts "damage $cn: the Verilog damage changed nothing"; exit 2 }
+    set fh [open $dv w]; puts -nonewline $fh $l; close $fh
+    file copy -force [dir $c]/$n.gds $gds
+    file copy -force [dir $c]/$n.lef $lef
+} elseif {[regexp -line {^symswap\s+(\S+)\s+(\S+)} $txt -> sp1 sp2]} {
+    # a copy of the symbols and schematics (cells/) with two pins of the cell's symbol
+    # swapped (each pin's name where the other's was)
+    foreach f [glob cells/*/*/*.sym cells/*/*/*.sch] {
+        file mkdir $D/[file dirname $f]
+        file copy -force $f $D/$f
+    }
+    set sym $D/cells/$c/$n.sym
+    set fh [open $sym]; set t [read $fh]; close $fh
+    set t2 [string map [list "name=$sp1 " "name=$sp2 " "name=$sp2 " "name=$sp1 " "{$sp1}" "{$sp2}" "{$sp2}" "{$sp1}"] $t]
+    if {$t2 eq $t} { puts "damage $cn: no pins $sp1/$sp2 in $n.sym"; exit 2 }
+    set fh [open $sym w]; puts -nonewline $fh $t2; close $fh
+    file copy -force [dir $c]/$n.gds $gds
+    file copy -force [dir $c]/$n.lef $lef
+} elseif {[regexp -line {^libscale\s+(\S+)\s+(\S+)} $txt -> kind fac]} {
     # damage a copy of the committed typical Liberty: scale one cell's KIND tables
     set dlib $D/sapix_tt.lib
     set fh [open lib/liberty/sapix_tt.lib]; set l [read $fh]; close $fh
@@ -101,11 +134,17 @@ foreach chk $expect {
         ring    { set r [sh klayout -zz -r flow/ringcheck.py -rd gds=$gds -rd top=$n] }
         xor     { set r [sh klayout -zz -r flow/xorkit.py -rd cells=$gds] }
         logic   { set r [sh tclsh flow/pex.tcl $gds $n $D/pexl $D/${n}_l.spice]
-                  if {[lindex $r 0]} { set r [sh tclsh flow/logic.tcl cells/$c $D/${n}_l.spice lib/verilog/sapix.v $D/logic] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }
+                  if {[lindex $r 0]} { set r [sh tclsh flow/logic.tcl cells/$c $D/${n}_l.spice $dv $D/logic] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }
         arc     { set r [sh tclsh flow/arccheck.tcl $dlib tt cells/$c:[dir $c]/${n}_pex.spice] }
         libcmp  { set r [sh cmp -s $dlib $B/lib/sapix_tt.lib] }
         sta     { lassign [sh sh -c "echo 'read_liberty $dlib' | sta -no_init -exit 2>&1"] ok out
                   set r [list [expr {$ok && ![regexp -nocase {warning|error} $out]}] $out [expr {($ok && ![regexp -nocase {warning|error} $out]) ? 0 : 1}]] }
+        symnet  { set r [sh tclsh flow/symcheck.tcl [expr {[file isdir $D/cells] ? "$D/cells" : "cells"}] tests/cases/symbols_tb.sch $D/symcheck] }
+        symcmp  { set r [sh tclsh flow/symbol.tcl cells/$c $D/${n}_regen.sym]
+                  if {[lindex $r 0]} { set r [sh cmp -s [expr {[file isdir $D/cells] ? "$D/cells" : "cells"}]/$c/$n.sym $D/${n}_regen.sym] } else { set r [list 0 "symbol.tcl: [lindex $r 1]" 2] } }
+        vtiming { set r [sh tclsh flow/vtiming.tcl $dv lib/liberty/sapix_tt.lib $D/vtiming] }
+        vcmp    { set r [sh tclsh flow/verilog.tcl $D/sapix_regen.v lib/liberty/sapix_tt.lib]
+                  if {[lindex $r 0]} { set r [sh cmp -s $dv $D/sapix_regen.v] } else { set r [list 0 "verilog.tcl: [lindex $r 1]" 2] } }
         default { set r [list 0 "unknown check $chk" 2] }
     }
     # caught = the check ran and gave a failing verdict (exit 1), not a broken run; in a

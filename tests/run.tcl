@@ -124,6 +124,9 @@ if {[llength $rows]} {
     lappend jobs [list kitinv [list env SAPIX_CHAR_DIR=$B/char_kit tclsh flow/char.tcl tt $B/lib/kit_inv_tt.lib tests/cases/sg13g2_inv_1:tests/fixtures/sg13g2_inv_1/sg13g2_inv_1.spice]]
 }
 lappend jobs [list demo [list sh demo/column/run.sh]]
+# the Verilog models' timing checks (a short clock pulse, a setup violation) and an OpenSTA
+# SDF annotated in Icarus (flow/vtiming.tcl)
+lappend jobs [list vtiming [list tclsh flow/vtiming.tcl lib/verilog/sapix.v lib/liberty/sapix_tt.lib $B/vtiming]]
 # plain checks: reported by name after the pool
 set plain {}
 foreach c $cells {
@@ -194,6 +197,11 @@ if {[dict exists $r pnr]} {
     result [expr {$ndff >= 4}] "yosys dfflibmap maps the block's register onto sapix_dfrq_1 ($ndff instances)"
 }
 
+puts "-- verilog"
+lassign [dict get $r vtiming] ok out
+puts [join [lsearch -all -inline -regexp [split $out \n] {^(ok|FAIL|limits)}] \n]
+result $ok "verilog timing checks raise the notifier (short clock pulse, setup), OpenSTA SDF annotated in Icarus" [lindex [split $out \n] end]
+
 puts "-- demo"
 # the demonstrator column (issue 7): RTL and gate-level sims of the readout, planted faults
 lassign [dict get $r demo] ok out
@@ -232,6 +240,22 @@ if {[llength $rows]} {
     if {[check "row library lef written" tclsh flow/leflib.tcl $B/sapix_row.lef {*}$ll]} {
         result [lindex [sh cmp -s $B/sapix_row.lef lib/lef/sapix_row.lef] 0] "lef committed == regenerated sapix_row.lef"
     }
+}
+
+# xschem symbols: each generated from its schematic's pins (flow/symbol.tcl) equal to the
+# committed one; a schematic placing several symbols netlisted with the kit's xschemrc and
+# the README's one XSCHEM_LIBRARY_PATH line, every pin on its net (flow/symcheck.tcl)
+file mkdir $B/sym
+foreach c $cells {
+    set ok [expr {[file exists cells/$c/[nm $c].sym] && [lindex [sh tclsh flow/symbol.tcl cells/$c $B/sym/[nm $c].sym] 0]
+                  && [lindex [sh cmp -s $B/sym/[nm $c].sym cells/$c/[nm $c].sym] 0]}]
+    result $ok "xschem symbol committed == generated from the schematic $c"
+}
+check "xschem symbols placed in a schematic netlist with every pin on its net (tests/cases/symbols_tb.sch)" tclsh flow/symcheck.tcl cells tests/cases/symbols_tb.sch $B/symcheck
+
+# the Verilog models regenerated from the committed typical Liberty (flow/verilog.tcl)
+if {[check "verilog models written" tclsh flow/verilog.tcl $B/sapix.v lib/liberty/sapix_tt.lib]} {
+    result [lindex [sh cmp -s $B/sapix.v lib/verilog/sapix.v] 0] "verilog committed == regenerated sapix.v"
 }
 
 # ---- one arc per cell re-simulated against the committed tables, beside the damage suite:

@@ -5,19 +5,19 @@ V {}
 S {}
 E {}
 T {sapix_hlatr_1: hit latch, HB = NAND(HIT,RN), Q = NAND(HB,QB), QB = NAND(Q,RN); RN low clears (dominates)} -100 -400 0 0 0.3 0.3 {}
-C {gates/sapix_g_nand2.sym} 0 0 0 0 {name=XH1}
+C {row/gates/sapix_g_nand2.sym} 0 0 0 0 {name=XH1}
 C {lab_pin.sym} -60 -100 0 0 {name=l1 sig_type=std_logic lab=HIT}
 C {lab_pin.sym} -60 -80 0 0 {name=l2 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 60 -60 0 1 {name=l3 sig_type=std_logic lab=HB}
 C {lab_pin.sym} -60 -40 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -60 -20 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 300 0 0 0 {name=XH2}
+C {row/gates/sapix_g_nand2.sym} 300 0 0 0 {name=XH2}
 C {lab_pin.sym} 240 -100 0 0 {name=l6 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 240 -80 0 0 {name=l7 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 360 -60 0 1 {name=l8 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 240 -40 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 -20 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 600 0 0 0 {name=XH3}
+C {row/gates/sapix_g_nand2.sym} 600 0 0 0 {name=XH3}
 C {lab_pin.sym} 540 -100 0 0 {name=l11 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 540 -80 0 0 {name=l12 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 660 -60 0 1 {name=l13 sig_type=std_logic lab=QB}

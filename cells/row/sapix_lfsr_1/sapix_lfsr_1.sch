@@ -5,65 +5,65 @@ V {}
 S {}
 E {}
 T {sapix_lfsr_1: LFSR bit = six-NAND D flip-flop (clear RN) with D = A^B (four NAND2) (inputs listed A = next to VSS)} -100 -400 0 0 0.3 0.3 {}
-C {gates/sapix_g_nand3.sym} 0 0 0 0 {name=XG2}
+C {row/gates/sapix_g_nand3.sym} 0 0 0 0 {name=XG2}
 C {lab_pin.sym} -60 -120 0 0 {name=l1 sig_type=std_logic lab=NA}
 C {lab_pin.sym} -60 -100 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -60 -80 0 0 {name=l3 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 60 -60 0 1 {name=l4 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -60 -40 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -60 -20 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 300 0 0 0 {name=XG1}
+C {row/gates/sapix_g_nand2.sym} 300 0 0 0 {name=XG1}
 C {lab_pin.sym} 240 -100 0 0 {name=l7 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 240 -80 0 0 {name=l8 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 360 -60 0 1 {name=l9 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 240 -40 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 -20 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand3.sym} 600 0 0 0 {name=XG3}
+C {row/gates/sapix_g_nand3.sym} 600 0 0 0 {name=XG3}
 C {lab_pin.sym} 540 -120 0 0 {name=l12 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 540 -100 0 0 {name=l13 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 540 -80 0 0 {name=l14 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 660 -60 0 1 {name=l15 sig_type=std_logic lab=C}
 C {lab_pin.sym} 540 -40 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 -20 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand3.sym} 0 300 0 0 {name=XG4}
+C {row/gates/sapix_g_nand3.sym} 0 300 0 0 {name=XG4}
 C {lab_pin.sym} -60 180 0 0 {name=l18 sig_type=std_logic lab=D}
 C {lab_pin.sym} -60 200 0 0 {name=l19 sig_type=std_logic lab=C}
 C {lab_pin.sym} -60 220 0 0 {name=l20 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 60 240 0 1 {name=l21 sig_type=std_logic lab=D4}
 C {lab_pin.sym} -60 260 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -60 280 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand3.sym} 300 300 0 0 {name=XG6}
+C {row/gates/sapix_g_nand3.sym} 300 300 0 0 {name=XG6}
 C {lab_pin.sym} 240 180 0 0 {name=l24 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 240 200 0 0 {name=l25 sig_type=std_logic lab=C}
 C {lab_pin.sym} 240 220 0 0 {name=l26 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 360 240 0 1 {name=l27 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 240 260 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 280 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 600 300 0 0 {name=XG5}
+C {row/gates/sapix_g_nand2.sym} 600 300 0 0 {name=XG5}
 C {lab_pin.sym} 540 200 0 0 {name=l30 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 540 220 0 0 {name=l31 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 660 240 0 1 {name=l32 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 540 260 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 280 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 0 600 0 0 {name=XG10}
+C {row/gates/sapix_g_nand2.sym} 0 600 0 0 {name=XG10}
 C {lab_pin.sym} -60 500 0 0 {name=l35 sig_type=std_logic lab=XQ}
 C {lab_pin.sym} -60 520 0 0 {name=l36 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 60 540 0 1 {name=l37 sig_type=std_logic lab=D}
 C {lab_pin.sym} -60 560 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -60 580 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 300 600 0 0 {name=XG8}
+C {row/gates/sapix_g_nand2.sym} 300 600 0 0 {name=XG8}
 C {lab_pin.sym} 240 500 0 0 {name=l40 sig_type=std_logic lab=A}
 C {lab_pin.sym} 240 520 0 0 {name=l41 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 360 540 0 1 {name=l42 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 240 560 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 580 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 600 600 0 0 {name=XG9}
+C {row/gates/sapix_g_nand2.sym} 600 600 0 0 {name=XG9}
 C {lab_pin.sym} 540 500 0 0 {name=l45 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 540 520 0 0 {name=l46 sig_type=std_logic lab=B}
 C {lab_pin.sym} 660 540 0 1 {name=l47 sig_type=std_logic lab=XQ}
 C {lab_pin.sym} 540 560 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 580 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {gates/sapix_g_nand2.sym} 900 600 0 0 {name=XG7}
+C {row/gates/sapix_g_nand2.sym} 900 600 0 0 {name=XG7}
 C {lab_pin.sym} 840 500 0 0 {name=l50 sig_type=std_logic lab=B}
 C {lab_pin.sym} 840 520 0 0 {name=l51 sig_type=std_logic lab=A}
 C {lab_pin.sym} 960 540 0 1 {name=l52 sig_type=std_logic lab=XN}

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+L 7 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=A dir=in}
+T {A} -55 -16 0 0 0.2 0.2 {}
+L 7 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=B dir=in}
+T {B} -55 4 0 0 0.2 0.2 {}
+L 7 80 -10 60 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=SUM dir=out}
+T {SUM} 55 -16 0 1 0.2 0.2 {}
+L 7 80 10 60 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=COUT dir=out}
+T {COUT} 55 4 0 1 0.2 0.2 {}
+L 7 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+T {VDD} -10 -38 0 0 0.2 0.2 {}
+L 7 0 60 0 40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {VSS} -10 26 0 0 0.2 0.2 {}
+T {@symname} -60 -80 0 0 0.25 0.25 {}
+T {@name} 65 -60 0 0 0.2 0.2 {}
