@@ -41,8 +41,14 @@ lib/lef/%.lef: $(B)/link/%/built
 	@mkdir -p lib/lef
 	cp $(B)/link/$*/$*.lef $@
 
-docs/datasheets/%.md: $(B)/link/%/bench/results.txt flow/datasheet.tcl
-	tclsh flow/datasheet.tcl $* $(B)/link/$* $@
+docs/datasheets/%.md: $(B)/link/%/bench/results.txt flow/datasheet.tcl $(B)/datasheets/%/layout.png
+	tclsh flow/datasheet.tcl $* $(B)/link/$* $@ $(B)/datasheets/$*
+
+# datasheet pictures (build folder only): layout PNG and schematic SVG of every cell
+$(foreach c,$(LINK),$(B)/datasheets/$(c)/layout.png): $(B)/datasheets/%/layout.png: $(B)/link/%/built flow/pictures.tcl flow/pnr/render.py
+	tclsh flow/pictures.tcl cells/link/$* $(B)/link/$*/$*.gds $(B)/datasheets/$*
+$(foreach c,$(ROW),$(B)/datasheets/$(c)/layout.png): $(B)/datasheets/%/layout.png: $(B)/row/%/built flow/pictures.tcl flow/pnr/render.py
+	tclsh flow/pictures.tcl cells/row/$* $(B)/row/$*/$*.gds $(B)/datasheets/$*
 
 docs/link-budget.md: $(foreach c,$(LINK),$(B)/link/$(c)/bench/results.txt) flow/budget.tcl flow/budget_doc.tcl
 	tclsh flow/budget.tcl doc $(B)/budget $@ $(B)/link/vref/bench/results.txt $(B)/link/loadctl/bench/results.txt \
@@ -73,16 +79,17 @@ lib/verilog/sapix.v: lib/liberty/sapix_tt.lib $(foreach c,$(ROW),cells/row/$(c)/
 
 # xschem symbols from the schematics' pins (committed; make test compares them)
 .PHONY: symbols
-symbols: $(foreach c,$(ROW),cells/row/$(c)/$(c).sym) $(foreach c,$(LINK),cells/link/$(c)/$(c).sym)
-cells/%.sym: cells/%.sch flow/symbol.tcl
+SYMS  := $(foreach c,$(ROW),cells/row/$(c)/$(c).sym) $(foreach c,$(LINK),cells/link/$(c)/$(c).sym)
+symbols: $(SYMS)
+$(SYMS): %.sym: %.sch flow/symbol.tcl
 	tclsh flow/symbol.tcl $(patsubst %/,%,$(dir $@))
 
 # supply noise of every row cell (flow/noise.tcl, extracted netlists, tt): a report, no pass mark
 docs/supply-noise.md: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(c)/$(c).char) flow/noise.tcl
 	tclsh flow/noise.tcl $@ $(ROWPEX)
 
-docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl docs/supply-noise.md
-	tclsh flow/rowsheet.tcl sapix_$* $@
+docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib flow/rowsheet.tcl tcl/png.tcl docs/supply-noise.md $(B)/datasheets/sapix_%/layout.png
+	tclsh flow/rowsheet.tcl sapix_$* $@ $(B)/datasheets/sapix_$*
 
 docs/row-vs-kit.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl
 	tclsh flow/rowsheet.tcl --report $@ $(ROW)

@@ -1,7 +1,12 @@
 #!/usr/bin/env tclsh
 # Write a link block's datasheet from its bench results (extracted netlist, tt and ss).
-#   usage: tclsh flow/datasheet.tcl BLOCK BUILDDIR OUT.md
-lassign $argv block bdir out
+# With PICDIR (build/datasheets/BLOCK, written by make, never committed) it ends with the
+# block's logic function (its Verilog model cells/link/BLOCK/BLOCK.v run in Icarus over
+# every input state, when there is one) and links the layout and schematic pictures that
+# flow/pictures.tcl renders there.
+#   usage: tclsh flow/datasheet.tcl BLOCK BUILDDIR OUT.md [PICDIR]
+set root [file dirname [file dirname [file normalize [info script]]]]
+lassign $argv block bdir out picdir
 set fh [open $bdir/bench/results.txt]; set lines [split [read $fh] \n]; close $fh
 set pf [open $bdir/pex.spice]; set pex [read $pf]; close $pf
 set ncap [regexp -all -line {^C} $pex]
@@ -444,6 +449,38 @@ The paper's plain CML driver took 125 mW at 5 V (its UOD1 75 mW) for a 0.8 V swi
 same double termination. Ours: the on-chip and supply power columns above, at VDD 2.5 V and
 VT 2.0..3.0 V."
 }
+}
+# the logic function from the block's Verilog model: every input state in Icarus
+set vm $root/cells/link/$block/$block.v
+if {[file exists $vm]} {
+    set fh [open $vm]; set vt [read $fh]; close $fh
+    set ins {}; set outs {}
+    foreach {- d names} [regexp -all -inline -line {^\s*(input|output)\s+([^;]+);} $vt] {
+        foreach n [split $names ,] { lappend [expr {$d eq "input" ? "ins" : "outs"}] [string trim $n] }
+    }
+    set tb [open $bdir/truth_tb.v w]
+    puts $tb "module truth_tb;\n  reg \[[expr {[llength $ins]-1}]:0\] v;\n  wire [join $outs {, }];"
+    set conn {}
+    set k [expr {[llength $ins]-1}]
+    foreach i $ins { lappend conn ".$i\(v\[$k\])"; incr k -1 }
+    foreach x $outs { lappend conn ".$x\($x\)" }
+    puts $tb "  $block dut ([join $conn {, }]);"
+    puts $tb "  integer k;\n  initial for (k = 0; k < [expr {1 << [llength $ins]}]; k = k + 1) begin v = k; #1 \$display(\"T %b [string repeat %b [llength $outs]]\", v, [join $outs {, }]); end\nendmodule"
+    close $tb
+    exec iverilog -o $bdir/truth_tb.vvp $bdir/truth_tb.v $vm
+    puts $o "\n## Logic function\nFrom \`cells/link/$block/$block.v\`, the logic model the bench checks the extracted netlist\nagainst, run in Icarus over every input state[expr {[llength $ins] > 1 ? " (for a differential input pair, the rows with both inputs equal are the model's convention, not a defined input)" : ""}].\n"
+    puts $o "| [join [concat $ins $outs] { | }] |\n|[string repeat ---| [llength [concat $ins $outs]]]"
+    foreach l [split [exec vvp -n $bdir/truth_tb.vvp] \n] {
+        if {[regexp {^T (\S+) (\S+)} $l -> iv ov]} { puts $o "| [join [split $iv$ov ""] { | }] |" }
+    }
+}
+if {$picdir ne ""} {
+    set prel [string map [list $root/ ""] [file normalize $picdir]]
+    puts $o "\n## Layout and schematic\nRendered by \`make\` into \`$prel/\` (build folder, not committed: run \`make\` to see them).\n"
+    puts $o "!\[layout of $block\](../../$prel/layout.png)\n\n!\[schematic of $block\](../../$prel/schematic.svg)"
+    if {[file isdir $root/build/link/$block/plots] || $block in {cml uod1 uib}} {
+        puts $o "\nEye and Fmax plots of the bench: \`make plots\` renders them into \`build/link/$block/plots/\`."
+    }
 }
 close $o
 puts "datasheet $out"

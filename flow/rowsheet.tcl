@@ -1,15 +1,22 @@
 #!/usr/bin/env tclsh
 # Row-cell datasheets and the row-vs-kit report, from our Liberty (tt, ss; flow/char.tcl on
 # the extracted netlists) and the kit's Liberty for the cell of the same function.
-#   tclsh flow/rowsheet.tcl CELL OUT.md
+#   tclsh flow/rowsheet.tcl CELL OUT.md [PICDIR]
+# With PICDIR (build/datasheets/CELL, written by make, never committed) the sheet links the
+# layout and schematic pictures there (flow/pictures.tcl) and draws its delay and energy
+# against load plots there (tcl/png.tcl), ours beside the kit cell's.
 #   tclsh flow/rowsheet.tcl --report OUT.md CELL ...
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/liberty.tcl
+source $root/tcl/png.tcl
 set kitlib $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 set L(tt) [lib::parse $root/lib/liberty/sapix_tt.lib]
 set L(ss) [lib::parse $root/lib/liberty/sapix_ss.lib]
 set K(tt) [lib::parse $kitlib/sg13g2_stdcell_typ_1p20V_25C.lib]
 set K(ss) [lib::parse $kitlib/sg13g2_stdcell_slow_1p08V_125C.lib]
+set L(ff) [lib::parse $root/lib/liberty/sapix_ff.lib]
+set K(ff) [lib::parse $kitlib/sg13g2_stdcell_fast_1p32V_m40C.lib]
+set corners {tt ss ff}
 proc kitname {cell} {
     # the kit cell a designer would use instead: our flip-flop family against the kit's
     # D flip-flop with reset (plus the gates it would need, noted in the report)
@@ -102,9 +109,137 @@ proc arcs {libg cell} {
 proc attr {libg cell name} { set c [cellg $libg $cell]; if {$c eq ""} { return "" }; return [lib::attr $c $name] }
 set pts {{1 1} {3 3}}
 
-proc sheet {cell out} {
-    global L K pts root
+# the cell's truth table (combinational) or state table (ff/latch) from its Liberty: markdown lines
+proc truth {libg cell} {
+    set c [cellg $libg $cell]
+    set ins {}; set outs {}
+    foreach p [lib::kids $c pin] {
+        set d [lib::attr $p direction]
+        if {$d eq "input"} { lappend ins [lindex $p 1 0] }
+        if {$d eq "output"} { lappend outs [list [lindex $p 1 0] [string trim [lib::attr $p function] \"]] }
+    }
+    if {![llength $outs]} { return {} }
+    set seq ""
+    foreach kind {ff latch} { foreach g [lib::kids $c $kind] { set seq [list $kind $g] } }
+    set o {}
+    if {$seq eq ""} {
+        lappend o "| [join [concat $ins [lmap x $outs {lindex $x 0}]] { | }] |"
+        lappend o "|[string repeat ---| [expr {[llength $ins] + [llength $outs]}]]"
+        foreach st [lib::states $ins] {
+            set r [lmap i $ins {dict get $st $i}]
+            if {![llength $ins]} { set r {} }
+            foreach x $outs { lappend r [lib::feval [lindex $x 1] $st] }
+            lappend o "| [join $r { | }] |"
+        }
+        return $o
+    }
+    lassign $seq kind g
+    lassign [lindex $g 1 0] iq iqn
+    set a {}
+    foreach k {next_state clocked_on clear preset enable data_in} { dict set a $k [string trim [lib::attr $g $k] \"] }
+    # the state: pins of the control expressions first, then the data pins, then the state
+    set cols {}
+    foreach k {clear preset clocked_on enable next_state data_in} {
+        foreach pn [lib::fpins [dict get $a $k]] { if {$pn ni $cols && $pn ne $iq && $pn ne $iqn} { lappend cols $pn } }
+    }
+    lappend o "State table of the register $iq ($kind; - = either, r = rising edge; a clear wins over a preset):"
+    lappend o ""
+    lappend o "| [join $cols { | }] | $iq | next $iq |"
+    lappend o "|[string repeat ---| [expr {[llength $cols] + 2}]]"
+    # a row: the pins given in the dict, the others -
+    proc ::trow {cols st q nq} { return "| [join [lmap p $cols {expr {[dict exists $st $p] ? [dict get $st $p] : "-"}}] { | }] | $q | $nq |" }
+    set inact {}
+    foreach k {clear preset} {
+        set e [dict get $a $k]
+        if {$e eq ""} continue
+        set ps [lib::fpins $e]
+        foreach st [lib::states $ps] {
+            if {[lib::feval $e $st]} {
+                set ok 1
+                if {$k eq "preset" && [dict get $a clear] ne ""} {
+                    # shown with the clear inactive
+                    foreach s2 [lib::states [lib::fpins [dict get $a clear]]] {
+                        if {![lib::feval [dict get $a clear] $s2]} { set st [dict merge $s2 $st]; break }
+                    }
+                }
+                lappend o [trow $cols $st - [expr {$k eq "clear" ? 0 : 1}]]
+                break
+            }
+        }
+        foreach st [lib::states $ps] { if {![lib::feval $e $st]} { set inact [dict merge $inact $st]; break } }
+    }
+    set ck [dict get $a [expr {$kind eq "ff" ? "clocked_on" : "enable"}]]
+    set nx [dict get $a [expr {$kind eq "ff" ? "next_state" : "data_in"}]]
+    if {$ck ne ""} {
+        set cp [lib::fpins $ck]
+        set dp {}
+        foreach pn [lib::fpins $nx] { if {$pn ni $dp && $pn ni [dict keys $inact]} { lappend dp $pn } }
+        foreach st [lib::states $dp] {
+            set r $inact
+            foreach pn $cp {
+                # the clock (enable) level that makes the expression true
+                foreach s1 [lib::states [list $pn]] { if {[lib::feval $ck $s1]} { dict set r $pn [expr {$kind eq "ff" ? ([dict get $s1 $pn] ? "r" : "f") : [dict get $s1 $pn]}] } }
+            }
+            set q [expr {[dict exists $st $iq] ? [dict get $st $iq] : "-"}]
+            set st2 [dict remove $st $iq]
+            lappend o [trow $cols [dict merge $r $st2] $q [lib::feval $nx $st]]
+        }
+    }
+    lappend o [trow $cols $inact q "q (held)"]
+    lappend o ""
+    set fo {}
+    foreach x $outs { lappend fo "[lindex $x 0] = [lindex $x 1]" }
+    lappend o "Outputs: [join $fo {; }]."
+    return $o
+}
+# delay and energy of one arc against load (PNG), ours (tt) beside the kit cell's (tt)
+proc plots {cell kc pin rel dir} {
+    global L K
+    lassign [index $L(tt) $cell $pin $rel] i1 i2
+    set ki {}; set k1 {}; set k2 {}
+    if {$kc ne ""} { lassign [index $K(tt) $kc $pin $rel] k1 k2 }
+    # the kit's middle slew point (its index 2), ours nearest to it
+    set sref [expr {[llength $k1] > 2 ? [lindex $k1 2] : [lindex $i1 [expr {[llength $i1]/2}]]}]
+    set si 0; set best 1e9
+    foreach v $i1 { set d [expr {abs($v - $sref)}]; if {$d < $best} { set best $d; set si [lsearch -exact $i1 $v] } }
+    set ks [expr {[llength $k1] > 2 ? 2 : ""}]
+    set files {}
+    foreach what {delay energy} {
+        set series {}; set ymax 0; set xmax 0
+        foreach kind [expr {$what eq "delay" ? {cell_rise cell_fall} : {rise_power fall_power}}] col {{0 0 200} {200 0 0}} kcol {{120 150 255} {255 140 120}} {
+            foreach who {ours kit} {
+                if {$who eq "kit" && ($kc eq "" || $ks eq "")} continue
+                set lg [expr {$who eq "ours" ? $L(tt) : $K(tt)}]
+                set cn [expr {$who eq "ours" ? $cell : $kc}]
+                set ax [expr {$who eq "ours" ? $i2 : $k2}]
+                set row [expr {$who eq "ours" ? $si : $ks}]
+                set pts {}
+                for {set j 0} {$j < [llength $ax]} {incr j} {
+                    set v [tab [expr {$what eq "delay" ? "timing" : "internal_power"}] $lg $cn $pin $rel $kind $row $j]
+                    if {$v eq ""} continue
+                    set x [expr {[lindex $ax $j] * 1000}]; set y [expr {$v * 1000}]
+                    lappend pts $x $y
+                    set xmax [expr {max($xmax, $x)}]; set ymax [expr {max($ymax, $y)}]
+                }
+                if {[llength $pts]} {
+                    set lab "[string toupper $who] TT [string map {cell_ "" _power ""} $kind]"
+                    lappend series [list [expr {$who eq "ours" ? $col : $kcol}] $pts [expr {$who eq "ours" ? "marks" : "line"}] $lab]
+                }
+            }
+        }
+        if {![llength $series]} continue
+        set f $dir/[string tolower "${rel}_${pin}_$what.png"]
+        set t "[string map {_ " "} [string toupper $cell]] $rel TO $pin [string toupper $what]"
+        png::plot $f $t "LOAD (FF)" [expr {$what eq "delay" ? "DELAY (PS)" : "ENERGY (FJ)"}] 0 [expr {$xmax * 1.05}] 0 [expr {$ymax * 1.1}] $series
+        lappend files [file tail $f]
+    }
+    return [list $files [lindex $i1 $si] [expr {$ks eq "" ? "" : [lindex $k1 $ks]}]]
+}
+
+proc sheet {cell out {picdir ""}} {
+    global L K pts root corners
     set kc [kitname $cell]
+    if {$picdir ne ""} { file mkdir $picdir }
     set o [open $out w]
     set area [attr $L(tt) $cell area]
     set W [expr {$area / 5.04}]
@@ -115,8 +250,8 @@ proc sheet {cell out} {
     set cg [cellg $L(tt) $cell]
     foreach kind {ff latch} {
         foreach g [lib::kids $cg $kind] {
-            set st " State [join [lindex $g 1] {, }] ($kind):"
-            foreach a {next_state clocked_on clear preset} {
+            set st " State [join [lindex $g 1 0] {, }] ($kind):"
+            foreach a {next_state clocked_on clear preset enable data_in} {
                 set v [lib::attr $g $a]
                 if {$v ne ""} { append st " $a = [string trim $v \"]," }
             }
@@ -125,15 +260,24 @@ proc sheet {cell out} {
     }
     puts $o "\nSAPIX row cell, 5.04 um template. Function: [expr {[llength $fn] ? [join $fn {; }] : {none (rails, rings and well only)}}].$st"
     puts $o "Area [f $area 2] um2 ([f $W 2] x 5.04 um, [expr {round($W/0.48)}] sites). Views in \`cells/row/$cell/\`
-(schematic, layout source, .char), \`lib/lef/sapix_row.lef\`, \`lib/liberty/sapix_{tt,ss}.lib\`, \`lib/verilog/sapix.v\`.
+(schematic, xschem symbol, layout source, .char), \`lib/lef/sapix_row.lef\`, \`lib/liberty/sapix_{tt,ss,ff}.lib\`, \`lib/verilog/sapix.v\`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
-tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: $kc from the kit's typ/slow Liberty.\n"
-    puts $o "## Pins\n| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |\n|---|---|---|---|---|"
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: $kc from the
+kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.\n"
+    set tt [truth $L(tt) $cell]
+    if {[llength $tt]} { puts $o "## Function\n[join $tt \n]\n" }
+    if {$picdir ne ""} {
+        set prel [string map [list $root/ ""] [file normalize $picdir]]
+        puts $o "## Layout and schematic\nRendered by \`make\` into \`$prel/\` (build folder, not committed: run \`make\` to see them).\n"
+        puts $o "!\[layout of $cell\](../../$prel/layout.png)\n\n!\[schematic of $cell\](../../$prel/schematic.svg)\n"
+    }
+    puts $o "## Pins\n| pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |\n|---|---|---|---|---|---|"
     foreach p [pins $L(tt) $cell] {
         lassign $p pn dir cap
         set cs [lindex [lsearch -inline -index 0 [pins $L(ss) $cell] $pn] 2]
+        set cf [lindex [lsearch -inline -index 0 [pins $L(ff) $cell] $pn] 2]
         set ck [expr {$kc ne "" ? [lindex [lsearch -inline -index 0 [pins $K(tt) $kc] $pn] 2] : ""}]
-        puts $o "| $pn | $dir | [f $cap 2 1000] | [f $cs 2 1000] | [f $ck 2 1000] |"
+        puts $o "| $pn | $dir | [f $cap 2 1000] | [f $cs 2 1000] | [f $cf 2 1000] | [f $ck 2 1000] |"
     }
     foreach a [arcs $L(tt) $cell] {
         lassign $a rel pin
@@ -145,7 +289,7 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: $kc from the kit's typ/s
         puts $o "| input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |\n|---|---|---|---|---|---|---|---|---|"
         foreach pt $pts {
             lassign $pt i j
-            foreach c {tt ss} {
+            foreach c $corners {
                 set r {}
                 foreach k {cell_rise cell_fall rise_transition fall_transition} { lappend r [f [tv $L($c) $cell $pin $rel $k $i $j] 1 1000] }
                 set ki [lindex $km $i]; set kj [lindex $km $j]
@@ -156,29 +300,40 @@ tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: $kc from the kit's typ/s
         }
         lassign [lindex $pts 1] i j
         set ki [lindex $km $i]
-        puts $o "\nInternal energy at the second point (fJ per transition, tt): rise [f [pw $L(tt) $cell $pin $rel rise_power $i $j] 2 1000], fall [f [pw $L(tt) $cell $pin $rel fall_power $i $j] 2 1000]; kit [f [pw $K(tt) $kc $pin $rel rise_power $ki $ki] 2 1000] / [f [pw $K(tt) $kc $pin $rel fall_power $ki $ki] 2 1000]."
+        puts $o "\nInternal energy at the second point (fJ per transition; rise / fall): [join [lmap c $corners {set x "$c [f [pw $L($c) $cell $pin $rel rise_power $i $j] 2 1000] / [f [pw $L($c) $cell $pin $rel fall_power $i $j] 2 1000]"}] {, }]; kit tt [f [pw $K(tt) $kc $pin $rel rise_power $ki $ki] 2 1000] / [f [pw $K(tt) $kc $pin $rel fall_power $ki $ki] 2 1000]."
+        if {$picdir ne ""} {
+            lassign [plots $cell $kc $pin $rel $picdir] files s1 s2
+            if {[llength $files]} {
+                puts $o "\nAgainst load, tt, rendered by make into the build folder: ours at input slew [f $s1 1 1000] ps (lines with marks), [expr {$s2 eq "" ? "no such arc in the kit cell" : "the kit cell at [f $s2 1 1000] ps (plain lines)"}]:\n"
+                foreach fl $files { puts $o "!\[[file rootname $fl]\](../../[string map [list $root/ ""] [file normalize $picdir]]/$fl)" }
+            }
+        }
     }
     set cons [constraints $L(tt) $cell]
     if {[llength $cons]} {
-        puts $o "\n## Timing checks (ps; scalar, at slew 174 ps on both pins; bisection on the captured value)"
-        puts $o "| pin | related | check | tt rise | tt fall | ss rise | ss fall | kit tt rise | kit tt fall |\n|---|---|---|---|---|---|---|---|---|"
+        puts $o "\n## Timing checks (ps; a table's middle point, else the scalar at slew 174 ps on both pins)"
+        puts $o "| pin | related | check | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall | kit tt rise | kit tt fall |\n|---|---|---|---|---|---|---|---|---|---|---|"
         foreach cn $cons {
             lassign $cn pn rel tt vr vf
-            set ss [lsearch -inline -index 2 [lsearch -all -inline -index 0 [constraints $L(ss) $cell] $pn] $tt]
+            set r {}
+            foreach c {ss ff} {
+                set x [lsearch -inline -index 2 [lsearch -all -inline -index 0 [constraints $L($c) $cell] $pn] $tt]
+                lappend r [f [lindex $x 3] 1 1000] [f [lindex $x 4] 1 1000]
+            }
             set kk [expr {$kc ne "" ? [lsearch -inline -index 2 [lsearch -all -inline -index 0 [constraints $K(tt) $kc] $pn] $tt] : ""}]
-            puts $o "| $pn | $rel | $tt | [f $vr 1 1000] | [f $vf 1 1000] | [f [lindex $ss 3] 1 1000] | [f [lindex $ss 4] 1 1000] | [f [lindex $kk 3] 1 1000] | [f [lindex $kk 4] 1 1000] |"
+            puts $o "| $pn | $rel | $tt | [f $vr 1 1000] | [f $vf 1 1000] | [join $r { | }] | [f [lindex $kk 3] 1 1000] | [f [lindex $kk 4] 1 1000] |"
         }
-        puts $o "\nMinimum pulse widths (ps, tt / ss):"
+        puts $o "\nMinimum pulse widths (ps, tt / ss / ff):"
         foreach p [pins $L(tt) $cell] {
             set pn [lindex $p 0]
             foreach hl {high low} {
                 set v [mpw $L(tt) $cell $pn $hl]
-                if {$v ne ""} { puts $o "- $pn $hl: [f $v 1 1000] / [f [mpw $L(ss) $cell $pn $hl] 1 1000]" }
+                if {$v ne ""} { puts $o "- $pn $hl: [join [lmap c $corners {f [mpw $L($c) $cell $pn $hl] 1 1000}] { / }]" }
             }
         }
     }
     puts $o "\n## Leakage (pW, mean over input states)\n| corner | ours | kit |\n|---|---|---|"
-    foreach c {tt ss} {
+    foreach c $corners {
         set kl [expr {$kc ne "" ? [attr $K($c) $kc cell_leakage_power] : ""}]
         puts $o "| $c | [f [attr $L($c) $cell cell_leakage_power] 1] | [f $kl 1] |"
     }
@@ -282,6 +437,6 @@ at that point.
     close $o
     puts "report $out"
 } else {
-    sheet [lindex $argv 0] [lindex $argv 1]
+    sheet {*}$argv
     puts "datasheet [lindex $argv 1]"
 }

@@ -75,7 +75,9 @@ proc png::write {file} {
 }
 
 # A framed x-y plot: png::plot FILE TITLE XLABEL YLABEL XMIN XMAX YMIN YMAX SERIES
-# SERIES: list of {rgb pointlist mode} with pointlist {x y x y ...}, mode line|dots.
+# SERIES: list of {rgb pointlist mode ?label?} with pointlist {x y x y ...}, mode
+# line|dots|marks (a line with a small square at each point); a label goes in a legend
+# at the top left of the frame.
 proc png::plot {file title xl yl x0 x1 y0 y1 series {w 640} {h 420}} {
     png::new $w $h
     set L 70 ; set R [expr {$w - 20}] ; set T 40 ; set B [expr {$h - 50}]
@@ -91,13 +93,20 @@ proc png::plot {file title xl yl x0 x1 y0 y1 series {w 640} {h 420}} {
     png::text $L 10 $title $blk 3
     png::text [expr {($L+$R)/2 - 40}] [expr {$h - 22}] $xl $blk 2
     png::text 4 [expr {$T - 16}] $yl $blk 2
+    set ly [expr {$T + 8}]
     foreach s $series {
-        lassign $s rgb pts mode
+        lassign $s rgb pts mode label
+        if {$label ne ""} {
+            png::line [expr {$L + 10}] [expr {$ly + 4}] [expr {$L + 30}] [expr {$ly + 4}] $rgb
+            png::text [expr {$L + 36}] $ly $label $rgb 2
+            set ly [expr {$ly + 16}]
+        }
         set prev {}
         foreach {x y} $pts {
             set px [expr {$L + ($x-$x0)/double($x1-$x0)*($R-$L)}]
             set py [expr {$B - ($y-$y0)/double($y1-$y0)*($B-$T)}]
             if {$mode eq "dots"} { png::px $px $py $rgb } elseif {$prev ne ""} { png::line {*}$prev $px $py $rgb }
+            if {$mode eq "marks"} { foreach dx {-2 -1 0 1 2} { foreach dy {-2 2} { png::px [expr {$px+$dx}] [expr {$py+$dy}] $rgb; png::px [expr {$px+$dy}] [expr {$py+$dx}] $rgb } } }
             set prev [list $px $py]
         }
     }

@@ -110,3 +110,23 @@ Peak-to-peak of each supply current and its largest change over a 10 ps window.
 The paper's plain CML driver took 125 mW at 5 V (its UOD1 75 mW) for a 0.8 V swing into the
 same double termination. Ours: the on-chip and supply power columns above, at VDD 2.5 V and
 VT 2.0..3.0 V.
+
+## Logic function
+From `cells/link/cml/cml.v`, the logic model the bench checks the extracted netlist
+against, run in Icarus over every input state (for a differential input pair, the rows with both inputs equal are the model's convention, not a defined input).
+
+| IP | IPB | OUTP | OUTN |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 0 |
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/cml/` (build folder, not committed: run `make` to see them).
+
+![layout of cml](../../build/datasheets/cml/layout.png)
+
+![schematic of cml](../../build/datasheets/cml/schematic.svg)
+
+Eye and Fmax plots of the bench: `make plots` renders them into `build/link/cml/plots/`.

@@ -40,3 +40,10 @@ why the DC test leaves |VT - VDD| < 0.2 V out.
 ## Beside the paper (context only)
 The paper's load controller took 3 mW at VT = 5 V and 1.5 mW at 2 V (3.3 V supply) and its
 V1/V2 moved less than 10 mV over temperature. Ours: see the currents above (times 2.5 V).
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/loadctl/` (build folder, not committed: run `make` to see them).
+
+![layout of loadctl](../../build/datasheets/loadctl/layout.png)
+
+![schematic of loadctl](../../build/datasheets/loadctl/schematic.svg)

@@ -71,3 +71,19 @@ latch no longer completes a flip within a half period and Y stops following A.
 - Duty-cycle distortion: tpHL exceeds tpLH (the XB rise waits for X to fall), which shortens
   1-bits at high data rates.
 - Supply sequencing (VDDA up without VDD) is not simulated.
+
+## Logic function
+From `cells/link/lsup/lsup.v`, the logic model the bench checks the extracted netlist
+against, run in Icarus over every input state.
+
+| A | Y |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/lsup/` (build folder, not committed: run `make` to see them).
+
+![layout of lsup](../../build/datasheets/lsup/layout.png)
+
+![schematic of lsup](../../build/datasheets/lsup/schematic.svg)

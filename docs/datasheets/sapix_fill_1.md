@@ -2,19 +2,28 @@
 
 SAPIX row cell, 5.04 um template. Function: none (rails, rings and well only).
 Area 2.42 um2 (0.48 x 5.04 um, 1 sites). Views in `cells/row/sapix_fill_1/`
-(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+(schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
-tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_fill_1 from the kit's typ/slow Liberty.
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_fill_1 from the
+kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/sapix_fill_1/` (build folder, not committed: run `make` to see them).
+
+![layout of sapix_fill_1](../../build/datasheets/sapix_fill_1/layout.png)
+
+![schematic of sapix_fill_1](../../build/datasheets/sapix_fill_1/schematic.svg)
 
 ## Pins
-| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
-|---|---|---|---|---|
+| pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
+|---|---|---|---|---|---|
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
 | tt | 0.0 | 0.0 |
 | ss | 0.0 | 0.0 |
+| ff | 0.0 | 0.0 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -2,31 +2,53 @@
 
 SAPIX row cell, 5.04 um template. Function: Y = !A.
 Area 14.52 um2 (2.88 x 5.04 um, 6 sites). Views in `cells/row/sapix_inv_1/`
-(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+(schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
-tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_inv_1 from the kit's typ/slow Liberty.
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_inv_1 from the
+kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
+
+## Function
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/sapix_inv_1/` (build folder, not committed: run `make` to see them).
+
+![layout of sapix_inv_1](../../build/datasheets/sapix_inv_1/layout.png)
+
+![schematic of sapix_inv_1](../../build/datasheets/sapix_inv_1/schematic.svg)
 
 ## Pins
-| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
-|---|---|---|---|---|
-| Y | output | - | - | - |
-| A | input | 4.65 | 4.45 | 2.87 |
+| pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
+|---|---|---|---|---|---|
+| Y | output | - | - | - | - |
+| A | input | 4.65 | 4.45 | 4.84 | 2.87 |
 
 ## A -> Y (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
 | 96.6 | 23.40 | tt | 130.4 | 124.1 | 109.8 | 89.1 | 127.4 | 117.8 |
 | 96.6 | 23.40 | ss | 178.8 | 169.0 | 164.4 | 136.1 | 172.2 | 162.2 |
+| 96.6 | 23.40 | ff | 97.5 | 96.0 | 78.1 | 68.3 | 93.8 | 89.3 |
 | 329.4 | 64.80 | tt | 367.6 | 355.1 | 300.6 | 251.1 | 363.3 | 337.2 |
 | 329.4 | 64.80 | ss | 492.5 | 471.6 | 433.6 | 367.1 | 488.5 | 460.3 |
+| 329.4 | 64.80 | ff | 278.8 | 277.4 | 226.0 | 202.9 | 269.5 | 258.7 |
 
-Internal energy at the second point (fJ per transition, tt): rise 2.92, fall 2.52; kit 1.69 / 1.72.
+Internal energy at the second point (fJ per transition; rise / fall): tt 2.92 / 2.52, ss 2.40 / 2.09, ff 3.97 / 3.41; kit tt 1.69 / 1.72.
+
+Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
+
+![a_y_delay](../../build/datasheets/sapix_inv_1/a_y_delay.png)
+![a_y_energy](../../build/datasheets/sapix_inv_1/a_y_energy.png)
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
 | tt | 50.2 | 63.0 |
 | ss | 297.6 | 306.5 |
+| ff | 54.7 | 118.5 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -1,54 +1,89 @@
 # sapix_tfrq_1
 
-SAPIX row cell, 5.04 um template. Function: Q = IQ. State IQ IQN (ff): next_state = !IQ, clocked_on = CLK, clear = !RN
+SAPIX row cell, 5.04 um template. Function: Q = IQ. State IQ, IQN (ff): next_state = !IQ, clocked_on = CLK, clear = !RN
 Area 84.67 um2 (16.80 x 5.04 um, 35 sites). Views in `cells/row/sapix_tfrq_1/`
-(schematic, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss}.lib`, `lib/verilog/sapix.v`.
+(schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
-tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Kit: sg13g2_dfrbp_1 from the kit's typ/slow Liberty.
+tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_dfrbp_1 from the
+kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
+
+## Function
+State table of the register IQ (ff; - = either, r = rising edge; a clear wins over a preset):
+
+| RN | CLK | IQ | next IQ |
+|---|---|---|---|
+| 0 | - | - | 0 |
+| 1 | r | 0 | 1 |
+| 1 | r | 1 | 0 |
+| 1 | - | q | q (held) |
+
+Outputs: Q = IQ.
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/sapix_tfrq_1/` (build folder, not committed: run `make` to see them).
+
+![layout of sapix_tfrq_1](../../build/datasheets/sapix_tfrq_1/layout.png)
+
+![schematic of sapix_tfrq_1](../../build/datasheets/sapix_tfrq_1/schematic.svg)
 
 ## Pins
-| pin | direction | cap tt (fF) | cap ss (fF) | kit cap tt (fF) |
-|---|---|---|---|---|
-| Q | output | - | - | - |
-| CLK | input | 7.86 | 7.99 | 2.80 |
-| RN | input | 12.28 | 11.91 | - |
+| pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
+|---|---|---|---|---|---|
+| Q | output | - | - | - | - |
+| CLK | input | 7.86 | 7.99 | 8.25 | 2.80 |
+| RN | input | 12.28 | 11.91 | 12.70 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
 | 174.0 | 39.00 | tt | 423.9 | 495.8 | 249.6 | 251.3 | 355.5 | 321.6 |
 | 174.0 | 39.00 | ss | 635.4 | 771.8 | 381.8 | 413.0 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 299.1 | 345.6 | 164.3 | 176.1 | 242.0 | 224.7 |
 | 640.8 | 108.00 | tt | 811.8 | 884.5 | 566.9 | 624.4 | 640.4 | 562.2 |
 | 640.8 | 108.00 | ss | 1193.2 | 1385.4 | 884.5 | 1027.9 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 558.7 | 607.2 | 365.4 | 437.6 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition, tt): rise 39.06, fall 29.71; kit 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 39.06 / 29.71, ss 30.89 / 23.40, ff 51.61 / 39.01; kit tt 108.46 / 109.75.
+
+Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
+
+![clk_q_delay](../../build/datasheets/sapix_tfrq_1/clk_q_delay.png)
+![clk_q_energy](../../build/datasheets/sapix_tfrq_1/clk_q_energy.png)
 
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
 | 174.0 | 39.00 | tt | - | 415.5 | - | 250.7 | - | - |
 | 174.0 | 39.00 | ss | - | 628.1 | - | 411.5 | - | - |
+| 174.0 | 39.00 | ff | - | 295.4 | - | 175.7 | - | - |
 | 640.8 | 108.00 | tt | - | 834.5 | - | 622.3 | - | - |
 | 640.8 | 108.00 | ss | - | 1286.2 | - | 1023.8 | - | - |
+| 640.8 | 108.00 | ff | - | 578.7 | - | 436.6 | - | - |
 
-Internal energy at the second point (fJ per transition, tt): rise -, fall 50.74; kit - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 50.74, ss - / 40.24, ff - / 68.11; kit tt - / -.
 
-## Timing checks (ps; scalar, at slew 174 ps on both pins; bisection on the captured value)
-| pin | related | check | tt rise | tt fall | ss rise | ss fall | kit tt rise | kit tt fall |
-|---|---|---|---|---|---|---|---|---|
-| RN | CLK | recovery_rising | -39.1 | - | -62.5 | - | - | - |
-| RN | CLK | removal_rising | 43.0 | - | 70.3 | - | - | - |
+Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
-Minimum pulse widths (ps, tt / ss):
-- CLK high: 225.2 / 346.6
-- CLK low: 277.3 / 323.5
-- RN low: 280.2 / 323.5
+![rn_q_delay](../../build/datasheets/sapix_tfrq_1/rn_q_delay.png)
+![rn_q_energy](../../build/datasheets/sapix_tfrq_1/rn_q_energy.png)
+
+## Timing checks (ps; a table's middle point, else the scalar at slew 174 ps on both pins)
+| pin | related | check | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall | kit tt rise | kit tt fall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| RN | CLK | recovery_rising | -39.1 | - | -62.5 | - | -15.6 | - | - | - |
+| RN | CLK | removal_rising | 43.0 | - | 70.3 | - | 19.5 | - | - | - |
+
+Minimum pulse widths (ps, tt / ss / ff):
+- CLK high: 225.2 / 346.6 / 173.2
+- CLK low: 277.3 / 323.5 / 239.7
+- RN low: 280.2 / 323.5 / 239.7
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
 | tt | 587.5 | 567.0 |
 | ss | 2451.7 | 2633.7 |
+| ff | 1721.0 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

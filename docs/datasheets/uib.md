@@ -116,3 +116,23 @@ lowest 1 minus highest 0 within +-5 % UI of the centre).
 ## Beside the paper (context only)
 The paper's UIB was differential with a 0.4 V output swing and worked over VT 2..5 V at 3.3 V
 VDD. Ours: the tables above (VT 2.0..3.0 V, VDD 2.5 V).
+
+## Logic function
+From `cells/link/uib/uib.v`, the logic model the bench checks the extracted netlist
+against, run in Icarus over every input state (for a differential input pair, the rows with both inputs equal are the model's convention, not a defined input).
+
+| INP | INN | OUTP | OUTN |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 0 |
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/uib/` (build folder, not committed: run `make` to see them).
+
+![layout of uib](../../build/datasheets/uib/layout.png)
+
+![schematic of uib](../../build/datasheets/uib/schematic.svg)
+
+Eye and Fmax plots of the bench: `make plots` renders them into `build/link/uib/plots/`.

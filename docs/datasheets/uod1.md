@@ -132,3 +132,21 @@ window) of I(VT) and I(VDD):
 ## Beside the paper (Elrabaa et al., 0.8 um BiCMOS, 5 V; context only)
 The paper's UOD1 took 75 mW against 125 mW for its CML driver at 5 V, and its swing was still
 0.8 V at 1 GHz. Ours: the tables above (VDD 2.5 V, VT 2.0..3.0 V).
+
+## Logic function
+From `cells/link/uod1/uod1.v`, the logic model the bench checks the extracted netlist
+against, run in Icarus over every input state.
+
+| IP | OUT |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/uod1/` (build folder, not committed: run `make` to see them).
+
+![layout of uod1](../../build/datasheets/uod1/layout.png)
+
+![schematic of uod1](../../build/datasheets/uod1/schematic.svg)
+
+Eye and Fmax plots of the bench: `make plots` renders them into `build/link/uod1/plots/`.

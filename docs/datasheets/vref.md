@@ -55,3 +55,10 @@ VT - Vref within 20 mV of its target for most VT (50 mV worst, VT 2..2.5 V); its
 generator took 2 mW at 3.3 V. Ours: the drift table above (-40..125 C) and the VT - VREF
 spread over VT 2.0..3.0 V in the first table, at about 0.2..0.5 mW (I(VT) x VT).
 
+
+## Layout and schematic
+Rendered by `make` into `build/datasheets/vref/` (build folder, not committed: run `make` to see them).
+
+![layout of vref](../../build/datasheets/vref/layout.png)
+
+![schematic of vref](../../build/datasheets/vref/schematic.svg)
