@@ -7,6 +7,31 @@
 # written from its schematic (devices or gate instances inside, the gates of the sequential
 # cells found through the same line).
 #   usage: tclsh flow/symcheck.tcl CELLSDIR SCHEMATIC OUTDIR
+#          tclsh flow/symcheck.tcl --draw CELLSDIR SCHEMATIC
+# --draw redraws the test schematic from the committed symbols (a label <INSTANCE>_<PIN> on
+# every pin) after a deliberate change of a cell's pins, e.g. body pins added: review the
+# new schematic and commit it; the check then holds the symbols to it.
+if {[lindex $argv 0] eq "--draw"} {
+    lassign $argv - cells sch
+    set insts {x1 row/sapix_inv_1 x2 row/sapix_mux2_1 x3 row/sapix_dfrq_1 x4 row/sapix_ha_1
+               x5 row/sapix_csb_1 x6 link/lsup x7 link/vref}
+    set o "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    append o "T {SAPIX symbols test (tests/cases, read by flow/symcheck.tcl): every pin of every instance carries the net <INSTANCE>_<PIN>} -200 -400 0 0 0.3 0.3 {}\n"
+    set k 0; set i 0
+    foreach {inst ref} $insts {
+        set X [expr {($i % 4) * 400}]; set Y [expr {($i / 4) * 400}]; incr i
+        set cell [file tail $ref]
+        set fh [open $cells/$ref/$cell.sym]; set st [read $fh]; close $fh
+        append o "C {$ref/$cell.sym} $X $Y 0 0 {name=$inst}\n"
+        foreach {- x1 y1 x2 y2 pn} [regexp -all -inline -line {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=\S+\}} $st] {
+            set x [expr {int(($x1 + $x2) / 2.0)}]; set y [expr {int(($y1 + $y2) / 2.0)}]
+            append o "C {lab_pin.sym} [expr {$X + $x}] [expr {$Y + $y}] 0 [expr {$x > 0}] {name=l$k sig_type=std_logic lab=${inst}_$pn}\n"
+            incr k
+        }
+    }
+    set fh [open $sch w]; puts -nonewline $fh $o; close $fh
+    puts "drew $sch"; exit 0
+}
 lassign $argv cells sch out
 set cells [file normalize $cells]; set sch [file normalize $sch]
 file mkdir $out; set out [file normalize $out]
