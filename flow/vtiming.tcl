@@ -12,7 +12,8 @@
 #     ("Invalid/malformed COND" ends the annotation): each state-dependent IOPATH is written
 #     as one plain IOPATH with the largest delay of its conditions (sdf_for_icarus). The
 #     annotated delays must show in the simulation: inverter u1's A->Y fall and flip-flop
-#     u3's CLK->Q rise equal their SDF values (1 ps).
+#     u3's CLK->Q rise and RN->Q fall equal their SDF values (1 ps). OpenSTA times the
+#     clear/preset arcs only with sta_preset_clear_arcs_enabled set (else it writes them as 0).
 # Exit 0 when every check passes, 1 on a failed check, 2 when a run broke.
 #   usage: tclsh flow/vtiming.tcl VERILOG LIBERTY OUTDIR
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -140,6 +141,9 @@ proc tripmax {x y} {
     return "([join $r :])"
 }
 set sdc [open $out/sta.tcl w]
+# OpenSTA leaves the clear/preset arcs out of timing (and writes them as 0 into the SDF)
+# unless told to time them
+puts $sdc "set sta_preset_clear_arcs_enabled 1"
 puts $sdc "read_liberty $lib\nread_verilog $root/tests/cases/sdf_block.v\nlink_design sdf_block"
 puts $sdc "create_clock -name clk -period 10 \[get_ports CLK\]\nwrite_sdf -include_typ -no_timestamp -no_version $out/sdf_block.sdf\nexit"
 close $sdc
@@ -150,19 +154,26 @@ sdf_for_icarus $out/sdf_block.sdf $out/sdf_block_icarus.sdf
 # the SDF values the simulation must show
 set fh [open $out/sdf_block_icarus.sdf]; set sdf [read $fh]; close $fh
 proc sdfval {sdf inst from to which} {
-    if {![regexp "\\(INSTANCE $inst\\)\\s*\\(DELAY\\s*\\(ABSOLUTE\[^\\n\]*\\n(?:\[^\\n\]*\\n)*?\\s*\\(IOPATH $from $to \\((\[^)\]*)\\) \\((\[^)\]*)\\)" $sdf -> r f]} { return "" }
+    # the instance's CELL entry: from its INSTANCE line to the next CELL
+    set i [string first "(INSTANCE $inst)" $sdf]
+    if {$i < 0} { return "" }
+    set blk [string range $sdf $i end]
+    set j [string first "(CELL" $blk]
+    if {$j > 0} { set blk [string range $blk 0 $j] }
+    if {![regexp "\\(IOPATH $from $to \\((\[^)\]*)\\) \\((\[^)\]*)\\)" $blk -> r f]} { return "" }
     return [lindex [split [expr {$which eq "rise" ? $r : $f}] :] end]
 }
 set inv_f [sdfval $sdf u1 A Y fall]
 set clk_r [sdfval $sdf u3 CLK Q rise]
-if {$inv_f eq "" || $clk_r eq ""} { broke "no IOPATH u1 A->Y or u3 CLK->Q in the SDF" }
+set rn_f [sdfval $sdf u3 RN Q fall]
+if {$inv_f eq "" || $clk_r eq "" || $rn_f eq ""} { broke "no IOPATH u1 A->Y, u3 CLK->Q or u3 RN->Q in the SDF" }
 set tb [open $out/tb_sdf.v w]
 puts $tb [string map [list @SDF@ $out/sdf_block_icarus.sdf] {`timescale 1ns/1ps
 module tb_sdf;
   reg CLK = 0, RN = 0, D = 0, S = 0, A = 0;
   wire Q, Y, H;
   sdf_block dut (.CLK(CLK), .RN(RN), .D(D), .S(S), .A(A), .Q(Q), .Y(Y), .H(H));
-  realtime td, tn, tc, tq;
+  realtime td, tn, tc, tq, tr, tz;
   initial begin
     $sdf_annotate("@SDF@", dut);
     #5 RN = 1;
@@ -173,7 +184,9 @@ module tb_sdf;
     #5 CLK = 1; tc = $realtime;
     @(posedge dut.q0) tq = $realtime;
     #5 CLK = 0;
-    $display("DELAY inv_fall=%0.4f clk_q_rise=%0.4f", tn - td, tq - tc);
+    #5 RN = 0; tr = $realtime;
+    @(negedge dut.q0) tz = $realtime;
+    $display("DELAY inv_fall=%0.4f clk_q_rise=%0.4f rn_q_fall=%0.4f", tn - td, tq - tc, tz - tr);
     $finish;
   end
 endmodule}]
@@ -185,8 +198,8 @@ foreach l [split $log \n] {
     if {[regexp {SDF (ERROR|WARNING)|^Error} $l] && ![regexp {TIMINGCHECK not supported} $l]} { lappend bad $l }
 }
 if {[llength $bad]} { fail "Icarus annotating OpenSTA's SDF: [llength $bad] messages, first: [lindex $bad 0]" } else { ok "Icarus annotates OpenSTA's SDF with no error (TIMINGCHECK entries ignored by Icarus)" }
-if {![regexp -line {^DELAY inv_fall=(\S+) clk_q_rise=(\S+)} $log -> dinv dclk]} { broke "no DELAY line (see $out/sdf_run.log)" }
-foreach {what sim want} [list "u1 A->Y fall" $dinv $inv_f "u3 CLK->Q rise" $dclk $clk_r] {
+if {![regexp -line {^DELAY inv_fall=(\S+) clk_q_rise=(\S+) rn_q_fall=(\S+)} $log -> dinv dclk drn]} { broke "no DELAY line (see $out/sdf_run.log)" }
+foreach {what sim want} [list "u1 A->Y fall" $dinv $inv_f "u3 CLK->Q rise" $dclk $clk_r "u3 RN->Q fall" $drn $rn_f] {
     if {abs($sim - $want) <= 0.0011} { ok "annotated $what: $sim ns = SDF $want ns" } else { fail "annotated $what: simulated $sim ns, SDF $want ns" }
 }
 if {[llength $fails]} { puts "vtiming: FAILED: [join $fails {; }]"; exit 1 }
