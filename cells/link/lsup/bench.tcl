@@ -94,13 +94,15 @@ foreach corner {tt ss} {
     close $f
     lappend jobs [list $out dc_$corner.sp] [list $out tog_$corner.sp]
 }
-# two ngspice runs at a time (a pipe each; close waits for the run)
+# two ngspice runs at a time (a pipe each; close waits for the run). The .spiceinit is
+# written once before any run: rewriting it while the other run reads it truncated the
+# search path ("Could not find library file cornerMOShv.lib", seen once under load)
+sp::spiceinit $out
+set env(PDK) ihp-sg13g2
 foreach {a b} $jobs {
     set pipes {}
     foreach j [list $a $b] {
         lassign $j d deck
-        sp::spiceinit $d
-        set env(PDK) ihp-sg13g2
         lappend pipes [open "|sh -c {cd $d && exec ngspice -b $deck > [file rootname $deck].log 2>&1}" r]
     }
     foreach p $pipes { catch {close $p} }
