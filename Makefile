@@ -28,7 +28,7 @@ ROWPEX = $(foreach c,$(ROW),cells/row/$(c):$(B)/row/$(c)/pex.spice)
 
 .PHONY: all tools cells rowlib pnr column test clean release
 .SECONDARY:
-all: tools cells rowlib docs/link-budget.md pnr column plots
+all: tools cells rowlib symbols docs/link-budget.md pnr column plots
 	@tclsh flow/timed.tcl --report
 
 tools:
@@ -51,8 +51,14 @@ lib/lef/%.lef: $(B)/link/%/built
 	@mkdir -p lib/lef
 	cp $(B)/link/$*/$*.lef $@
 
-docs/datasheets/%.md: $(B)/link/%/bench/results.txt flow/datasheet.tcl
-	$(T) tclsh flow/datasheet.tcl $* $(B)/link/$* $@
+docs/datasheets/%.md: $(B)/link/%/bench/results.txt flow/datasheet.tcl $(B)/datasheets/%/layout.png
+	$(T) tclsh flow/datasheet.tcl $* $(B)/link/$* $@ $(B)/datasheets/$*
+
+# datasheet pictures (build folder only): layout PNG and schematic SVG of every cell
+$(foreach c,$(LINK),$(B)/datasheets/$(c)/layout.png): $(B)/datasheets/%/layout.png: $(B)/link/%/built flow/pictures.tcl flow/pnr/render.py
+	$(T) tclsh flow/pictures.tcl cells/link/$* $(B)/link/$*/$*.gds $(B)/datasheets/$*
+$(foreach c,$(ROW),$(B)/datasheets/$(c)/layout.png): $(B)/datasheets/%/layout.png: $(B)/row/%/built flow/pictures.tcl flow/pnr/render.py
+	$(T) tclsh flow/pictures.tcl cells/row/$* $(B)/row/$*/$*.gds $(B)/datasheets/$*
 
 docs/link-budget.md: $(foreach c,$(LINK),$(B)/link/$(c)/bench/results.txt) flow/budget.tcl flow/budget_doc.tcl
 	$(T) tclsh flow/budget.tcl doc $(B)/budget $@ $(B)/link/vref/bench/results.txt $(B)/link/loadctl/bench/results.txt \
@@ -77,16 +83,23 @@ lib/liberty/sapix_%.lib: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(
 	@mkdir -p lib/liberty
 	$(T) tclsh flow/char.tcl $* $@ $(ROWPEX)
 
-lib/verilog/sapix.v: lib/liberty/sapix_tt.lib $(foreach c,$(ROW),cells/row/$(c)/$(c).char) flow/verilog.tcl
+lib/verilog/sapix.v: lib/liberty/sapix_tt.lib $(foreach c,$(ROW),cells/row/$(c)/$(c).char) flow/verilog.tcl tcl/tchecks.tcl
 	@mkdir -p lib/verilog
 	tclsh flow/verilog.tcl $@ lib/liberty/sapix_tt.lib
+
+# xschem symbols from the schematics' pins (committed; make test compares them)
+.PHONY: symbols
+SYMS  := $(foreach c,$(ROW),cells/row/$(c)/$(c).sym) $(foreach c,$(LINK),cells/link/$(c)/$(c).sym)
+symbols: $(SYMS)
+$(SYMS): %.sym: %.sch flow/symbol.tcl
+	tclsh flow/symbol.tcl $(patsubst %/,%,$(dir $@))
 
 # supply noise of every row cell (flow/noise.tcl, extracted netlists, tt): a report, no pass mark
 docs/supply-noise.md: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(c)/$(c).char) flow/noise.tcl
 	$(T) tclsh flow/noise.tcl $@ $(ROWPEX)
 
-docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl docs/supply-noise.md
-	tclsh flow/rowsheet.tcl sapix_$* $@
+docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib flow/rowsheet.tcl tcl/png.tcl docs/supply-noise.md $(B)/datasheets/sapix_%/layout.png
+	tclsh flow/rowsheet.tcl sapix_$* $@ $(B)/datasheets/sapix_$*
 
 docs/row-vs-kit.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl
 	tclsh flow/rowsheet.tcl --report $@ $(ROW)
