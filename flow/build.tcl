@@ -17,7 +17,7 @@ proc run {log args} {
     }
 }
 # stale Magic files in the output folder would be read back: start clean
-foreach f [glob -nocomplain $out/*.mag $out/*.gds] { file delete $f }
+foreach f [glob -nocomplain $out/*.mag $out/*.gds $out/*.texts] { file delete $f }
 set devs ""
 if {[file exists $celldir/devs.spec]} {
     set env(KLAYOUT_PATH) $kit/libs.tech/klayout
@@ -33,6 +33,10 @@ set env(SX_OUT) $out
 set env(SX_DEVS) $devs
 run $out/magic.log magic -dnull -noconsole -rcfile $kit/libs.tech/magic/ihp-sg13g2.magicrc $root/flow/magic.tcl
 if {![file exists $out/$name.gds]} { puts stderr "build: no $name.gds (see $out/magic.log)"; exit 1 }
+# texts on layers Magic cannot label (sx::text): the kit LVS's tap texts, the NWell net name
+if {[file exists $out/$name.texts]} {
+    run $out/gdstext.log klayout -zz -r $root/flow/gdstext.py -rd gds=$out/$name.gds -rd top=$name -rd texts=$out/$name.texts
+}
 # row cells: the cut layers go into the LEF as obstructions for the router
 if {[info exists ::env(SX_DEVS)] && [string match */row/* $celldir]} {
     run $out/lefvias.log klayout -zz -r $root/flow/lefvias.py -rd gds=$out/$name.gds -rd top=$name -rd lef=$out/$name.lef

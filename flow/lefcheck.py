@@ -92,7 +92,25 @@ for pm in re.finditer(r"PIN\s+(\S+)(.*?)END\s+\1\b", macro, re.S):
             if nn is None or pin not in nn.split(","):
                 print("lefcheck: %s pin %s RECT %s %s %s %s on %s is on net %s, not %s" % (top, pin, x1, y1, x2, y2, layer, nn, pin))
                 problems += 1
-    if nrect == 0:
+    if nrect == 0 and re.search(r"\bSITE\s+\S+", macro) and not re.search(r"\bPORT\b", body):
+        # a row cell's well pin (VNW): no Metal shape; the layout must name the NWell so
+        # (a text on NWell's text layer 31/25 inside the NWell)
+        nw = ly.find_layer(31, 0)
+        nwr = pya.Region(tc.begin_shapes_rec(nw)) if nw is not None else pya.Region()
+        ok = False
+        lt = ly.find_layer(31, 25)
+        if lt is not None:
+            it = tc.begin_shapes_rec(lt)
+            while not it.at_end():
+                sh = it.shape()
+                if sh.is_text() and sh.text.string == pin:
+                    t = sh.text.transformed(it.trans())
+                    if nwr.interacting(pya.Region(pya.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).count():
+                        ok = True
+                it.next()
+        if not ok:
+            print("lefcheck: %s pin %s has no PORT and no NWell named %s" % (top, pin, pin)); problems += 1
+    elif nrect == 0:
         print("lefcheck: %s pin %s has no RECT" % (top, pin)); problems += 1
 if npins == 0:
     print("lefcheck: %s has no PIN" % top); problems += 1
@@ -111,6 +129,10 @@ else:
     if re.search(r"\bSITE\s+\S+", macro):
         m1 = regions["Metal1"]
         bb = m1.bbox().to_dtype(ly.dbu)
+        # left and right: the ends of the bottom rail (the body pin VPW's pads at the edges
+        # reach 0.15 beyond them)
+        rail = (m1 & pya.Region(pya.DBox(bb.left, bb.bottom, bb.right, bb.bottom + 0.01).to_itype(ly.dbu))).bbox().to_dtype(ly.dbu)
+        bb = pya.DBox(rail.left, bb.bottom, rail.right, bb.top)
         # a rail: the band of Metal1 covering the cell's whole width at its bottom (top) edge;
         # its centre line is the boundary
         def covered(y):

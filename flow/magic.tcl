@@ -29,6 +29,24 @@ if {[info exists ::sx::lefsize]} {
     regsub {SIZE\s+\S+\s+BY\s+\S+ ;} $lef [format "SIZE %.3f BY %.3f ;" $W $H] lef
     # obstructions below Metal1 mean nothing to a router
     regsub -all {\n\s*LAYER (GatPoly|Activ|Cont|NWell|pSD)[^\n]*;(\n\s*RECT[^\n]*;)*} $lef "" lef
+    # body pins (tcl/row.tcl): Magic's LEF writer puts the VPW pads into VSS (the plain p+
+    # under them is one diffusion with the ring); they go to a PIN VPW of their own, and VNW,
+    # the NWell (named by its text, no Metal shape), is a PIN without a PORT
+    set vpw {}
+    foreach r $::row::vpwrects { lappend vpw [format "RECT %.3f %.3f %.3f %.3f ;" {*}$r] }
+    set body ""
+    if {[regexp {\n  PIN VSS\n.*?\n  END VSS\n} $lef pin]} {
+        set new $pin
+        foreach r $vpw { regsub "\n\\s*[string map {. \\.} $r]" $new "" new }
+        if {$new ne $pin} {
+            set lef [string map [list $pin $new] $lef]
+            append body "  PIN VPW\n    DIRECTION INOUT ;\n    USE GROUND ;\n    PORT\n      LAYER Metal1 ;\n"
+            foreach r $vpw { append body "        $r\n" }
+            append body "    END\n  END VPW\n"
+        }
+    }
+    append body "  PIN VNW\n    DIRECTION INOUT ;\n    USE POWER ;\n  END VNW\n"
+    regsub {\n(  OBS\n|END )} $lef "\n$body\\1" lef
     set fh [open $out/$sx::top.lef w]; puts -nonewline $fh $lef; close $fh
 }
 quit -noprompt

@@ -8,6 +8,9 @@
 #   sx::wire LAYER W X1 Y1 X2 Y2 ...    paint a Manhattan centre-line path of width W
 #   sx::via N X Y                       via N (1..3) stack cell centred at X,Y with its metal pads
 #   sx::pin NAME LAYER X1 Y1 X2 Y2 CLASS USE   paint + label + port
+#   sx::text L D TEXT X Y               a GDS text on layer L/D that Magic cannot write (the
+#                                       kit LVS's tap texts on TEXT 63/0, NWell text 31/25);
+#                                       flow/gdstext.py adds them to the GDS after Magic
 #   sx::finish DIR                      write GDS (and .mag) of the top cell into DIR
 namespace eval sx {
     variable top ""
@@ -55,10 +58,19 @@ proc sx::stack12 {x y} {
     sx::via 2 $x $y
 }
 
+proc sx::text {l d text x y} {
+    variable texts
+    lappend texts [list $l $d $text $x $y]
+}
+
 proc sx::begin {cell} {
     variable top
     variable cuts
+    variable texts
+    variable pins
     set cuts {}
+    set texts {}
+    array unset pins
     set top $cell
     load $cell
     select top cell
@@ -189,12 +201,19 @@ proc sx::dev {name cell x y} {
     identify $name
 }
 
-# A pin: paint the shape, label it, make it a port.
+# A pin: paint the shape, label it, make it a port. A second shape of a pin already made
+# (same NAME) joins that port.
 proc sx::pin {name layer x1 y1 x2 y2 {class inout} {use signal}} {
     variable npin
+    variable pins
     sx::rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.1um 0 0 0 c $layer
-    port make [incr npin]
+    if {[info exists pins($name)]} {
+        port make $pins($name)
+    } else {
+        set pins($name) [incr npin]
+        port make $npin
+    }
     port class $class
     port use $use
 }
@@ -208,4 +227,11 @@ proc sx::finish {dir} {
     cd $dir
     writeall force
     gds write $top.gds
+    variable texts
+    file delete $top.texts
+    if {[llength $texts]} {
+        set fh [open $top.texts w]
+        foreach t $texts { puts $fh $t }
+        close $fh
+    }
 }

@@ -11,23 +11,38 @@ namespace eval row {
     variable PTOP {1.95 2.21} ;# ptap ring inner (top) edge, y range
     variable NBOT {2.78 3.04} ;# ntap ring inner (bottom) edge, y range
     variable NW 2.52
+    variable vpwrects {}      ;# the VPW pads of the last row::rails (flow/magic.tcl, LEF)
+    variable VPWY 0.55        ;# body pin VPW: contact centre y on the ring's edge segments
 }
 
 proc row::frame {W} {
-    variable H; variable RW; variable TAPH; variable PTOP; variable NBOT; variable NW
-    # NWell over the PMOS half; it overhangs the top and side edges by the ntap enclosure (NW.e),
-    # merging with the neighbours and the flipped row above
-    sx::rect nwell -0.24 $NW [expr {$W + 0.24}] [expr {$H + 0.40}]
-    # ptap ring: rail row (contacted under VSS), two sides, inner edge (diffusion only)
-    sx::rect psd 0 -0.15 $W $TAPH
-    sx::rect psd 0 0 $RW [lindex $PTOP 1]
-    sx::rect psd [expr {$W-$RW}] 0 $W [lindex $PTOP 1]
-    sx::rect psd 0 [lindex $PTOP 0] $W [lindex $PTOP 1]
-    # ntap ring
-    sx::rect nsd 0 [expr {$H-$TAPH}] $W [expr {$H+0.15}]
-    sx::rect nsd 0 [lindex $NBOT 0] $RW $H
-    sx::rect nsd [expr {$W-$RW}] [lindex $NBOT 0] $W $H
-    sx::rect nsd 0 [lindex $NBOT 0] $W [lindex $NBOT 1]
+    variable H; variable RW; variable TAPH; variable PTOP; variable NBOT; variable NW; variable VPWY
+    set r [expr {$RW / 2.0}]
+    # NWell over the PMOS half; it overhangs the top edge and the ring's edge segments by the
+    # ntap enclosure (NW.e 0.24), merging with the neighbours and the flipped row above
+    sx::rect nwell [expr {-$r - 0.24}] $NW [expr {$W + $r + 0.24}] [expr {$H + 0.40}]
+    # ptap ring: rail row (contacted under VSS), the two sides centred on the cell edges
+    # (shared with the neighbour), the inner edge along the NWell (diffusion only).
+    # The rail row is Magic's ptap (Activ, pSD and the kit's Substrate marker): with the text
+    # "sub!" the kit LVS sees it as a ptap1 from VSS to the substrate. The rest is plain p+,
+    # a substrate contact that the body pin VPW reaches at both edges (a contact and a Metal1
+    # pad, row::rails): the substrate net is VPW. Both edges, so that an abutting neighbour's
+    # contact and pad coincide with these.
+    sx::rect ptap -0.15 -0.15 [expr {$W + 0.15}] $TAPH
+    sx::rect psd -$r $TAPH $r [lindex $PTOP 1]
+    sx::rect psd [expr {$W - $r}] $TAPH [expr {$W + $r}] [lindex $PTOP 1]
+    sx::rect psd -$r [lindex $PTOP 0] [expr {$W + $r}] [lindex $PTOP 1]
+    foreach x [list 0 $W] {
+        sx::rect psd [expr {$x-0.15}] $TAPH [expr {$x+0.15}] [expr {$VPWY+0.15}]
+        sx::rect psc [expr {$x-0.08}] [expr {$VPWY-0.08}] [expr {$x+0.08}] [expr {$VPWY+0.08}]
+    }
+    # a one-site cell: the two widened pieces would leave a gap under Act.b, fill it
+    if {$W < 0.66} { sx::rect psd 0 $TAPH $W [expr {$VPWY+0.15}] }
+    # ntap ring, the same shape in the NWell
+    sx::rect nsd -$r [expr {$H-$TAPH}] [expr {$W + $r}] [expr {$H+0.15}]
+    sx::rect nsd -$r [lindex $NBOT 0] $r $H
+    sx::rect nsd [expr {$W - $r}] [lindex $NBOT 0] [expr {$W + $r}] $H
+    sx::rect nsd -$r [lindex $NBOT 0] [expr {$W + $r}] [lindex $NBOT 1]
     # rails
     sx::rect metal1 0 -0.24 $W 0.24
     sx::rect metal1 0 [expr {$H-0.24}] $W [expr {$H+0.24}]
@@ -35,9 +50,16 @@ proc row::frame {W} {
     # centred on the cell edge: the flipped row's contacts then coincide with them (Cnt.b),
     # and the tap rows overhang the edge by 0.15 um, as the flipped row's do
     for {set x 0.24} {$x < $W} {set x [expr {$x + 0.48}]} {
-        sx::rect psc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08
+        sx::rect ptapc [expr {$x-0.08}] -0.08 [expr {$x+0.08}] 0.08
         sx::rect nsc [expr {$x-0.08}] [expr {$H-0.08}] [expr {$x+0.08}] [expr {$H+0.08}]
     }
+    # the kit LVS's tap texts: "sub!" on the ptap rail row (with the Substrate marker: a ptap1
+    # VSS-VPW), "well" on the NWell (the ntap ring: an ntap1 VDD-VNW); the NWell net is VNW
+    set yp [expr {$TAPH / 2.0}]
+    set yn [expr {([lindex $NBOT 1] + $H) / 2.0}]
+    sx::text 63 0 sub! 0 $yp
+    sx::text 63 0 well 0 $yn
+    sx::text 31 25 VNW 0 $yn
 }
 
 # Snap up to the 0.48 um site grid.
@@ -120,15 +142,23 @@ proc row::gates {m xg} {
     return [list [expr {$ngy-0.08}] [expr {$pgy+0.08}]]
 }
 
+# Rails and body pins. VPW: Metal1 pads on the ring windows at both edges (row::frame); no
+# other Metal1 within 0.18 of them (Metal1 within 0.33 of an edge starts at y >= 0.91: output spines run 0.96 .. 4.42).
+# VNW has no shape here: the NWell net is named by its text (row::frame).
 proc row::rails {W} {
-    variable H
+    variable H; variable VPWY
     sx::pin VSS metal1 0 -0.24 $W 0.24 inout ground
     sx::pin VDD metal1 0 [expr {$H-0.24}] $W [expr {$H+0.24}] inout power
+    variable vpwrects {}
+    foreach x [list 0 $W] {
+        lappend vpwrects [list [expr {$x-0.15}] [expr {$VPWY-0.13}] [expr {$x+0.15}] [expr {$VPWY+0.18}]]
+        sx::pin VPW metal1 [expr {$x-0.15}] [expr {$VPWY-0.13}] [expr {$x+0.15}] [expr {$VPWY+0.18}] inout ground
+    }
 }
 
 # One inverting stage at X (the input spine, on the pin grid). NFN/NFP fingers of WN/WP.
 # Returns a dict: xg (input spine x), xy (output spine x), W (right edge needed), pair dict.
-# The output spine is a Metal1 vertical from y 0.62 to 4.42 at xy, tied to the drains' Metal2.
+# The output spine is a Metal1 vertical from y 0.96 to 4.42 (clear of the VPW pads at the edges) at xy, tied to the drains' Metal2.
 # OUT: "spine" (default) draws the output spine; "none" leaves the drains on Metal2 only.
 proc row::stage {name xg nfn wn nfp wp {out spine}} {
     variable SITE
@@ -141,7 +171,7 @@ proc row::stage {name xg nfn wn nfp wp {out spine}} {
     # output spine on the pin grid, clear of the last column and of the gate rows
     set xy [expr {[row::sites [expr {$xl + 0.44 + 0.24}]] - 0.24}]
     if {$out eq "spine"} {
-        sx::rect metal1 [expr {$xy-0.13}] 0.62 [expr {$xy+0.13}] 4.42
+        sx::rect metal1 [expr {$xy-0.13}] 0.96 [expr {$xy+0.13}] 4.42
         sx::wire metal2 0.26 $xd 2.5 $xy 2.5
         sx::via 1 $xy 2.5 0.26 0.36
     }
@@ -181,7 +211,7 @@ proc row::chain {cell stages in out} {
         set xg [dict get $s xy]
         set W [dict get $s W]
     }
-    row::pinspine $out $xg 0.62 4.42 output
+    row::pinspine $out $xg 0.96 4.42 output
     row::frame $W
     row::rails $W
     row::lefprops $W
@@ -204,7 +234,7 @@ proc row::tie {cell kind} {
     sx::via 1 $c0 $pyc 0.26 0.36
     set xl [lindex [dict get $m pcols] end]
     set xy [expr {[row::sites [expr {$xl + 0.44 + 0.24}]] - 0.24}]
-    sx::rect metal1 [expr {$xy-0.13}] 0.62 [expr {$xy+0.13}] 4.42
+    sx::rect metal1 [expr {$xy-0.13}] 0.96 [expr {$xy+0.13}] 4.42
     if {$kind eq "hi"} {
         # NMOS drain -> gate spine (extended down), PMOS drain -> output
         sx::rect metal1 [expr {$xg-0.13}] [expr {$nyc-0.18}] [expr {$xg+0.13}] $ya1
@@ -222,7 +252,7 @@ proc row::tie {cell kind} {
         set pin L_LO
     }
     set tieclass [expr {$kind eq "hi" ? "CORE TIEHIGH" : "CORE TIELOW"}]
-    row::pinspine $pin $xy 0.62 4.42 output
+    row::pinspine $pin $xy 0.96 4.42 output
     set W [row::sites [expr {max($xy + 0.24, $xl + 0.72)}]]
     row::frame $W
     row::rails $W

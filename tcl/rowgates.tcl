@@ -67,8 +67,8 @@ proc rg::gatev {m x gx} {
     sx::rect metal1 [expr {$x-0.13}] [expr {$ngy-0.08}] [expr {$x+0.13}] [expr {$pgy+0.08}]
 }
 
-# Output vertical at X (0.62 .. 4.42, as the row stage spines).
-proc rg::outv {x} { sx::rect metal1 [expr {$x-0.13}] 0.62 [expr {$x+0.13}] 4.42 }
+# Output vertical at X (0.96 .. 4.42, as the row stage spines).
+proc rg::outv {x} { sx::rect metal1 [expr {$x-0.13}] 0.96 [expr {$x+0.13}] 4.42 }
 
 # 2-input NAND at G. Columns c0 = G-0.27, c1 = G+0.24, c2 = G+0.75.
 # NMOS: series stack Y -G0- internal -G1- VSS; PMOS: S1 (c1) on VDD, D0/D2 (c0, c2) = Y,
@@ -308,7 +308,7 @@ proc rg::trk {y args} {
 
 # Pins of a gate-list cell: inputs on the vertical rg::cell chose (given its PINS) or else
 # the first gate vertical of their net (the gate-row span), outputs on their output
-# vertical (0.62 .. 4.42).
+# vertical (0.96 .. 4.42).
 proc rg::cellpins {res ins outs} {
     set ya1 1.62; set ya2 3.37
     foreach p $ins {
@@ -316,7 +316,7 @@ proc rg::cellpins {res ins outs} {
         foreach v [dict get $res $p] { if {[lindex $v 1] eq "in"} { row::pinspine $p [lindex $v 0] $ya1 $ya2 input; break } }
     }
     foreach p $outs {
-        foreach v [dict get $res $p] { if {[lindex $v 1] eq "out"} { row::pinspine $p [lindex $v 0] 0.62 4.42 output; break } }
+        foreach v [dict get $res $p] { if {[lindex $v 1] eq "out"} { row::pinspine $p [lindex $v 0] 0.96 4.42 output; break } }
     }
     return [dict get $res ""]
 }

@@ -26,5 +26,11 @@ T {VDD} -35 -45 0 0 0.2 0.2 {}
 L 4 -60 -20 -40 -20 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=VSS dir=inout}
 T {VSS} -35 -25 0 0 0.2 0.2 {}
+L 4 -60 0 -40 0 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=VNW dir=inout}
+T {VNW} -35 -5 0 0 0.2 0.2 {}
+L 4 -60 20 -40 20 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=VPW dir=inout}
+T {VPW} -35 15 0 0 0.2 0.2 {}
 T {@symname} -35 -140 0 0 0.2 0.2 {}
 T {@name} -35 125 0 0 0.2 0.2 {}

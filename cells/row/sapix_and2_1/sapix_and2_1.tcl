@@ -5,5 +5,5 @@ set iv [rg::inv I1 [dict get $nd y] 0.74 0.9]
 sx::pin A metal1 1.07 [expr {[dict get $nd pair ngy]-0.08}] 1.33 [expr {[dict get $nd pair pgy]+0.08}] input signal
 sx::pin B metal1 1.55 [expr {[dict get $nd pair ngy]-0.08}] 1.81 [expr {[dict get $nd pair pgy]+0.08}] input signal
 set x [dict get $iv y]
-row::pinspine X $x 0.62 4.42 output
+row::pinspine X $x 0.96 4.42 output
 rg::finish [rg::width [lindex [dict get $iv cols] end] $x]

@@ -106,3 +106,42 @@ C {opin.sym} -300 0 0 0 {name=p6 lab=Q}
 C {opin.sym} -300 40 0 0 {name=p7 lab=CO}
 C {iopin.sym} -300 80 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 120 0 0 {name=p9 lab=VSS}
+
+C {lab_pin.sym} -60 0 0 0 {name=lgw1 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 20 0 0 {name=lgs1 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 0 0 0 {name=lgw2 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 20 0 0 {name=lgs2 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 0 0 0 {name=lgw3 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 20 0 0 {name=lgs3 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 300 0 0 {name=lgw4 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 320 0 0 {name=lgs4 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 300 0 0 {name=lgw5 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 320 0 0 {name=lgs5 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 300 0 0 {name=lgw6 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 320 0 0 {name=lgs6 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 600 0 0 {name=lgw7 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 620 0 0 {name=lgs7 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 600 0 0 {name=lgw8 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 620 0 0 {name=lgs8 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 600 0 0 {name=lgw9 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 620 0 0 {name=lgs9 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 900 0 0 {name=lgw10 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 920 0 0 {name=lgs10 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 900 0 0 {name=lgw11 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 920 0 0 {name=lgs11 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 900 0 0 {name=lgw12 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 920 0 0 {name=lgs12 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 1200 0 0 {name=lgw13 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 1220 0 0 {name=lgs13 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 1200 0 0 {name=lgw14 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 1220 0 0 {name=lgs14 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 1200 0 0 {name=lgw15 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 1220 0 0 {name=lgs15 sig_type=std_logic lab=VPW}
+C {iopin.sym} 1060 -20 0 1 {name=pvnw lab=VNW}
+C {iopin.sym} 1060 20 0 1 {name=pvpw lab=VPW}
+C {sg13g2_pr/ntap1.sym} 860 -100 0 0 {name=RNT model=ntap1 spiceprefix=X wc=35.04 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.26 ) * 2.41 - ( @wc - 0.26 ) * 1.70 \}]e-12 P=[expr \{ 4 * @wc + 8.22 \}]e-6)"}
+C {lab_pin.sym} 860 -130 0 1 {name=lt1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -70 0 1 {name=lt2 sig_type=std_logic lab=VNW}
+C {sg13g2_pr/ptap1.sym} 860 100 0 0 {name=RPT model=ptap1 spiceprefix=X wc=35.04 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.30 ) * 0.45 \}]e-12 P=[expr \{ 2 * ( @wc + 0.75 ) \}]e-6)"}
+C {lab_pin.sym} 860 70 0 1 {name=lt3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 130 0 1 {name=lt4 sig_type=std_logic lab=VPW}

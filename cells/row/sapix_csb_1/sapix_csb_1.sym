@@ -32,11 +32,17 @@ T {Q} 55 -16 0 1 0.2 0.2 {}
 L 7 80 10 60 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=CO dir=out}
 T {CO} 55 4 0 1 0.2 0.2 {}
-L 7 0 -80 0 -60 {}
-B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
-T {VDD} -10 -58 0 0 0.2 0.2 {}
-L 7 0 80 0 60 {}
-B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-T {VSS} -10 46 0 0 0.2 0.2 {}
+L 7 -20 -80 -20 -60 {}
+B 5 -22.5 -82.5 -17.5 -77.5 {name=VDD dir=inout}
+T {VDD} -30 -58 0 0 0.2 0.2 {}
+L 7 20 -80 20 -60 {}
+B 5 17.5 -82.5 22.5 -77.5 {name=VNW dir=inout}
+T {VNW} 10 -58 0 0 0.2 0.2 {}
+L 7 -20 80 -20 60 {}
+B 5 -22.5 77.5 -17.5 82.5 {name=VSS dir=inout}
+T {VSS} -30 46 0 0 0.2 0.2 {}
+L 7 20 80 20 60 {}
+B 5 17.5 77.5 22.5 82.5 {name=VPW dir=inout}
+T {VPW} 10 46 0 0 0.2 0.2 {}
 T {@symname} -60 -100 0 0 0.25 0.25 {}
 T {@name} 65 -80 0 0 0.2 0.2 {}

@@ -18,6 +18,6 @@ rg::m2 3.0 [dict get $nn y] [dict get $np g0] [dict get $nq g1]
 rg::m2 2.5 [dict get $nn g1] [dict get $nq g0]
 row::pinspine A [dict get $nn g0] $ya1 $ya2 input
 row::pinspine B [dict get $nn g1] $ya1 $ya2 input
-row::pinspine SUM [dict get $ns y] 0.62 4.42 output
-row::pinspine COUT [dict get $iv y] 0.62 4.42 output
+row::pinspine SUM [dict get $ns y] 0.96 4.42 output
+row::pinspine COUT [dict get $iv y] 0.96 4.42 output
 rg::finish [rg::width [lindex [dict get $nq cols] end] [dict get $nq y]]

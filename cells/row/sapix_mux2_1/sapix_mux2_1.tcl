@@ -25,5 +25,5 @@ rg::via [dict get $na g0] 3.0
 sx::pin S metal1 [expr {$xs-0.13}] $ya1 [expr {$xs+0.13}] $ya2 input signal
 row::pinspine A0 [dict get $nb g1] $ya1 $ya2 input
 row::pinspine A1 [dict get $na g1] $ya1 $ya2 input
-row::pinspine X [dict get $nx y] 0.62 4.42 output
+row::pinspine X [dict get $nx y] 0.96 4.42 output
 rg::finish [rg::width [lindex [dict get $na cols] end] [dict get $na y]]
