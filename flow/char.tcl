@@ -227,6 +227,7 @@ proc cell_lib {c r vdd} {
     }
     append s "    pg_pin ($pw) \{\n      pg_type : primary_power;\n      voltage_name : \"$pw\";\n    \}\n"
     append s "    pg_pin ($gn) \{\n      pg_type : primary_ground;\n      voltage_name : \"$gn\";\n    \}\n"
+    append s [lib::bodypg $c]
     set drive [dict get $ch drive]
     set i1 $lib::slews; set i2 [lib::loads_for $drive]
     set cap {}
@@ -329,7 +330,7 @@ foreach e {fall rise} {
 }
 append s "  slew_derate_from_library : 1;\n"
 append s "  nom_process : 1;\n  nom_temperature : $temp;\n  nom_voltage : $vdd;\n"
-append s "  voltage_map (VDD, $vdd);\n  voltage_map (VSS, 0);\n"
+append s "  voltage_map (VDD, $vdd);\n  voltage_map (VSS, 0);\n  voltage_map (VNW, $vdd);\n  voltage_map (VPW, 0);\n"
 append s "  operating_conditions ($lname) \{\n    process : 1;\n    temperature : $temp;\n    voltage : $vdd;\n  \}\n"
 append s "  default_operating_conditions : $lname;\n"
 append s "  lu_table_template (delay_7x7) \{\n    variable_1 : input_net_transition;\n"

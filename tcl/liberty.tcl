@@ -419,10 +419,12 @@ proc lib::cell_setup {spec {root .}} {
     set pw [dict get $ch power]; set gn [dict get $ch ground]
     foreach r [list $pw $gn] { if {$r ni $ports} { error "$cell: rail $r not a port of $net ($ports)" } }
     set outs [dict keys [dict get $ch functions]]
-    set ins {}; set sub {}
+    set ins {}; set sub {}; set nw {}
     foreach p $ports {
         if {$p in [list $pw $gn] || $p in $outs} continue
-        if {[string match -nocase sub* $p]} { lappend sub $p; continue }
+        if {[string match -nocase sub* $p] || $p eq "VPW"} { lappend sub $p; continue }
+        # the NWell body pin, tied to the power rail as the substrate ports to ground
+        if {$p eq "VNW"} { lappend nw $p; continue }
         lappend ins $p
     }
     foreach o $outs { if {$o ni $ports} { error "$cell: output $o not a port of $net" } }
@@ -442,7 +444,25 @@ proc lib::cell_setup {spec {root .}} {
     if {$lef eq ""} { set lef [file dirname [file normalize $net]]/$cell.lef }
     lassign [lib::lef_size $lef $cell] w h
     return [dict create name $cell char $ch ports $ports inputs $ins outputs $outs sub $sub \
-        subckt $subckt area [expr {$w * $h}] power $pw ground $gn]
+        nwell $nw subckt $subckt area [expr {$w * $h}] power $pw ground $gn]
+}
+# Liberty pg_pins of the body pins: the NWell and the substrate (tied to VDD / VSS in every
+# run here; voltage_map VNW and VPW in the library header)
+proc lib::bodypg {c} {
+    set s ""
+    foreach {b t} {VNW nwell VPW pwell} {
+        if {$b in [dict get $c ports]} {
+            append s "    pg_pin ($b) \{\n      pg_type : $t;\n      physical_connection : device_layer;\n      voltage_name : \"$b\";\n    \}\n"
+        }
+    }
+    return $s
+}
+
+# the bench node of port P of cell C: substrate and VPW on ground, VNW on power
+proc lib::portnode {c p} {
+    if {$p in [dict get $c sub]} { return [dict get $c ground] }
+    if {[dict exists $c nwell] && $p in [dict get $c nwell]} { return [dict get $c power] }
+    return $p
 }
 proc lib::node {p} { return [regsub -all {[^A-Za-z0-9_]} $p _] }
 
@@ -452,9 +472,7 @@ proc lib::bench {c mos vdd temp wave} {
     append s ".temp $temp\n"
     append s [dict get $c subckt]
     set nodes {}
-    foreach p [dict get $c ports] {
-        if {$p in [dict get $c sub]} { lappend nodes [dict get $c ground] } else { lappend nodes $p }
-    }
+    foreach p [dict get $c ports] { lappend nodes [lib::portnode $c $p] }
     append s "xdut $nodes [dict get $c name]\n"
     append s "vdd [dict get $c power] 0 $vdd\nvss [dict get $c ground] 0 0\n"
     # input waveform (see lib::driver_wave; WAVE is its result): control voltages w_t (the

@@ -36,9 +36,7 @@ proc seq::bench {c mos vdd temp wave} {
     set s "* SAPIX sequential characterisation: [dict get $c name]\n.lib cornerMOSlv.lib $mos\n.temp $temp\n"
     append s [dict get $c subckt]
     set nodes {}
-    foreach p [dict get $c ports] {
-        if {$p in [dict get $c sub]} { lappend nodes [dict get $c ground] } else { lappend nodes $p }
-    }
+    foreach p [dict get $c ports] { lappend nodes [lib::portnode $c $p] }
     append s "xdut $nodes [dict get $c name]\nvdd [dict get $c power] 0 $vdd\nvss [dict get $c ground] 0 0\n"
     # a pulse on a dummy node gives the simulator breakpoints at the table edges
     append s "vbp w_bp 0 pulse(0 1 1e-9 1e-9 1e-9 1e-9 1)\nrbp w_bp 0 1e6\n"
@@ -460,6 +458,7 @@ proc seq::lib {c dir vdd} {
     foreach l $lk iq {1 0} { append s "    leakage_power () \{\n      value : [lib::num $l];\n      when : \"[expr {$iq ? {} : {!}}]Q\";\n    \}\n" }
     append s "    pg_pin ($pw) \{\n      pg_type : primary_power;\n      voltage_name : \"$pw\";\n    \}\n"
     append s "    pg_pin ($gn) \{\n      pg_type : primary_ground;\n      voltage_name : \"$gn\";\n    \}\n"
+    append s [lib::bodypg $c]
     append s "    [dict get $sq kind] ([dict get $sq iq], [dict get $sq iqn]) \{\n"
     if {[dict get $sq kind] eq "ff"} {
         append s "      next_state : \"[dict get $sq next]\";\n      clocked_on : \"[dict get $sq clock]\";\n"

@@ -38,6 +38,14 @@ proc sp::flatten {file subckt {prefix ""}} {
         regsub -all {\$([0-9]+)} $l {_\1} l
         # merged net names (a short between labelled nets) such as B|S|VT
         regsub -all {\|} $l {_} l
+        # the kit's well/substrate ties (ptap1, ntap1: subcircuits of its resistor library,
+        # which the MOS-only benches do not load) as the resistors they model, the library's
+        # R when the extraction gives none: the body nets stay tied to their rails
+        if {[regexp -nocase {^(x\S*)\s+(\S+)\s+(\S+)\s+([np]tap1)\M(.*)$} $l -> nm a b -> par]} {
+            set r 262.8
+            regexp -nocase {\mR=([0-9.eE+-]+)} $par -> r
+            set l "R[string range $nm 1 end] $a $b $r"
+        }
         lappend out $l
     }
     return [dict create ports $ports text [join $out \n]]

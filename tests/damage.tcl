@@ -177,6 +177,7 @@ foreach chk $expect {
         lefpins { set r [sh klayout -zz -r flow/lefcheck.py -rd lef=$lef -rd gds=$gds -rd top=$n] }
         lefcmp  { if {[string match row/* $c]} { set r [lefmacro_cmp $lef lib/lef/sapix_row.lef $n] } else { set r [sh cmp -s $lef lib/lef/$n.lef] } }
         ring    { set r [sh klayout -zz -r flow/ringcheck.py -rd gds=$gds -rd top=$n] }
+        template { set r [sh klayout -zz -r flow/templatecheck.py -rd gds=$gds -rd top=$n] }
         xor     { set r [sh klayout -zz -r flow/xorkit.py -rd cells=$gds] }
         logic   { set r [sh tclsh flow/pex.tcl $gds $n $D/pexl $D/${n}_l.spice]
                   if {[lindex $r 0]} { set r [sh tclsh flow/logic.tcl cells/$c $D/${n}_l.spice $dv $D/logic] } else { set r [list 0 "pex: [lindex $r 1]" 2] } }

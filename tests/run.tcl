@@ -87,6 +87,7 @@ foreach c [concat [lsearch -all -inline -not $cells row/*] [lsearch -all -inline
 }
 foreach c $rows {
     lappend jobs [list "rings $c (closed ptap round NMOS, ntap round PMOS)" [list klayout -zz -r flow/ringcheck.py -rd gds=[dir $c]/[nm $c].gds -rd top=[nm $c]]]
+    lappend jobs [list "template $c (0.48 um rails, NWell edge at 2.52, pins on the 0.48 grid, whole sites, 5.04 high)" [list klayout -zz -r flow/templatecheck.py -rd gds=[dir $c]/[nm $c].gds -rd top=[nm $c]]]
 }
 if {[llength $rows]} {
     lappend jobs [list "xor against every kit cell (Activ, GatPoly, Metal1): none equal" [list klayout -zz -r flow/xorkit.py -rd cells=[join $gl { }]]]

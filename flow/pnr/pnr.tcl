@@ -38,6 +38,10 @@ tapcell -distance 25 -tapcell_master sapix_tap
 # ---- PDN: Metal1 follow-pins, Metal4 vertical + Metal5 horizontal straps ----------------
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+# the row cells' body pins (the NWell and the substrate): to the rails by default, as the
+# cells' own rings tie them (a design script may connect them to nets of their own)
+add_global_connection -net VDD -pin_pattern {^VNW$} -power
+add_global_connection -net VSS -pin_pattern {^VPW$} -ground
 global_connect
 if {[llength [info procs design_connect]]} { design_connect }
 set_voltage_domain -power VDD -ground VSS

@@ -72,7 +72,10 @@ stage cdl
 # with hard macros: the netlist with supply connections (a macro's supply pins may be on
 # nets other than VDD/VSS)
 VNET=$OUT/$DESIGN.v; [ -n "$MACROS" ] && VNET=$OUT/${DESIGN}_pg.v
-tclsh "$HERE/v2cdl.tcl" "$VNET" "$OUT/$DESIGN.cdl" $CDL ${V2CDL_OPTS:-}
+# the row cells' wells and substrate: nets and tap devices of the placement (flow/pnr/wells.py)
+klayout -zz -r "$HERE/wells.py" -rd def="$OUT/$DESIGN.def" -rd lef="$REPO/lib/lef/sapix_row.lef" \
+  -rd out="$OUT/$DESIGN.wells" ${WELLS_SUB:+-rd sub=$WELLS_SUB}
+tclsh "$HERE/v2cdl.tcl" "$VNET" "$OUT/$DESIGN.cdl" $CDL -wells "$OUT/$DESIGN.wells" ${V2CDL_OPTS:-}
 
 stage drc
 tclsh "$REPO/flow/drc.tcl" "$OUT/$DESIGN.gds" "$DESIGN" "$OUT/drc" || rc=1

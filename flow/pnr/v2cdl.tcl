@@ -1,16 +1,24 @@
 #!/usr/bin/env tclsh
 # Structural Verilog (OpenROAD write_verilog, one flat module) -> CDL for the kit LVS.
 # usage: tclsh v2cdl.tcl NETLIST.v OUT.cdl CELLCDL... [-drop master,master] [-power VDD] [-ground VSS]
+#        [-wells FILE]
 # Each instance becomes an X line with its pins in the order of the master's .subckt line
 # (read from the cell CDL files, whose subcircuits are copied into the output).
 # Supply pins of the masters (VDD/VSS) are tied to the top-level supply nets.
-set drop {}; set pwr VDD; set gnd VSS; set files {}
+# -wells FILE (flow/pnr/wells.py): the row cells' body pins go to the wells of the placement,
+# VNW to the net of the instance's NWell region, VPW to the substrate net, whatever the
+# netlist ties them to (OpenROAD's global connection says VDD/VSS: true through the taps, but
+# the kit LVS sees the well and the substrate as nets of their own, tied by tap devices); the
+# tap devices of the block (the cells' rings merge where they abut) are written at the top
+# and left out of the cells' subcircuits; physical-only instances (fillers) are added.
+set drop {}; set pwr VDD; set gnd VSS; set files {}; set wells ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         -drop   { set drop [split [lindex $argv [incr i]] ,] }
         -power  { set pwr [lindex $argv [incr i]] }
         -ground { set gnd [lindex $argv [incr i]] }
+        -wells  { set wells [lindex $argv [incr i]] }
         default { lappend files $a }
     }
 }
@@ -39,7 +47,28 @@ foreach f $cdls {
         if {!$skip} { lappend keep $line }
         if {[regexp -nocase {^\s*\.ends} $line]} { set skip 0 }
     }
+    if {$wells ne ""} {
+        # the ring taps belong to the block (see -wells)
+        set keep [lsearch -all -inline -not -regexp $keep {^\s*[Rr]\S*\s+\S+\s+\S+\s+[np]tap1\M}]
+    }
     append subckts "* from [file tail $f]\n[join $keep \n]\n"
+}
+set wdevs {}
+if {$wells ne ""} {
+    set fh [open $wells]
+    foreach line [split [read $fh] \n] {
+        if {[lindex $line 0] eq "inst"} {
+            lassign $line - wi wm wn
+            set wellof($wi) $wn
+            set wmaster($wi) $wm
+        } elseif {[lindex $line 0] eq "dev"} {
+            lappend wdevs [lrange $line 1 end]
+        }
+    }
+    close $fh
+    # substrate net: the ptap1's well terminal
+    set subnet SUB
+    foreach d $wdevs { if {[lindex $d 3] eq "ptap1"} { set subnet [lindex $d 2] } }
 }
 
 # --- read the Verilog, normalise escaped identifiers, drop comments
@@ -91,6 +120,10 @@ foreach i $insts {
     if {![info exists order($m)]} { error "no subckt for master $m" }
     array unset c
     foreach {- p net} [regexp -all -inline {\.(\S+?)\s*\(\s*([^)]*?)\s*\)} $conns] { set c($p) $net }
+    if {[info exists wellof($inst)]} {
+        set c(VNW) $wellof($inst); set c(VPW) $subnet
+        set done($inst) 1
+    }
     set nets {}
     foreach p $order($m) {
         if {[info exists c($p)] && $c($p) ne ""} {
@@ -104,6 +137,29 @@ foreach i $insts {
     regsub -all {[^A-Za-z0-9_]} $inst _ iname
     append out "X$iname [join $nets { }] $m\n"
     incr n
+}
+# physical-only row cells of the placement (fillers) and the block's tap devices
+foreach inst [lsort [array names wellof]] {
+    if {[info exists done($inst)]} continue
+    set m $wmaster($inst)
+    if {[lsearch -exact $drop $m] >= 0} continue
+    if {![info exists order($m)]} { error "no subckt for master $m" }
+    set nets {}
+    foreach p $order($m) {
+        switch -- $p {
+            VDD { lappend nets $pwr } VSS { lappend nets $gnd }
+            VNW { lappend nets $wellof($inst) } VPW { lappend nets $subnet }
+            default { error "$inst ($m): physical-only instance with signal pin $p" }
+        }
+    }
+    regsub -all {[^A-Za-z0-9_]} $inst _ iname
+    append out "X$iname [join $nets { }] $m\n"
+    incr n
+}
+foreach d $wdevs {
+    set t [lindex $d 1]
+    if {$t eq "VDD"} { set t $pwr } elseif {$t eq "VSS"} { set t $gnd }
+    append out "[join [lreplace $d 1 1 $t] { }]\n"
 }
 append out ".ENDS\n"
 set fh [open $outfile w]; puts -nonewline $fh $out; close $fh

@@ -75,7 +75,7 @@ set bufports [lindex [regexp -inline -line -nocase {^\.subckt\s+sapix_buf_8\s+(.
 close $f
 set conn {}
 foreach p $bufports {
-    switch -- $p { A { lappend conn A_IN } X { lappend conn A_LS } VDD { lappend conn VDDC } VSS { lappend conn VSS } default { error "sapix_buf_8 port $p" } }
+    switch -- $p { A { lappend conn A_IN } X { lappend conn A_LS } VDD - VNW { lappend conn VDDC } VSS - VPW { lappend conn VSS } default { error "sapix_buf_8 port $p" } }
 }
 set lsports [lindex [regexp -inline -line -nocase {^\.subckt\s+lsup\s+(.*)$} [read [set f [open $lspex]]]] 1]
 close $f
