@@ -11,6 +11,7 @@ namespace eval row {
     variable PTOP {1.95 2.21} ;# ptap ring inner (top) edge, y range
     variable NBOT {2.78 3.04} ;# ntap ring inner (bottom) edge, y range
     variable NW 2.52
+    variable XR 0.49          ;# last diffusion column to the right cell edge: Activ 0.15, Act.b 0.21, ring 0.13
     variable vpwrects {}      ;# the VPW pads of the last row::rails (flow/magic.tcl, LEF)
     variable VPWY 0.55        ;# body pin VPW: contact centre y on the ring's edge segments
 }
@@ -175,7 +176,7 @@ proc row::stage {name xg nfn wn nfp wp {out spine}} {
         sx::wire metal2 0.26 $xd 2.5 $xy 2.5
         sx::via 1 $xy 2.5 0.26 0.36
     }
-    set W [row::sites [expr {max($xy + 0.24, $xl + 0.72)}]]
+    set W [row::sites [expr {max($xy + 0.24, $xl + $::row::XR)}]]
     return [dict create xg $xg xy $xy xd $xd W $W pair $m]
 }
 
@@ -253,7 +254,7 @@ proc row::tie {cell kind} {
     }
     set tieclass [expr {$kind eq "hi" ? "CORE TIEHIGH" : "CORE TIELOW"}]
     row::pinspine $pin $xy 0.96 4.42 output
-    set W [row::sites [expr {max($xy + 0.24, $xl + 0.72)}]]
+    set W [row::sites [expr {max($xy + 0.24, $xl + $::row::XR)}]]
     row::frame $W
     row::rails $W
     row::lefprops $W
@@ -271,5 +272,140 @@ proc row::empty {cell W {class CORE}} {
     row::rails $W
     row::lefprops $W
     if {$class ne "CORE"} { property LEFclass $class }
+    return $W
+}
+
+# ---- compact inverting stages (template v2): shared gate poly bar, Metal1 and poly only ----
+# One stage: NF fingers of NMOS (WN each) and PMOS (WP each) from Magic's generators with no
+# gate contacts of their own (topc 0, botc 0), columns aligned, S D S D .. from X0 (the
+# first column, a source): sources to the rails, drains up/down straight on their columns
+# (the output verticals through the middle band: Metal1 only), gates joined by a poly bar
+# above the NMOS and one below the PMOS, each with one poly contact over the first column
+# (x0): the input vertical at x0 joins them. Returns a dict:
+#   x0 (input vertical x), ds (drain column xs), last (last column x), last_is_s (1: a source),
+#   ny1 py2 (input vertical's ends).
+# NMOS between y 0.51 and 1.51, PMOS between 3.48 and 4.44 (ring clearances, the pads, the
+# PMOS gate end cap and pSD below the ntap rail row).
+namespace eval row {
+    variable CYN 1.73         ;# NMOS gate bar / contact centre y
+    variable CYP 3.26         ;# PMOS gate bar / contact centre y
+}
+proc row::istage {name x0 nf wn wp} {
+    variable CYN; variable CYP; variable H
+    set pitch 0.51
+    set pn [dict create w $wn l 0.13 nf $nf guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
+    set pp [dict create w $wp l 0.13 nf $nf guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
+    set cn [sx::gencell sg13_lv_nmos $pn]
+    set cp [sx::gencell sg13_lv_pmos $pp]
+    # generator origin = device centre; columns at centre +- k*pitch/2
+    set xc [expr {$x0 + $nf * $pitch / 2.0}]
+    set ntop [expr {$CYN - 0.22}]
+    set nyc [expr {$ntop - $wn / 2.0}]
+    set pbot [expr {$CYP + 0.22}]
+    set pyc [expr {$pbot + $wp / 2.0}]
+    if {$nyc - $wn / 2.0 < 0.51} { error "row::istage $name: NMOS w $wn too wide" }
+    if {$pyc + $wp / 2.0 > 4.441} { error "row::istage $name: PMOS w $wp too wide" }
+    box 0 0 0 0
+    getcell $cn child 0 0 parent [sx::um $xc] [sx::um $nyc]
+    identify ${name}N
+    box 0 0 0 0
+    getcell $cp child 0 0 parent [sx::um $xc] [sx::um $pyc]
+    identify ${name}P
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend cols [expr {$x0 + $i * $pitch}] }
+    set ds {}
+    set i 0
+    foreach c $cols {
+        if {$i % 2 == 0} {
+            # source: NMOS down to VSS, PMOS up to VDD
+            sx::rect metal1 [expr {$c-0.13}] 0 [expr {$c+0.13}] $nyc
+            sx::rect metal1 [expr {$c-0.13}] $pyc [expr {$c+0.13}] $H
+        } else {
+            # drain: one vertical from the NMOS contacts to the PMOS contacts
+            sx::rect metal1 [expr {$c-0.13}] $nyc [expr {$c+0.13}] $pyc
+            lappend ds $c
+        }
+        incr i
+    }
+    # several drains: joined across the middle band (the sources stay below/above it)
+    if {[llength $ds] > 1} { sx::wire metal1 0.26 [lindex $ds 0] 2.5 [lindex $ds end] 2.5 }
+    # gate bars: poly from the first gate's left side over x0 to the last gate, 0.30 high,
+    # joined to the gates' end caps; a poly contact with a Metal1 pad at x0
+    set g1 [expr {$x0 + $pitch / 2.0 + ($nf - 1) * $pitch + 0.065}]
+    foreach cy [list $CYN $CYP] {
+        sx::rect poly [expr {$x0 - 0.15}] [expr {$cy - 0.15}] $g1 [expr {$cy + 0.15}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set g [expr {$x0 + $pitch / 2.0 + $k * $pitch}]
+            if {$cy < 2.5} {
+                sx::rect poly [expr {$g - 0.065}] [expr {$ntop}] [expr {$g + 0.065}] $cy
+            } else {
+                sx::rect poly [expr {$g - 0.065}] $cy [expr {$g + 0.065}] $pbot
+            }
+        }
+        sx::rect pc [expr {$x0 - 0.08}] [expr {$cy - 0.08}] [expr {$x0 + 0.08}] [expr {$cy + 0.08}]
+    }
+    # the input vertical (its Metal1 also covers the two contacts, end caps 0.05 in x)
+    sx::rect metal1 [expr {$x0-0.13}] [expr {$CYN-0.08}] [expr {$x0+0.13}] [expr {$CYP+0.08}]
+    return [dict create x0 $x0 ds $ds last [lindex $cols end] last_is_s [expr {$nf % 2 == 0}] \
+        ny1 [expr {$CYN-0.08}] py2 [expr {$CYP+0.08}] ncell $cn pcell $cp]
+}
+
+# Inverters and buffers from compact stages. STAGES: list of {nf wn wp}; IN on the first
+# stage's input vertical (x 0.72), OUT on a drain vertical of the last stage: the pin shape,
+# 0.20 wide, centred on the pin grid point nearest a drain column, inside or overlapping it.
+# Stage k+1 starts 0.53 after stage k's last column (Activ spacing 0.21, and pSD.b 0.31
+# between the PMOS gates' pSD beyond the Activ; a shared source column would put stage
+# k+1's gate contact against stage k's last gate); a Metal1 jumper at y 2.5
+# joins stage k's drains to stage k+1's input. Returns the width.
+proc row::ichain {cell stages in out} {
+    variable SITE
+    sx::begin $cell
+    set x0 0.72
+    set prev {}
+    foreach st $stages {
+        lassign $st nf wn wp
+        if {[llength $prev]} {
+            set x0 [expr {[dict get $prev last] + 0.53}]
+        }
+        if {[incr k] == [llength $stages]} {
+            # the last stage: moved right (by less than a site) until one of its drain
+            # columns is within 0.12 of a pin grid point (the output pin, see below)
+            for {set sh 0} {$sh < 48} {incr sh} {
+                set x [expr {$x0 + $sh / 100.0}]
+                set ok 0
+                for {set i 1} {$i <= $nf} {incr i 2} {
+                    set d [expr {$x + $i * 0.51}]
+                    if {abs($d - (round(($d - 0.24) / $SITE) * $SITE + 0.24)) <= 0.12} { set ok 1 }
+                }
+                if {$ok} break
+            }
+            set x0 $x
+        }
+        set s [row::istage S[incr n] $x0 $nf $wn $wp]
+        if {[llength $prev]} {
+            sx::wire metal1 0.26 [lindex [dict get $prev ds] end] 2.5 $x0 2.5
+        } else {
+            row::pinspine $in $x0 [dict get $s ny1] [dict get $s py2] input
+        }
+        set prev $s
+    }
+    # output pin: the drain column nearest to a grid point
+    set best {}
+    foreach d [dict get $prev ds] {
+        set xp [expr {round(($d - 0.24) / $SITE) * $SITE + 0.24}]
+        if {![llength $best] || abs($xp - $d) < abs([lindex $best 0] - [lindex $best 1])} { set best [list $xp $d] }
+    }
+    lassign $best xp d
+    if {abs($xp - $d) > 0.125} { error "row::ichain $cell: no drain column within 0.12 of the pin grid" }
+    if {abs($xp - $d) < 0.031} {
+        sx::pin $out metal1 [expr {$xp - 0.10}] 0.96 [expr {$xp + 0.10}] 4.08 output signal
+    } else {
+        # beside the drain vertical: only above the input vertical's reach (wide-metal spacing)
+        sx::pin $out metal1 [expr {$xp - 0.08}] [expr {$::row::CYP + 0.30}] [expr {$xp + 0.08}] 4.08 output signal
+    }
+    set W [row::sites [expr {max([dict get $prev last] + $::row::XR, $xp + 0.10 + 0.33)}]]
+    row::frame $W
+    row::rails $W
+    row::lefprops $W
     return $W
 }

@@ -116,10 +116,10 @@ proc rg::inv {name xg wn wp} {
     return [dict create y $y cols [list $c0 $c1] pair $m]
 }
 
-# Cell width: the right edge on the site grid, the ring 0.31 clear of the last diffusion
+# Cell width: the right edge on the site grid, the ring (centred on the edge) 0.21 clear of the last diffusion
 # (as the row stages) and 0.24 right of the last vertical.
 proc rg::width {xlastcol xlastv} {
-    return [row::sites [expr {max($xlastv + 0.24, $xlastcol + 0.72)}]]
+    return [row::sites [expr {max($xlastv + 0.24, $xlastcol + $::row::XR)}]]
 }
 
 proc rg::finish {W} {

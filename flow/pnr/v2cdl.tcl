@@ -63,12 +63,13 @@ if {$wells ne ""} {
             set wmaster($wi) $wm
         } elseif {[lindex $line 0] eq "dev"} {
             lappend wdevs [lrange $line 1 end]
+        } elseif {[lindex $line 0] eq "sub"} {
+            set subnet [lindex $line 1]
         }
     }
     close $fh
-    # substrate net: the ptap1's well terminal
-    set subnet SUB
-    foreach d $wdevs { if {[lindex $d 3] eq "ptap1"} { set subnet [lindex $d 2] } }
+    if {![info exists subnet]} { error "no substrate net (sub) in $wells" }
+    if {$subnet eq "VSS"} { set subnet $gnd }
 }
 
 # --- read the Verilog, normalise escaped identifiers, drop comments

@@ -7,8 +7,10 @@
 # This writes, from the DEF placement and the row template (tcl/row.tcl, template v2):
 #   inst NAME MASTER NWNET      every row-cell instance (fillers and taps too) and its NWell net
 #   dev LINE                    the block-level tap devices (A, P of the union of the rings)
+#   sub NET                     the substrate net (the cells' VPW)
 #   klayout -zz -r flow/pnr/wells.py -rd def=X.def -rd lef=sapix_row.lef -rd out=X.wells
-#        [-rd sub=NET]  substrate net name (default SUB)
+#        [-rd sub=NET]  substrate net name (default SUB; VSS when other taps of the block tie
+#                       the substrate to VSS, as the link blocks' guard rings do)
 import pya, re, sys
 H = 5.04
 # template v2 shapes in cell coordinates (W = cell width), um
@@ -64,13 +66,16 @@ for name, master, x, y, o in insts:
         ptaps.insert(box(r, x, y, W, o))
     lines.append("inst %s %s nw%d" % (name, master, k))
 sub = globals().get("sub", "SUB")
+lines.append("sub %s" % sub)
 def ap(reg):
     reg = reg.merged()
     return reg.area() * dbu * dbu, reg.perimeter() * dbu
 for k in sorted(ring):
     a, p = ap(ring[k])
     lines.append("dev RNT%d VDD nw%d ntap1 A=%.6fe-12 P=%.6fe-6" % (k, k, a, p))
-if not ptaps.is_empty():
+# a substrate tied to VSS by other taps of the block (the link blocks' plain ptap guard
+# rings): the ptap1s are shorted and the kit LVS drops them; so does this netlist
+if not ptaps.is_empty() and sub != "VSS":
     a, p = ap(ptaps)
     lines.append("dev RPT0 VSS %s ptap1 A=%.6fe-12 P=%.6fe-6" % (sub, a, p))
 open(outfile, "w").write("\n".join(lines) + "\n")

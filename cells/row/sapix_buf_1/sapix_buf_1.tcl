@@ -1,3 +1,3 @@
 # sapix_buf_1: X = A (drive 1)
-# stages {nf_n w_n nf_p w_p} (w per finger, lv MOS L = 0.13 um)
-row::chain sapix_buf_1 {{1 0.74 2 0.56} {1 0.74 2 0.56}} A X
+# stages {nf w_n w_p} (fingers, w per finger of the NMOS and of the PMOS; lv MOS L = 0.13 um)
+row::ichain sapix_buf_1 {{1 0.74 0.96} {1 0.74 0.96}} A X

@@ -1,3 +1,3 @@
 # sapix_buf_4: X = A (drive 4)
-# stages {nf_n w_n nf_p w_p} (w per finger, lv MOS L = 0.13 um)
-row::chain sapix_buf_4 {{2 0.74 4 0.56} {4 0.74 8 0.56}} A X
+# stages {nf w_n w_p} (fingers, w per finger of the NMOS and of the PMOS; lv MOS L = 0.13 um)
+row::ichain sapix_buf_4 {{2 0.74 0.96} {4 0.74 0.96}} A X

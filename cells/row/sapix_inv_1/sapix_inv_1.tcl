@@ -1,3 +1,3 @@
 # sapix_inv_1: Y = !A (drive 1)
-# stages {nf_n w_n nf_p w_p} (w per finger, lv MOS L = 0.13 um)
-row::chain sapix_inv_1 {{1 0.74 2 0.56}} A Y
+# stages {nf w_n w_p} (fingers, w per finger of the NMOS and of the PMOS; lv MOS L = 0.13 um)
+row::ichain sapix_inv_1 {{1 0.74 0.96}} A Y
