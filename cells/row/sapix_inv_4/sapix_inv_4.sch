@@ -17,7 +17,7 @@ N 20 90 20 130 {lab=VSS}
 N 60 60 60 130 {lab=VSS}
 N 20 130 60 130 {lab=VSS}
 N -100 0 -60 0 {lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1 l=0.13u w=4.48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1 l=0.13u w=3.84u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1 l=0.13u w=2.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -130 0 1 {name=lv0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 130 0 1 {name=ls0 sig_type=std_logic lab=VSS}
@@ -30,9 +30,9 @@ C {lab_pin.sym} 20 -60 0 1 {name=lbb1 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 20 60 0 1 {name=lbb2 sig_type=std_logic lab=VPW}
 C {iopin.sym} 520 -20 0 1 {name=pvnw lab=VNW}
 C {iopin.sym} 520 20 0 1 {name=pvpw lab=VPW}
-C {sg13g2_pr/ntap1.sym} 320 -100 0 0 {name=RNT model=ntap1 spiceprefix=X wc=5.76 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.26 ) * 2.41 - ( @wc - 0.26 ) * 1.70 \}]e-12 P=[expr \{ 4 * @wc + 8.22 \}]e-6)"}
+C {sg13g2_pr/ntap1.sym} 320 -100 0 0 {name=RNT model=ntap1 spiceprefix=X wc=3.36 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.26 ) * 2.41 - ( @wc - 0.26 ) * 1.70 \}]e-12 P=[expr \{ 4 * @wc + 8.22 \}]e-6)"}
 C {lab_pin.sym} 320 -130 0 1 {name=lt1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -70 0 1 {name=lt2 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/ptap1.sym} 320 100 0 0 {name=RPT model=ptap1 spiceprefix=X wc=5.76 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.30 ) * 0.45 \}]e-12 P=[expr \{ 2 * ( @wc + 0.75 ) \}]e-6)"}
+C {sg13g2_pr/ptap1.sym} 320 100 0 0 {name=RPT model=ptap1 spiceprefix=X wc=3.36 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.30 ) * 0.45 \}]e-12 P=[expr \{ 2 * ( @wc + 0.75 ) \}]e-6)"}
 C {lab_pin.sym} 320 70 0 1 {name=lt3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 130 0 1 {name=lt4 sig_type=std_logic lab=VPW}
