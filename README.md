@@ -8,9 +8,17 @@ read-out column. Every layout is generated from source here; nothing is copied f
   CML driver), `uod1` (UOD1 switched-tail driver), `uib` (universal input buffer; re-designed in
   session 3 with a VT-referenced load top so that it passes the BVceo budget check, see
   `cells/link/NOTES-issue3.md`), `lsup` (level up-shifter 1.2 V -> 2.5 V, below).
-- Row library, signed off: 23 cells (below) on the 5.04 um / 0.48 um-site template
+- Row library, signed off: 23 cells (below) on the 5.04 um / 0.48 um-site template v2
   (`tcl/row.tcl`): Metal1 rails 0.48 um, Metal1 pins on the 0.48 um grid, NWell from 2.52 um,
-  a closed ptap ring round the NMOS and an ntap ring round the PMOS in every cell.
+  a closed ptap ring round the NMOS and an ntap ring round the PMOS in every cell, the rings'
+  edge segments on the cell boundary (shared by abutting cells). Body pins VNW (the NWell) and
+  VPW (the substrate) on every cell: the kit LVS sees the ntap ring as an ntap1 VDD-VNW and the
+  ptap rail row as a ptap1 VSS-VPW (schematics show both; PMOS bodies on VNW, NMOS on VPW), so
+  a ring cut off from its rail fails LVS. OpenROAD ties VNW/VPW to VDD/VSS (`flow/pnr/pnr.tcl`);
+  the routed block's CDL gives each NWell region and the substrate a net of its own with the
+  block's tap devices (`flow/pnr/wells.py`). Template rules checked on every cell's GDS by
+  `flow/templatecheck.py`. Inverters and buffers are compact stages (`row::istage`: shared gate
+  poly bar, drains on Metal1, no Metal2). API for cell builders: see `tcl/row.tcl`.
 
 ## Link drivers and receiver (issue 3)
 - `cml`: hv NMOS switch pair on a constant mirrored tail (about 30 mA) under an npn13G2 Nx=10
