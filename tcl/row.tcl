@@ -219,51 +219,31 @@ proc row::chain {cell stages in out} {
     return $W
 }
 
-# Tie cells. HI: a diode-connected NMOS holds the PMOS gate low; the PMOS drain is L_HI.
-# LO: a diode-connected PMOS holds the NMOS gate high; the NMOS drain is L_LO.
+# Tie cells on a compact stage (row::istage, MODE tiehi/tielo). HI: a diode-connected NMOS
+# holds the gates low, the PMOS drain (its vertical above the middle band) is L_HI. LO: a
+# diode-connected PMOS holds the gates high, the NMOS drain (below) is L_LO.
 proc row::tie {cell kind} {
     variable SITE
     sx::begin $cell
-    set xg 0.24
-    set x0 [expr {$xg + $SITE}]
-    set m [row::pair T $x0 0.74 1 0.56 1]
-    row::sources $m
-    lassign [row::gates $m $xg] ya1 ya2
-    set c0 [lindex [dict get $m ncols] 0]
-    set nyc [dict get $m nyc]; set pyc [dict get $m pyc]
-    sx::via 1 $c0 $nyc 0.26 0.36
-    sx::via 1 $c0 $pyc 0.26 0.36
-    set xl [lindex [dict get $m pcols] end]
-    set xy [expr {[row::sites [expr {$xl + 0.44 + 0.24}]] - 0.24}]
-    sx::rect metal1 [expr {$xy-0.13}] 0.96 [expr {$xy+0.13}] 4.42
+    set s [row::istage T 0.72 1 0.74 0.56 tie$kind]
+    set d [lindex [dict get $s ds] 0]
+    set xp [expr {round(($d - 0.24) / $SITE) * $SITE + 0.24}]
     if {$kind eq "hi"} {
-        # NMOS drain -> gate spine (extended down), PMOS drain -> output
-        sx::rect metal1 [expr {$xg-0.13}] [expr {$nyc-0.18}] [expr {$xg+0.13}] $ya1
-        sx::wire metal2 0.26 $xg $nyc $c0 $nyc
-        sx::via 1 $xg $nyc 0.26 0.36
-        sx::wire metal2 0.26 $c0 $pyc $xy $pyc
-        sx::via 1 $xy $pyc 0.26 0.36
-        set pin L_HI
+        sx::pin L_HI metal1 [expr {$xp - 0.10}] 2.77 [expr {$xp + 0.10}] 4.08 output signal
     } else {
-        sx::rect metal1 [expr {$xg-0.13}] $ya2 [expr {$xg+0.13}] [expr {$pyc+0.18}]
-        sx::wire metal2 0.26 $xg $pyc $c0 $pyc
-        sx::via 1 $xg $pyc 0.26 0.36
-        sx::wire metal2 0.26 $c0 $nyc $xy $nyc
-        sx::via 1 $xy $nyc 0.26 0.36
-        set pin L_LO
+        sx::pin L_LO metal1 [expr {$xp - 0.10}] 0.96 [expr {$xp + 0.10}] 2.23 output signal
     }
-    set tieclass [expr {$kind eq "hi" ? "CORE TIEHIGH" : "CORE TIELOW"}]
-    row::pinspine $pin $xy 0.96 4.42 output
-    set W [row::sites [expr {max($xy + 0.24, $xl + $::row::XR)}]]
+    set W [row::sites [expr {[dict get $s last] + $::row::XR}]]
     row::frame $W
     row::rails $W
     row::lefprops $W
-    property LEFclass $tieclass
+    property LEFclass [expr {$kind eq "hi" ? "CORE TIEHIGH" : "CORE TIELOW"}]
     # the tie-high cell is not offered flipped (FS): in a flipped row OpenROAD's detailed
     # router found no access pattern for L_HI (pnr_block, session 2); N and FN rows only
     if {$kind eq "hi"} { property LEFsymmetry "Y" }
     return $W
 }
+
 
 # Cells with no devices: the frame (rings, rails, well) alone.
 proc row::empty {cell W {class CORE}} {
@@ -290,7 +270,7 @@ namespace eval row {
     variable CYN 1.73         ;# NMOS gate bar / contact centre y
     variable CYP 3.26         ;# PMOS gate bar / contact centre y
 }
-proc row::istage {name x0 nf wn wp} {
+proc row::istage {name x0 nf wn wp {mode inv}} {
     variable CYN; variable CYP; variable H
     set pitch 0.51
     set pn [dict create w $wn l 0.13 nf $nf guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
@@ -320,9 +300,17 @@ proc row::istage {name x0 nf wn wp} {
             # source: NMOS down to VSS, PMOS up to VDD
             sx::rect metal1 [expr {$c-0.13}] 0 [expr {$c+0.13}] $nyc
             sx::rect metal1 [expr {$c-0.13}] $pyc [expr {$c+0.13}] $H
-        } else {
+        } elseif {$mode eq "inv"} {
             # drain: one vertical from the NMOS contacts to the PMOS contacts
             sx::rect metal1 [expr {$c-0.13}] $nyc [expr {$c+0.13}] $pyc
+            lappend ds $c
+        } else {
+            # tie cells (MODE tiehi / tielo): the drains stay apart; the diode-connected
+            # device's drain (NMOS for tiehi, PMOS for tielo) joins the gates' vertical
+            sx::rect metal1 [expr {$c-0.13}] $nyc [expr {$c+0.13}] 2.23
+            sx::rect metal1 [expr {$c-0.13}] 2.77 [expr {$c+0.13}] $pyc
+            set yj [expr {$mode eq "tiehi" ? 2.10 : 2.90}]
+            sx::rect metal1 $x0 [expr {$yj-0.13}] $c [expr {$yj+0.13}]
             lappend ds $c
         }
         incr i

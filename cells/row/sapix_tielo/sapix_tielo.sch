@@ -20,9 +20,9 @@ C {iopin.sym} -160 -130 0 1 {name=p2 lab=VDD}
 C {iopin.sym} -160 130 0 1 {name=p3 lab=VSS}
 C {iopin.sym} 560 -20 0 1 {name=pvnw lab=VNW}
 C {iopin.sym} 560 20 0 1 {name=pvpw lab=VPW}
-C {sg13g2_pr/ntap1.sym} 360 -100 0 0 {name=RNT model=ntap1 spiceprefix=X wc=2.40 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.26 ) * 2.41 - ( @wc - 0.26 ) * 1.70 \}]e-12 P=[expr \{ 4 * @wc + 8.22 \}]e-6)"}
+C {sg13g2_pr/ntap1.sym} 360 -100 0 0 {name=RNT model=ntap1 spiceprefix=X wc=1.92 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.26 ) * 2.41 - ( @wc - 0.26 ) * 1.70 \}]e-12 P=[expr \{ 4 * @wc + 8.22 \}]e-6)"}
 C {lab_pin.sym} 360 -130 0 1 {name=lt1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 -70 0 1 {name=lt2 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/ptap1.sym} 360 100 0 0 {name=RPT model=ptap1 spiceprefix=X wc=2.40 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.30 ) * 0.45 \}]e-12 P=[expr \{ 2 * ( @wc + 0.75 ) \}]e-6)"}
+C {sg13g2_pr/ptap1.sym} 360 100 0 0 {name=RPT model=ptap1 spiceprefix=X wc=1.92 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.30 ) * 0.45 \}]e-12 P=[expr \{ 2 * ( @wc + 0.75 ) \}]e-6)"}
 C {lab_pin.sym} 360 70 0 1 {name=lt3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 130 0 1 {name=lt4 sig_type=std_logic lab=VPW}
