@@ -485,7 +485,7 @@ at that point.
             set ka 0.0
             foreach k [dict get $comp $cell] { set ka [expr {$ka + [attr $K(tt) $k area]}] }
         } elseif {$kc ne ""} { set ka [attr $K(tt) $kc area] }
-        set r [expr {$ka eq "" || $ka == 0 ? "-" : [format %.2f [expr {$a / $ka}]]}]
+        if {$ka eq "" || $ka == 0} { set r "-" } else { set r [format %.2f [expr {$a / $ka}]] }
         puts $o "| $cell | $n | [expr {[dict exists $v1 $cell] ? [dict get $v1 $cell] : "-"}] | $r |"
     }
     puts $o "\nCharacteriser validation on the kit's own sg13g2_inv_1 netlist: see docs/char-validation.md."

@@ -15,8 +15,8 @@ module sapix_and2_1 (X, A, B);
   input B;
   assign X = A&B;
   specify
-    (A +=> X) = (0.250065, 0.196626);
-    (B +=> X) = (0.248283, 0.189533);
+    (A +=> X) = (0.249743, 0.196354);
+    (B +=> X) = (0.247925, 0.189235);
   endspecify
 endmodule
 `endcelldefine
@@ -27,7 +27,7 @@ module sapix_buf_1 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.203393, 0.185278);
+    (A +=> X) = (0.212831, 0.18042);
   endspecify
 endmodule
 `endcelldefine
@@ -38,7 +38,7 @@ module sapix_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.219055, 0.205154);
+    (A +=> X) = (0.227727, 0.20147);
   endspecify
 endmodule
 `endcelldefine
@@ -49,7 +49,7 @@ module sapix_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.214629, 0.20026);
+    (A +=> X) = (0.224223, 0.196993);
   endspecify
 endmodule
 `endcelldefine
@@ -60,7 +60,7 @@ module sapix_buf_8 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.244656, 0.238435);
+    (A +=> X) = (0.252521, 0.237264);
   endspecify
 endmodule
 `endcelldefine
@@ -85,11 +85,11 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.69193, 0.78216);
-    (RN => Q) = (0.7264, 0.7264);
-    (CLK => CO) = (0.871481, 0.751557);
-    (RN => CO) = (0.686236, 0.686236);
-    (CI => CO) = (0.569193, 0.437302);
+    (CLK => Q) = (0.69145, 0.781608);
+    (RN => Q) = (0.725997, 0.725997);
+    (CLK => CO) = (0.870607, 0.750649);
+    (RN => CO) = (0.685478, 0.685478);
+    (CI => CO) = (0.568878, 0.437039);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.2344, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.3164, 0.0000, notifier);
@@ -100,7 +100,7 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
     $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.1172, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge SH &&& tchk_en, 0.2031, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, posedge SI &&& tchk_en, 0.1172, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1953, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1914, 0.0000, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -131,7 +131,7 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SH < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SH)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SI < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1953) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1914) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -152,10 +152,10 @@ module sapix_dfrq_1 (Q, CLK, D, RN);
   wire tchk_en = RN;
   assign Q = IQ;
   specify
-    (CLK => Q) = (0.656505, 0.74999);
-    (RN => Q) = (0.686776, 0.686776);
+    (CLK => Q) = (0.656093, 0.749451);
+    (RN => Q) = (0.686405, 0.686405);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $width (posedge CLK &&& tchk_en, 0.2108, 0, notifier);
+    $width (posedge CLK &&& tchk_en, 0.2079, 0, notifier);
     $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
     $setuphold (posedge CLK &&& tchk_en, posedge D &&& tchk_en, 0.0156, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge D &&& tchk_en, 0.0742, 0.0000, notifier);
@@ -174,7 +174,7 @@ module sapix_dfrq_1 (Q, CLK, D, RN);
   always @(posedge CLK) tchk_p_CLK <= $realtime;
   realtime tchk_p_D = -1.0e9;
   always @(posedge D) tchk_p_D <= $realtime;
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2108) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2079) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_D < 0.0156) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge D)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_D < 0.0742) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge D)", $realtime); notifier = (notifier === 1'b0); end
@@ -208,12 +208,12 @@ module sapix_ha_1 (SUM, COUT, A, B);
   assign SUM = A^B;
   assign COUT = A&B;
   specify
-    (A +=> SUM) = (0.261339, 0.284597);
-    (A -=> SUM) = (0.261339, 0.284597);
-    (B +=> SUM) = (0.267701, 0.287799);
-    (B -=> SUM) = (0.267701, 0.287799);
-    (A +=> COUT) = (0.304005, 0.249624);
-    (B +=> COUT) = (0.305668, 0.244702);
+    (A +=> SUM) = (0.261033, 0.284312);
+    (A -=> SUM) = (0.261033, 0.284312);
+    (B +=> SUM) = (0.267389, 0.287505);
+    (B -=> SUM) = (0.267389, 0.287505);
+    (A +=> COUT) = (0.303648, 0.249331);
+    (B +=> COUT) = (0.305295, 0.244391);
   endspecify
 endmodule
 `endcelldefine
@@ -233,8 +233,8 @@ module sapix_hlatr_1 (Q, HIT, RN);
   wire tchk_en = RN & ~(HIT);
   assign Q = IQ;
   specify
-    (RN => Q) = (0.60063, 0.60063);
-    (HIT => Q) = (0.531511, 0.531511);
+    (RN => Q) = (0.600232, 0.600232);
+    (HIT => Q) = (0.531146, 0.531146);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $width (posedge HIT, 0.1443, 0, notifier);
     $width (negedge RN, 0.2368, 0, notifier);
@@ -257,7 +257,7 @@ module sapix_inv_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.174152, 0.160769);
+    (A -=> Y) = (0.191288, 0.15855);
   endspecify
 endmodule
 `endcelldefine
@@ -268,7 +268,7 @@ module sapix_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.17267, 0.159529);
+    (A -=> Y) = (0.189553, 0.157313);
   endspecify
 endmodule
 `endcelldefine
@@ -279,7 +279,7 @@ module sapix_inv_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.171701, 0.158732);
+    (A -=> Y) = (0.189384, 0.157189);
   endspecify
 endmodule
 `endcelldefine
@@ -301,8 +301,8 @@ module sapix_lfsr_1 (Q, A, B, CLK, RN);
   wire tchk_en = RN;
   assign Q = IQ;
   specify
-    (CLK => Q) = (0.660828, 0.747966);
-    (RN => Q) = (0.686716, 0.686716);
+    (CLK => Q) = (0.660363, 0.747422);
+    (RN => Q) = (0.686324, 0.686324);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $setuphold (posedge CLK &&& tchk_en, posedge A &&& tchk_en, 0.1211, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge A &&& tchk_en, 0.2031, 0.0000, notifier);
@@ -349,10 +349,10 @@ module sapix_mux2_1 (X, A0, A1, S);
   input S;
   assign X = (S&A1)|(~S&A0);
   specify
-    (A0 +=> X) = (0.258965, 0.276874);
-    (A1 +=> X) = (0.258503, 0.275742);
-    (S +=> X) = (0.26025, 0.282434);
-    (S -=> X) = (0.26025, 0.282434);
+    (A0 +=> X) = (0.258633, 0.27656);
+    (A1 +=> X) = (0.258144, 0.275392);
+    (S +=> X) = (0.25992, 0.282112);
+    (S -=> X) = (0.25992, 0.282112);
   endspecify
 endmodule
 `endcelldefine
@@ -374,10 +374,10 @@ module sapix_rcb_1 (Q, CON, CLK, RN);
   assign Q = IQ;
   assign CON = ~IQ;
   specify
-    (CLK => Q) = (0.675888, 0.792343);
-    (RN => Q) = (0.716705, 0.716705);
-    (CLK => CON) = (0.770328, 0.595775);
-    (RN => CON) = (0.683587, 0.683587);
+    (CLK => Q) = (0.675446, 0.791691);
+    (RN => Q) = (0.71627, 0.71627);
+    (CLK => CON) = (0.769485, 0.595131);
+    (RN => CON) = (0.682964, 0.682964);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $width (posedge CLK &&& tchk_en, 0.2397, 0, notifier);
     $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
@@ -418,15 +418,15 @@ module sapix_scb_1 (Q, CO, CI, CLK, RN);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.687094, 0.776421);
-    (RN => Q) = (0.720631, 0.720631);
-    (CLK => CO) = (0.862456, 0.741804);
-    (RN => CO) = (0.676027, 0.676027);
-    (CI => CO) = (0.56918, 0.437324);
+    (CLK => Q) = (0.686631, 0.775869);
+    (RN => Q) = (0.720229, 0.720229);
+    (CLK => CO) = (0.861574, 0.740895);
+    (RN => CO) = (0.675263, 0.675263);
+    (CI => CO) = (0.568865, 0.437061);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.1211, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.2031, 0.0000, notifier);
-    $width (posedge CLK &&& tchk_en, 0.2455, 0, notifier);
+    $width (posedge CLK &&& tchk_en, 0.2426, 0, notifier);
     $width (negedge CLK &&& tchk_en, 0.2802, 0, notifier);
     $recrem (posedge RN, posedge CLK, 0.0000, 0.0430, notifier);
     $width (negedge RN, 0.2773, 0, notifier);
@@ -445,7 +445,7 @@ module sapix_scb_1 (Q, CO, CI, CLK, RN);
   always @(posedge CLK) tchk_p_CLK <= $realtime;
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.1211) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2455) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2426) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2802) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0430) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge RN) if ($realtime - tchk_n_RN < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
@@ -473,8 +473,8 @@ module sapix_tfrq_1 (Q, CLK, RN);
   wire tchk_en = RN;
   assign Q = IQ;
   specify
-    (CLK => Q) = (0.66131, 0.778136);
-    (RN => Q) = (0.700634, 0.700634);
+    (CLK => Q) = (0.660869, 0.777492);
+    (RN => Q) = (0.700199, 0.700199);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $width (posedge CLK &&& tchk_en, 0.2252, 0, notifier);
     $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);

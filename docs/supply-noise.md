@@ -4,26 +4,26 @@ Method: one transient per cell, 250 MHz stimulus (4 ns period), 50 ps linear PWL
 
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---:|---:|---:|---:|
-| sapix_and2_1 | A 250 MHz, B=1 | 189.4 | 7.721 | 6.46 | 30.99 |
-| sapix_buf_1 | A 250 MHz | 256.8 | 11.379 | 6.70 | 32.17 |
-| sapix_buf_2 | A 250 MHz | 385.6 | 12.191 | 8.69 | 41.70 |
-| sapix_buf_4 | A 250 MHz | 687.8 | 24.146 | 13.26 | 63.64 |
-| sapix_buf_8 | A 250 MHz | 808.7 | 26.225 | 20.61 | 98.94 |
-| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 336.5 | 20.642 | 24.72 | 118.64 |
-| sapix_dfrq_1 | CLK 250 MHz, D toggling, !RN 0.5 ns | 375.9 | 27.276 | 10.93 | 52.49 |
-| sapix_fill_1 | static | 0 | 3.39e-15 | -1.36e-14 | -6.5e-14 |
-| sapix_fill_2 | static | 0 | 6.78e-15 | 0 | 1.63e-17 |
-| sapix_fill_4 | static | 0 | 1.36e-14 | -2.71e-14 | -1.3e-13 |
-| sapix_ha_1 | A 250 MHz, B=0 | 252.8 | 19.005 | 7.13 | 34.24 |
-| sapix_hlatr_1 | HIT, !RN 1 ns pulses alternating, 250 MHz | 315.7 | 21.452 | 10.71 | 51.44 |
-| sapix_inv_1 | A 250 MHz | 290.6 | 10.925 | 4.14 | 19.87 |
-| sapix_inv_2 | A 250 MHz | 571.0 | 20.119 | 4.86 | 23.35 |
-| sapix_inv_4 | A 250 MHz | 1104.3 | 43.669 | 6.12 | 29.41 |
-| sapix_lfsr_1 | CLK 250 MHz, A toggling, B=0, !RN 0.5 ns | 472.0 | 43.675 | 12.62 | 60.57 |
-| sapix_mux2_1 | A0 250 MHz, A1=0, S=0 | 187.2 | 10.465 | 6.84 | 32.81 |
-| sapix_rcb_1 | CLK 250 MHz, !RN 0.5 ns | 289.9 | 20.349 | 16.18 | 77.63 |
-| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 335.1 | 20.633 | 21.86 | 104.93 |
-| sapix_tap | static | 0 | 6.78e-15 | 0 | 1.63e-17 |
-| sapix_tfrq_1 | CLK 250 MHz, !RN 0.5 ns | 289.8 | 20.351 | 13.61 | 65.33 |
-| sapix_tiehi | static | 1e-12 | 4.58e-15 | 7.17e-06 | 3.44e-05 |
-| sapix_tielo | static | 0 | 1.54e-12 | 1.63e-05 | 7.85e-05 |
+| sapix_and2_1 | A 250 MHz, B=1 | 189.2 | 7.785 | 6.44 | 30.90 |
+| sapix_buf_1 | A 250 MHz | 226.7 | 10.345 | 5.96 | 28.60 |
+| sapix_buf_2 | A 250 MHz | 352.2 | 12.645 | 7.56 | 36.29 |
+| sapix_buf_4 | A 250 MHz | 632.8 | 24.854 | 11.47 | 55.06 |
+| sapix_buf_8 | A 250 MHz | 770.1 | 25.301 | 18.03 | 86.52 |
+| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 336.5 | 21.010 | 24.66 | 118.33 |
+| sapix_dfrq_1 | CLK 250 MHz, D toggling, !RN 0.5 ns | 373.3 | 27.742 | 10.91 | 52.36 |
+| sapix_fill_1 | static | 0 | 1.8e-17 | 8.68e-13 | 4.16e-12 |
+| sapix_fill_2 | static | 0 | 2.17e-13 | -1.6e-17 | 4.43e-16 |
+| sapix_fill_4 | static | 0 | 2.17e-13 | -4.11e-16 | -1.45e-15 |
+| sapix_ha_1 | A 250 MHz, B=0 | 252.0 | 19.364 | 7.11 | 34.16 |
+| sapix_hlatr_1 | HIT, !RN 1 ns pulses alternating, 250 MHz | 314.9 | 21.802 | 10.68 | 51.30 |
+| sapix_inv_1 | A 250 MHz | 247.8 | 9.300 | 3.88 | 18.63 |
+| sapix_inv_2 | A 250 MHz | 490.5 | 17.272 | 4.35 | 20.89 |
+| sapix_inv_4 | A 250 MHz | 948.7 | 35.090 | 5.46 | 26.24 |
+| sapix_lfsr_1 | CLK 250 MHz, A toggling, B=0, !RN 0.5 ns | 469.4 | 44.522 | 12.59 | 60.43 |
+| sapix_mux2_1 | A0 250 MHz, A1=0, S=0 | 186.6 | 10.681 | 6.82 | 32.73 |
+| sapix_rcb_1 | CLK 250 MHz, !RN 0.5 ns | 288.9 | 20.604 | 16.14 | 77.45 |
+| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 334.9 | 20.933 | 21.81 | 104.67 |
+| sapix_tap | static | 0 | 2.17e-13 | -1.6e-17 | 4.43e-16 |
+| sapix_tfrq_1 | CLK 250 MHz, !RN 0.5 ns | 288.7 | 20.612 | 13.58 | 65.18 |
+| sapix_tiehi | static | 3e-12 | 8.83e-14 | 7.17e-06 | 3.44e-05 |
+| sapix_tielo | static | 2e-11 | 4.29e-12 | 1.63e-05 | 7.85e-05 |

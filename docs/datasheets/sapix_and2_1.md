@@ -27,19 +27,19 @@ Rendered by `make` into `build/datasheets/sapix_and2_1/` (build folder, not comm
 |---|---|---|---|---|---|
 | X | output | - | - | - | - |
 | A | input | 3.78 | 3.61 | 3.97 | 2.54 |
-| B | input | 4.17 | 4.00 | 4.35 | 2.54 |
+| B | input | 4.16 | 3.99 | 4.34 | 2.54 |
 
 ## A -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 196.3 | 161.8 | 129.0 | 80.8 | 168.2 | 147.2 |
-| 96.6 | 23.40 | ss | 290.4 | 236.0 | 199.7 | 132.5 | 247.4 | 215.3 |
-| 96.6 | 23.40 | ff | 136.4 | 116.6 | 83.4 | 55.8 | 118.1 | 103.5 |
-| 329.4 | 64.80 | tt | 399.7 | 319.6 | 334.1 | 204.1 | 338.0 | 295.7 |
-| 329.4 | 64.80 | ss | 598.4 | 481.0 | 515.7 | 335.9 | 505.8 | 450.8 |
-| 329.4 | 64.80 | ff | 265.2 | 222.3 | 215.3 | 141.3 | 233.1 | 202.2 |
+| 96.6 | 23.40 | tt | 196.0 | 161.6 | 128.9 | 80.7 | 168.2 | 147.2 |
+| 96.6 | 23.40 | ss | 289.9 | 235.6 | 199.5 | 132.3 | 247.4 | 215.3 |
+| 96.6 | 23.40 | ff | 136.1 | 116.4 | 83.3 | 55.7 | 118.1 | 103.5 |
+| 329.4 | 64.80 | tt | 399.2 | 319.2 | 333.9 | 204.1 | 338.0 | 295.7 |
+| 329.4 | 64.80 | ss | 597.8 | 480.4 | 515.5 | 335.8 | 505.8 | 450.8 |
+| 329.4 | 64.80 | ff | 264.9 | 222.0 | 215.2 | 141.2 | 233.1 | 202.2 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 8.61 / 8.18, ss 6.87 / 6.43, ff 11.47 / 11.27; kit tt 6.70 / 5.98.
+Internal energy at the second point (fJ per transition; rise / fall): tt 8.56 / 8.15, ss 6.83 / 6.40, ff 11.42 / 11.23; kit tt 6.70 / 5.98.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -49,14 +49,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## B -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 194.5 | 154.9 | 129.2 | 80.3 | 171.4 | 155.0 |
-| 96.6 | 23.40 | ss | 285.0 | 227.1 | 199.8 | 131.7 | 254.5 | 225.3 |
-| 96.6 | 23.40 | ff | 137.2 | 110.7 | 83.7 | 55.9 | 118.3 | 109.8 |
-| 329.4 | 64.80 | tt | 396.8 | 305.1 | 334.8 | 204.7 | 342.0 | 309.9 |
-| 329.4 | 64.80 | ss | 592.0 | 464.1 | 516.3 | 335.7 | 515.0 | 468.0 |
-| 329.4 | 64.80 | ff | 268.6 | 210.1 | 216.2 | 141.2 | 230.5 | 214.0 |
+| 96.6 | 23.40 | tt | 194.1 | 154.6 | 129.1 | 80.2 | 171.4 | 155.0 |
+| 96.6 | 23.40 | ss | 284.4 | 226.6 | 199.6 | 131.5 | 254.5 | 225.3 |
+| 96.6 | 23.40 | ff | 136.9 | 110.5 | 83.6 | 55.8 | 118.3 | 109.8 |
+| 329.4 | 64.80 | tt | 396.2 | 304.6 | 334.7 | 204.6 | 342.0 | 309.9 |
+| 329.4 | 64.80 | ss | 591.2 | 463.4 | 516.1 | 335.6 | 515.0 | 468.0 |
+| 329.4 | 64.80 | ff | 268.2 | 209.7 | 216.1 | 141.1 | 230.5 | 214.0 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 7.83 / 7.31, ss 6.20 / 5.68, ff 10.83 / 10.20; kit tt 7.87 / 6.19.
+Internal energy at the second point (fJ per transition; rise / fall): tt 7.78 / 7.27, ss 6.17 / 5.65, ff 10.78 / 10.15; kit tt 7.87 / 6.19.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -73,6 +73,6 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_and2_1 | A 250 MHz, B=1 | 189.4 | 7.721 | 6.46 | 30.99 |
+| sapix_and2_1 | A 250 MHz, B=1 | 189.2 | 7.785 | 6.44 | 30.90 |
 
 Kit area for the same function: 9.07 um2 (sg13g2_and2_1, 3.78 um template without guard rings).

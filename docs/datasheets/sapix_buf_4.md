@@ -1,7 +1,7 @@
 # sapix_buf_4
 
 SAPIX row cell, 5.04 um template. Function: X = A.
-Area 45.96 um2 (9.12 x 5.04 um, 19 sites). Views in `cells/row/sapix_buf_4/`
+Area 26.61 um2 (5.28 x 5.04 um, 11 sites). Views in `cells/row/sapix_buf_4/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_buf_4 from the
@@ -24,19 +24,19 @@ Rendered by `make` into `build/datasheets/sapix_buf_4/` (build folder, not commi
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | X | output | - | - | - | - |
-| A | input | 8.88 | 8.49 | 9.30 | 3.70 |
+| A | input | 7.91 | 7.55 | 8.28 | 3.70 |
 
 ## A -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 93.60 | tt | 171.6 | 165.4 | 104.1 | 83.5 | 189.4 | 165.1 |
-| 96.6 | 93.60 | ss | 245.4 | 240.7 | 161.9 | 136.5 | 272.8 | 237.8 |
-| 96.6 | 93.60 | ff | 122.9 | 119.2 | 67.6 | 57.7 | 136.3 | 117.6 |
-| 329.4 | 259.20 | tt | 356.4 | 325.8 | 267.8 | 207.4 | 384.9 | 325.1 |
-| 329.4 | 259.20 | ss | 521.2 | 488.1 | 414.9 | 340.0 | 559.1 | 485.9 |
-| 329.4 | 259.20 | ff | 243.3 | 226.4 | 172.6 | 143.3 | 272.3 | 224.7 |
+| 96.6 | 93.60 | tt | 173.8 | 162.1 | 119.2 | 82.5 | 189.4 | 165.1 |
+| 96.6 | 93.60 | ss | 249.1 | 235.0 | 184.2 | 134.5 | 272.8 | 237.8 |
+| 96.6 | 93.60 | ff | 123.2 | 117.2 | 77.2 | 57.1 | 136.3 | 117.6 |
+| 329.4 | 259.20 | tt | 368.3 | 319.3 | 312.4 | 206.3 | 384.9 | 325.1 |
+| 329.4 | 259.20 | ss | 544.1 | 478.0 | 481.6 | 338.0 | 559.1 | 485.9 |
+| 329.4 | 259.20 | ff | 248.8 | 223.4 | 201.4 | 143.0 | 272.3 | 224.7 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 26.26 / 25.67, ss 20.63 / 20.19, ff 35.40 / 34.42; kit tt 18.63 / 19.30.
+Internal energy at the second point (fJ per transition; rise / fall): tt 21.61 / 21.66, ss 16.84 / 16.83, ff 30.01 / 29.57; kit tt 18.63 / 19.30.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -46,13 +46,13 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 351.9 | 337.4 |
-| ss | 1794.5 | 1653.2 |
-| ff | 578.7 | 620.3 |
+| tt | 306.1 | 337.4 |
+| ss | 1617.5 | 1653.2 |
+| ff | 524.4 | 620.3 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_buf_4 | A 250 MHz | 687.8 | 24.146 | 13.26 | 63.64 |
+| sapix_buf_4 | A 250 MHz | 632.8 | 24.854 | 11.47 | 55.06 |
 
 Kit area for the same function: 14.52 um2 (sg13g2_buf_4, 3.78 um template without guard rings).

@@ -46,22 +46,22 @@ Rendered by `make` into `build/datasheets/sapix_csb_1/` (build folder, not commi
 | Q | output | - | - | - | - |
 | CO | output | - | - | - | - |
 | CI | input | 6.78 | 6.47 | 7.22 | - |
-| CLK | input | 8.46 | 8.06 | 8.29 | 2.80 |
-| RN | input | 12.30 | 11.99 | 12.64 | - |
-| SH | input | 7.10 | 6.74 | 7.46 | - |
-| SI | input | 2.62 | 2.52 | 2.70 | - |
+| CLK | input | 8.45 | 8.06 | 8.29 | 2.80 |
+| RN | input | 12.29 | 11.99 | 12.63 | - |
+| SH | input | 7.10 | 6.73 | 7.46 | - |
+| SI | input | 2.61 | 2.52 | 2.70 | - |
 
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 333.1 | 284.4 | 210.1 | 131.6 | - | - |
-| 174.0 | 39.00 | ss | 492.6 | 410.3 | 324.1 | 214.6 | - | - |
-| 174.0 | 39.00 | ff | 233.3 | 206.3 | 137.4 | 91.1 | - | - |
-| 640.8 | 108.00 | tt | 692.4 | 574.6 | 549.4 | 335.3 | - | - |
-| 640.8 | 108.00 | ss | 1027.8 | 852.6 | 847.1 | 550.1 | - | - |
-| 640.8 | 108.00 | ff | 467.1 | 403.3 | 354.5 | 233.1 | - | - |
+| 174.0 | 39.00 | tt | 332.8 | 284.1 | 210.0 | 131.5 | - | - |
+| 174.0 | 39.00 | ss | 492.1 | 409.9 | 323.8 | 214.5 | - | - |
+| 174.0 | 39.00 | ff | 233.0 | 206.1 | 137.3 | 91.0 | - | - |
+| 640.8 | 108.00 | tt | 691.9 | 574.2 | 549.3 | 335.2 | - | - |
+| 640.8 | 108.00 | ss | 1027.1 | 852.0 | 846.9 | 550.0 | - | - |
+| 640.8 | 108.00 | ff | 466.8 | 403.0 | 354.4 | 233.0 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 54.76 / 50.48, ss 43.05 / 39.59, ff 70.92 / 66.22; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 54.59 / 50.37, ss 42.92 / 39.51, ff 70.68 / 66.08; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -71,14 +71,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 634.8 | 595.7 | 210.4 | 134.7 | - | - |
-| 174.0 | 39.00 | ss | 972.3 | 931.2 | 325.3 | 219.9 | - | - |
-| 174.0 | 39.00 | ff | 439.3 | 406.3 | 137.0 | 92.6 | - | - |
-| 640.8 | 108.00 | tt | 1019.9 | 850.1 | 547.5 | 332.5 | - | - |
-| 640.8 | 108.00 | ss | 1526.7 | 1328.2 | 846.0 | 549.1 | - | - |
-| 640.8 | 108.00 | ff | 694.3 | 572.5 | 351.3 | 228.3 | - | - |
+| 174.0 | 39.00 | tt | 633.9 | 594.8 | 210.3 | 134.6 | - | - |
+| 174.0 | 39.00 | ss | 970.9 | 929.7 | 325.1 | 219.8 | - | - |
+| 174.0 | 39.00 | ff | 438.7 | 405.7 | 136.8 | 92.5 | - | - |
+| 640.8 | 108.00 | tt | 1018.9 | 849.0 | 547.3 | 332.4 | - | - |
+| 640.8 | 108.00 | ss | 1525.2 | 1326.5 | 845.8 | 549.0 | - | - |
+| 640.8 | 108.00 | ff | 693.6 | 571.7 | 351.3 | 228.3 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 87.86 / 76.01, ss 69.71 / 60.66, ff 110.90 / 97.89; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 87.60 / 75.83, ss 69.51 / 60.52, ff 110.46 / 97.59; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -88,14 +88,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 454.4 | 498.8 | 298.4 | 307.4 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 682.1 | 780.5 | 461.0 | 502.9 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 319.4 | 347.7 | 194.5 | 216.2 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 843.1 | 880.9 | 579.1 | 680.3 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1240.3 | 1389.7 | 907.0 | 1117.6 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 579.8 | 603.0 | 373.2 | 478.6 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 453.9 | 498.2 | 298.1 | 307.2 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 681.3 | 779.6 | 460.6 | 502.6 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 319.1 | 347.3 | 194.3 | 216.0 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 842.5 | 880.2 | 578.7 | 680.1 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1239.5 | 1388.6 | 906.3 | 1117.3 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 579.3 | 602.5 | 372.9 | 478.4 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 90.15 / 76.73, ss 70.48 / 60.66, ff 116.46 / 100.07; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 89.98 / 76.50, ss 70.31 / 60.53, ff 116.23 / 99.93; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -105,14 +105,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 531.6 | - | 134.5 | - | - |
-| 174.0 | 39.00 | ss | - | 808.3 | - | 219.8 | - | - |
-| 174.0 | 39.00 | ff | - | 369.4 | - | 92.5 | - | - |
-| 640.8 | 108.00 | tt | - | 818.4 | - | 332.1 | - | - |
-| 640.8 | 108.00 | ss | - | 1248.8 | - | 549.0 | - | - |
-| 640.8 | 108.00 | ff | - | 559.2 | - | 228.6 | - | - |
+| 174.0 | 39.00 | tt | - | 530.8 | - | 134.5 | - | - |
+| 174.0 | 39.00 | ss | - | 807.1 | - | 219.6 | - | - |
+| 174.0 | 39.00 | ff | - | 368.9 | - | 92.5 | - | - |
+| 640.8 | 108.00 | tt | - | 817.5 | - | 331.9 | - | - |
+| 640.8 | 108.00 | ss | - | 1247.4 | - | 548.8 | - | - |
+| 640.8 | 108.00 | ff | - | 558.5 | - | 228.6 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 93.03, ss - / 73.54, ff - / 119.44; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 92.72, ss - / 73.33, ff - / 119.13; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -122,14 +122,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 441.3 | - | 305.8 | - | - |
-| 174.0 | 39.00 | ss | - | 668.3 | - | 500.1 | - | - |
-| 174.0 | 39.00 | ff | - | 314.7 | - | 215.4 | - | - |
-| 640.8 | 108.00 | tt | - | 857.3 | - | 678.2 | - | - |
-| 640.8 | 108.00 | ss | - | 1323.9 | - | 1113.6 | - | - |
-| 640.8 | 108.00 | ff | - | 594.1 | - | 477.9 | - | - |
+| 174.0 | 39.00 | tt | - | 440.9 | - | 305.7 | - | - |
+| 174.0 | 39.00 | ss | - | 667.6 | - | 499.9 | - | - |
+| 174.0 | 39.00 | ff | - | 314.4 | - | 215.2 | - | - |
+| 640.8 | 108.00 | tt | - | 856.7 | - | 678.0 | - | - |
+| 640.8 | 108.00 | ss | - | 1323.0 | - | 1113.3 | - | - |
+| 640.8 | 108.00 | ff | - | 593.6 | - | 477.7 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 95.06, ss - / 75.01, ff - / 126.45; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 94.87, ss - / 74.79, ff - / 126.11; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -139,30 +139,30 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## Timing checks (ps; a table's middle point, else the scalar at slew 174 ps on both pins)
 | pin | related | check | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall | kit tt rise | kit tt fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CI | CLK | setup_rising | 234.4 | 316.4 | 367.2 | 457.0 | 164.1 | 222.7 | - | - |
-| CI | CLK | hold_rising | -230.5 | -312.5 | -363.3 | -453.1 | -160.2 | -218.8 | - | - |
-| RN | CLK | recovery_rising | -39.1 | - | -58.6 | - | -15.6 | - | - | - |
+| CI | CLK | setup_rising | 234.4 | 316.4 | 367.2 | 453.1 | 164.1 | 218.8 | - | - |
+| CI | CLK | hold_rising | -230.5 | -312.5 | -359.4 | -449.2 | -160.2 | -214.8 | - | - |
+| RN | CLK | recovery_rising | -39.1 | - | -62.5 | - | -15.6 | - | - | - |
 | RN | CLK | removal_rising | 43.0 | - | 66.4 | - | 19.5 | - | - | - |
 | SH | CLK | setup_rising | 117.2 | 203.1 | 175.8 | 281.2 | 85.9 | 144.5 | - | - |
-| SH | CLK | hold_rising | -113.3 | -199.2 | -171.9 | -277.3 | -82.0 | -140.6 | - | - |
-| SI | CLK | setup_rising | 117.2 | 195.3 | 171.9 | 269.5 | 85.9 | 136.7 | - | - |
-| SI | CLK | hold_rising | -113.3 | -191.4 | -168.0 | -261.7 | -82.0 | -132.8 | - | - |
+| SH | CLK | hold_rising | -113.3 | -199.2 | -168.0 | -273.4 | -82.0 | -140.6 | - | - |
+| SI | CLK | setup_rising | 117.2 | 191.4 | 171.9 | 265.6 | 85.9 | 136.7 | - | - |
+| SI | CLK | hold_rising | -113.3 | -187.5 | -164.1 | -261.7 | -82.0 | -132.8 | - | - |
 
 Minimum pulse widths (ps, tt / ss / ff):
 - CLK high: 248.4 / 392.9 / 187.7
-- CLK low: 280.2 / 326.4 / 239.7
+- CLK low: 280.2 / 323.5 / 239.7
 - RN low: 277.3 / 317.7 / 239.7
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 1330.5 | 567.0 |
-| ss | 5264.5 | 2633.7 |
-| ff | 2649.1 | 1160.7 |
+| tt | 575.5 | 567.0 |
+| ss | 5261.1 | 2633.7 |
+| ff | 3366.2 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 336.5 | 20.642 | 24.72 | 118.64 |
+| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 336.5 | 21.010 | 24.66 | 118.33 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

@@ -37,14 +37,14 @@ Rendered by `make` into `build/datasheets/sapix_dfrq_1/` (build folder, not comm
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 418.9 | 466.6 | 243.6 | 249.7 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 636.2 | 727.6 | 375.8 | 410.4 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 290.6 | 324.7 | 159.3 | 175.1 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 784.7 | 847.9 | 534.1 | 622.9 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1168.7 | 1335.7 | 836.6 | 1025.7 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 530.2 | 579.8 | 344.5 | 436.4 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 418.5 | 466.0 | 243.5 | 249.5 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 635.5 | 726.7 | 375.6 | 410.2 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 290.4 | 324.3 | 159.2 | 175.0 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 784.2 | 847.1 | 533.7 | 622.7 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1168.0 | 1334.6 | 836.1 | 1025.4 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 529.9 | 579.3 | 344.2 | 436.3 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 28.24 / 30.33, ss 22.20 / 23.80, ff 37.46 / 39.84; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 28.19 / 30.27, ss 22.16 / 23.76, ff 37.40 / 39.76; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -54,14 +54,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 402.3 | - | 249.6 | - | - |
-| 174.0 | 39.00 | ss | - | 605.8 | - | 409.8 | - | - |
-| 174.0 | 39.00 | ff | - | 287.1 | - | 175.1 | - | - |
-| 640.8 | 108.00 | tt | - | 816.9 | - | 620.2 | - | - |
-| 640.8 | 108.00 | ss | - | 1257.2 | - | 1021.2 | - | - |
-| 640.8 | 108.00 | ff | - | 567.8 | - | 435.6 | - | - |
+| 174.0 | 39.00 | tt | - | 402.0 | - | 249.4 | - | - |
+| 174.0 | 39.00 | ss | - | 605.3 | - | 409.6 | - | - |
+| 174.0 | 39.00 | ff | - | 286.8 | - | 175.0 | - | - |
+| 640.8 | 108.00 | tt | - | 816.4 | - | 620.1 | - | - |
+| 640.8 | 108.00 | ss | - | 1256.4 | - | 1020.9 | - | - |
+| 640.8 | 108.00 | ff | - | 567.4 | - | 435.5 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 52.42, ss - / 41.20, ff - / 71.78; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 52.29, ss - / 41.09, ff - / 71.64; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -77,20 +77,20 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | RN | CLK | removal_rising | 7.8 | - | 15.6 | - | 0.0 | - | - | - |
 
 Minimum pulse widths (ps, tt / ss / ff):
-- CLK high: 210.8 / 335.1 / 161.6
+- CLK high: 207.9 / 335.1 / 161.6
 - CLK low: 277.3 / 320.6 / 239.7
 - RN low: 285.9 / 338.0 / 242.6
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 718.5 | 567.0 |
-| ss | 2699.1 | 2633.7 |
-| ff | 1329.8 | 1160.7 |
+| tt | 718.3 | 567.0 |
+| ss | 2698.7 | 2633.7 |
+| ff | 1331.0 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_dfrq_1 | CLK 250 MHz, D toggling, !RN 0.5 ns | 375.9 | 27.276 | 10.93 | 52.49 |
+| sapix_dfrq_1 | CLK 250 MHz, D toggling, !RN 0.5 ns | 373.3 | 27.742 | 10.91 | 52.36 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

@@ -28,6 +28,6 @@ Rendered by `make` into `build/datasheets/sapix_fill_1/` (build folder, not comm
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_fill_1 | static | 0 | 3.39e-15 | -1.36e-14 | -6.5e-14 |
+| sapix_fill_1 | static | 0 | 1.8e-17 | 8.68e-13 | 4.16e-12 |
 
 Kit area for the same function: 1.81 um2 (sg13g2_fill_1, 3.78 um template without guard rings).

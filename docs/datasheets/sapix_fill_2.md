@@ -28,6 +28,6 @@ Rendered by `make` into `build/datasheets/sapix_fill_2/` (build folder, not comm
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_fill_2 | static | 0 | 6.78e-15 | 0 | 1.63e-17 |
+| sapix_fill_2 | static | 0 | 2.17e-13 | -1.6e-17 | 4.43e-16 |
 
 Kit area for the same function: 3.63 um2 (sg13g2_fill_2, 3.78 um template without guard rings).

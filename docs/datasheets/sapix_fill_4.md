@@ -28,6 +28,6 @@ Rendered by `make` into `build/datasheets/sapix_fill_4/` (build folder, not comm
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_fill_4 | static | 0 | 1.36e-14 | -2.71e-14 | -1.3e-13 |
+| sapix_fill_4 | static | 0 | 2.17e-13 | -4.11e-16 | -1.45e-15 |
 
 Kit area for the same function: 7.26 um2 (sg13g2_fill_4, 3.78 um template without guard rings).

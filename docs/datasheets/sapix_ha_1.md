@@ -28,19 +28,19 @@ Rendered by `make` into `build/datasheets/sapix_ha_1/` (build folder, not commit
 | SUM | output | - | - | - | - |
 | COUT | output | - | - | - | - |
 | A | input | 7.30 | 6.97 | 7.67 | - |
-| B | input | 8.21 | 7.90 | 8.54 | - |
+| B | input | 8.20 | 7.90 | 8.54 | - |
 
 ## A -> COUT (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 248.7 | 212.1 | 138.4 | 90.6 | - | - |
-| 96.6 | 23.40 | ss | 373.8 | 310.3 | 214.2 | 146.9 | - | - |
-| 96.6 | 23.40 | ff | 174.8 | 151.9 | 91.7 | 61.9 | - | - |
-| 329.4 | 64.80 | tt | 479.2 | 404.6 | 336.8 | 209.2 | - | - |
-| 329.4 | 64.80 | ss | 702.4 | 585.5 | 519.3 | 342.0 | - | - |
-| 329.4 | 64.80 | ff | 330.8 | 289.8 | 218.5 | 145.9 | - | - |
+| 96.6 | 23.40 | tt | 248.4 | 211.8 | 138.2 | 90.4 | - | - |
+| 96.6 | 23.40 | ss | 373.3 | 309.9 | 213.9 | 146.7 | - | - |
+| 96.6 | 23.40 | ff | 174.6 | 151.8 | 91.5 | 61.8 | - | - |
+| 329.4 | 64.80 | tt | 478.7 | 404.2 | 336.7 | 209.1 | - | - |
+| 329.4 | 64.80 | ss | 701.8 | 585.0 | 519.1 | 341.8 | - | - |
+| 329.4 | 64.80 | ff | 330.5 | 289.5 | 218.4 | 145.8 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 30.37 / 22.24, ss 23.92 / 17.77, ff 39.71 / 29.17; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 30.26 / 22.16, ss 23.84 / 17.70, ff 39.61 / 29.06; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 329.4 ps (lines with marks), no such arc in the kit cell:
 
@@ -50,14 +50,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 329
 ## A -> SUM (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 207.6 | 220.5 | 139.2 | 147.4 | - | - |
-| 96.6 | 23.40 | ss | 308.5 | 333.8 | 214.7 | 242.9 | - | - |
-| 96.6 | 23.40 | ff | 143.5 | 157.2 | 90.3 | 103.2 | - | - |
-| 329.4 | 64.80 | tt | 411.5 | 454.1 | 344.2 | 371.7 | - | - |
-| 329.4 | 64.80 | ss | 616.3 | 705.5 | 530.8 | 612.2 | - | - |
-| 329.4 | 64.80 | ff | 272.9 | 315.5 | 222.3 | 260.5 | - | - |
+| 96.6 | 23.40 | tt | 207.3 | 220.3 | 139.1 | 147.3 | - | - |
+| 96.6 | 23.40 | ss | 308.0 | 333.4 | 214.5 | 242.7 | - | - |
+| 96.6 | 23.40 | ff | 143.3 | 157.0 | 90.2 | 103.1 | - | - |
+| 329.4 | 64.80 | tt | 411.0 | 453.7 | 344.1 | 371.5 | - | - |
+| 329.4 | 64.80 | ss | 615.7 | 704.9 | 530.6 | 612.0 | - | - |
+| 329.4 | 64.80 | ff | 272.5 | 315.2 | 222.2 | 260.4 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 10.10 / 10.11, ss 8.07 / 8.00, ff 13.36 / 13.60; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 10.06 / 10.08, ss 8.04 / 7.98, ff 13.31 / 13.56; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 329.4 ps (lines with marks), no such arc in the kit cell:
 
@@ -67,14 +67,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 329
 ## B -> COUT (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 250.4 | 207.7 | 137.9 | 89.7 | - | - |
-| 96.6 | 23.40 | ss | 372.4 | 304.7 | 212.9 | 145.5 | - | - |
-| 96.6 | 23.40 | ff | 178.9 | 148.6 | 91.5 | 61.6 | - | - |
-| 329.4 | 64.80 | tt | 488.3 | 396.1 | 336.9 | 208.5 | - | - |
-| 329.4 | 64.80 | ss | 707.9 | 575.8 | 519.3 | 340.4 | - | - |
-| 329.4 | 64.80 | ff | 344.6 | 281.6 | 219.1 | 145.6 | - | - |
+| 96.6 | 23.40 | tt | 250.0 | 207.4 | 137.7 | 89.6 | - | - |
+| 96.6 | 23.40 | ss | 371.8 | 304.2 | 212.6 | 145.3 | - | - |
+| 96.6 | 23.40 | ff | 178.7 | 148.4 | 91.3 | 61.5 | - | - |
+| 329.4 | 64.80 | tt | 487.9 | 395.7 | 336.7 | 208.4 | - | - |
+| 329.4 | 64.80 | ss | 707.2 | 575.2 | 519.0 | 340.2 | - | - |
+| 329.4 | 64.80 | ff | 344.3 | 281.3 | 218.9 | 145.6 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 30.04 / 21.03, ss 23.43 / 16.81, ff 40.16 / 26.87; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 29.94 / 20.94, ss 23.35 / 16.74, ff 40.03 / 26.74; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 329.4 ps (lines with marks), no such arc in the kit cell:
 
@@ -84,14 +84,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 329
 ## B -> SUM (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 213.9 | 223.8 | 135.0 | 147.7 | - | - |
-| 96.6 | 23.40 | ss | 319.2 | 337.6 | 209.1 | 243.2 | - | - |
-| 96.6 | 23.40 | ff | 148.3 | 160.2 | 87.4 | 103.5 | - | - |
-| 329.4 | 64.80 | tt | 423.6 | 463.1 | 339.8 | 372.2 | - | - |
-| 329.4 | 64.80 | ss | 631.8 | 714.2 | 524.6 | 612.6 | - | - |
-| 329.4 | 64.80 | ff | 282.1 | 323.3 | 218.9 | 261.1 | - | - |
+| 96.6 | 23.40 | tt | 213.5 | 223.5 | 134.8 | 147.6 | - | - |
+| 96.6 | 23.40 | ss | 318.7 | 337.1 | 208.9 | 243.0 | - | - |
+| 96.6 | 23.40 | ff | 148.1 | 160.0 | 87.4 | 103.4 | - | - |
+| 329.4 | 64.80 | tt | 423.2 | 462.7 | 339.6 | 372.0 | - | - |
+| 329.4 | 64.80 | ss | 631.2 | 713.6 | 524.4 | 612.3 | - | - |
+| 329.4 | 64.80 | ff | 281.8 | 323.0 | 218.8 | 261.0 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 10.04 / 10.97, ss 8.05 / 8.74, ff 13.12 / 14.57; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 10.00 / 10.94, ss 8.01 / 8.71, ff 13.08 / 14.53; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 329.4 ps (lines with marks), no such arc in the kit cell:
 
@@ -108,6 +108,6 @@ Against load, tt, rendered by make into the build folder: ours at input slew 329
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_ha_1 | A 250 MHz, B=0 | 252.8 | 19.005 | 7.13 | 34.24 |
+| sapix_ha_1 | A 250 MHz, B=0 | 252.0 | 19.364 | 7.11 | 34.16 |
 
 Kit area for the same function: - um2 (sg13g2_ha_1, 3.78 um template without guard rings).

@@ -30,19 +30,19 @@ Rendered by `make` into `build/datasheets/sapix_hlatr_1/` (build folder, not com
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | HIT | input | 3.75 | 3.56 | 3.94 | - |
-| RN | input | 6.50 | 6.28 | 6.74 | - |
+| RN | input | 6.50 | 6.27 | 6.74 | - |
 
 ## HIT -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 295.2 | - | 238.6 | - | - | - |
-| 174.0 | 39.00 | ss | 435.9 | - | 370.7 | - | - | - |
-| 174.0 | 39.00 | ff | 200.7 | - | 152.3 | - | - | - |
-| 640.8 | 108.00 | tt | 608.3 | - | 521.8 | - | - | - |
-| 640.8 | 108.00 | ss | 922.3 | - | 822.9 | - | - | - |
-| 640.8 | 108.00 | ff | 402.9 | - | 331.4 | - | - | - |
+| 174.0 | 39.00 | tt | 294.8 | - | 238.4 | - | - | - |
+| 174.0 | 39.00 | ss | 435.4 | - | 370.5 | - | - | - |
+| 174.0 | 39.00 | ff | 200.4 | - | 152.1 | - | - | - |
+| 640.8 | 108.00 | tt | 607.7 | - | 521.5 | - | - | - |
+| 640.8 | 108.00 | ss | 921.4 | - | 822.4 | - | - | - |
+| 640.8 | 108.00 | ff | 402.5 | - | 331.3 | - | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 19.74 / -, ss 15.47 / -, ff 28.45 / -; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 19.71 / -, ss 15.43 / -, ff 28.40 / -; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -52,14 +52,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 320.0 | - | 249.3 | - | - |
-| 174.0 | 39.00 | ss | - | 490.2 | - | 408.8 | - | - |
-| 174.0 | 39.00 | ff | - | 224.9 | - | 175.7 | - | - |
-| 640.8 | 108.00 | tt | - | 677.7 | - | 624.6 | - | - |
-| 640.8 | 108.00 | ss | - | 1069.6 | - | 1025.1 | - | - |
-| 640.8 | 108.00 | ff | - | 468.5 | - | 438.5 | - | - |
+| 174.0 | 39.00 | tt | - | 319.6 | - | 249.1 | - | - |
+| 174.0 | 39.00 | ss | - | 489.6 | - | 408.5 | - | - |
+| 174.0 | 39.00 | ff | - | 224.6 | - | 175.6 | - | - |
+| 640.8 | 108.00 | tt | - | 677.1 | - | 624.4 | - | - |
+| 640.8 | 108.00 | ss | - | 1068.7 | - | 1024.9 | - | - |
+| 640.8 | 108.00 | ff | - | 468.1 | - | 438.4 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 13.75, ss - / 10.47, ff - / 19.67; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 13.70, ss - / 10.43, ff - / 19.62; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -69,13 +69,13 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 221.1 | 397.2 |
+| tt | 219.7 | 397.2 |
 | ss | 1042.5 | 1837.2 |
-| ff | 499.6 | 852.0 |
+| ff | 497.6 | 852.0 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_hlatr_1 | HIT, !RN 1 ns pulses alternating, 250 MHz | 315.7 | 21.452 | 10.71 | 51.44 |
+| sapix_hlatr_1 | HIT, !RN 1 ns pulses alternating, 250 MHz | 314.9 | 21.802 | 10.68 | 51.30 |
 
 Kit area for the same function: 27.22 um2 (sg13g2_dlhrq_1, 3.78 um template without guard rings).

@@ -32,22 +32,22 @@ Rendered by `make` into `build/datasheets/sapix_lfsr_1/` (build folder, not comm
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| A | input | 9.24 | 8.90 | 9.61 | - |
-| B | input | 7.64 | 7.32 | 8.01 | - |
+| A | input | 9.23 | 8.89 | 9.61 | - |
+| B | input | 7.63 | 7.31 | 8.00 | - |
 | CLK | input | 8.16 | 7.83 | 8.53 | 2.80 |
-| RN | input | 13.01 | 12.60 | 13.47 | - |
+| RN | input | 13.00 | 12.59 | 13.47 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 423.3 | 465.0 | 245.1 | 251.3 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 635.0 | 726.1 | 378.2 | 413.3 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 298.7 | 323.5 | 160.1 | 176.2 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 811.8 | 846.9 | 535.9 | 624.5 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1193.2 | 1334.9 | 839.8 | 1028.5 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 559.0 | 578.7 | 345.3 | 437.4 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 422.9 | 464.4 | 244.9 | 251.2 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 634.3 | 725.1 | 378.0 | 413.1 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 298.4 | 323.2 | 160.0 | 176.1 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 811.2 | 846.2 | 535.5 | 624.4 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1192.3 | 1333.8 | 839.3 | 1028.3 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 558.6 | 578.2 | 345.1 | 437.3 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 26.99 / 28.41, ss 21.29 / 22.45, ff 35.78 / 37.22; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 26.94 / 28.34, ss 21.24 / 22.41, ff 35.71 / 37.14; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -57,14 +57,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 401.4 | - | 250.6 | - | - |
-| 174.0 | 39.00 | ss | - | 605.3 | - | 411.6 | - | - |
-| 174.0 | 39.00 | ff | - | 286.1 | - | 175.8 | - | - |
-| 640.8 | 108.00 | tt | - | 812.9 | - | 622.6 | - | - |
-| 640.8 | 108.00 | ss | - | 1255.7 | - | 1024.6 | - | - |
-| 640.8 | 108.00 | ff | - | 563.0 | - | 437.7 | - | - |
+| 174.0 | 39.00 | tt | - | 401.0 | - | 250.4 | - | - |
+| 174.0 | 39.00 | ss | - | 604.7 | - | 411.4 | - | - |
+| 174.0 | 39.00 | ff | - | 285.9 | - | 175.7 | - | - |
+| 640.8 | 108.00 | tt | - | 812.4 | - | 622.5 | - | - |
+| 640.8 | 108.00 | ss | - | 1254.9 | - | 1024.4 | - | - |
+| 640.8 | 108.00 | ff | - | 562.5 | - | 437.6 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 52.47, ss - / 41.08, ff - / 72.71; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 52.35, ss - / 40.97, ff - / 72.58; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -84,18 +84,18 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 Minimum pulse widths (ps, tt / ss / ff):
 - CLK high: 222.3 / 338.0 / 173.2
 - CLK low: 280.2 / 323.5 / 239.7
-- RN low: 285.9 / 340.9 / 242.6
+- RN low: 285.9 / 338.0 / 242.6
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 908.1 | 567.0 |
-| ss | 3759.2 | 2633.7 |
-| ff | 1758.8 | 1160.7 |
+| tt | 908.0 | 567.0 |
+| ss | 3763.1 | 2633.7 |
+| ff | 1759.3 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_lfsr_1 | CLK 250 MHz, A toggling, B=0, !RN 0.5 ns | 472.0 | 43.675 | 12.62 | 60.57 |
+| sapix_lfsr_1 | CLK 250 MHz, A toggling, B=0, !RN 0.5 ns | 469.4 | 44.522 | 12.59 | 60.43 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

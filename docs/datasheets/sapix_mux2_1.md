@@ -31,20 +31,20 @@ Rendered by `make` into `build/datasheets/sapix_mux2_1/` (build folder, not comm
 |---|---|---|---|---|---|
 | X | output | - | - | - | - |
 | A0 | input | 4.20 | 4.03 | 4.38 | 2.78 |
-| A1 | input | 4.19 | 4.01 | 4.37 | 2.88 |
-| S | input | 8.17 | 7.85 | 8.53 | 5.05 |
+| A1 | input | 4.18 | 4.01 | 4.36 | 2.88 |
+| S | input | 8.16 | 7.84 | 8.52 | 5.05 |
 
 ## A0 -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 205.2 | 213.0 | 139.4 | 146.3 | 182.6 | 204.3 |
-| 96.6 | 23.40 | ss | 301.5 | 324.1 | 214.9 | 241.2 | 268.5 | 302.3 |
-| 96.6 | 23.40 | ff | 144.3 | 150.9 | 90.6 | 102.6 | 127.0 | 141.9 |
-| 329.4 | 64.80 | tt | 409.1 | 438.8 | 345.2 | 370.6 | 359.1 | 369.7 |
-| 329.4 | 64.80 | ss | 610.1 | 687.4 | 531.7 | 610.5 | 534.2 | 551.8 |
-| 329.4 | 64.80 | ff | 276.9 | 303.1 | 222.9 | 259.9 | 246.0 | 256.4 |
+| 96.6 | 23.40 | tt | 204.9 | 212.7 | 139.3 | 146.1 | 182.6 | 204.3 |
+| 96.6 | 23.40 | ss | 301.0 | 323.6 | 214.7 | 241.0 | 268.5 | 302.3 |
+| 96.6 | 23.40 | ff | 144.0 | 150.6 | 90.5 | 102.5 | 127.0 | 141.9 |
+| 329.4 | 64.80 | tt | 408.6 | 438.3 | 345.0 | 370.5 | 359.1 | 369.7 |
+| 329.4 | 64.80 | ss | 609.4 | 686.8 | 531.5 | 610.3 | 534.2 | 551.8 |
+| 329.4 | 64.80 | ff | 276.5 | 302.7 | 222.8 | 259.8 | 246.0 | 256.4 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 8.37 / 10.12, ss 6.67 / 7.93, ff 11.44 / 13.74; kit tt 8.91 / 9.06.
+Internal energy at the second point (fJ per transition; rise / fall): tt 8.33 / 10.08, ss 6.64 / 7.90, ff 11.40 / 13.69; kit tt 8.91 / 9.06.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -54,14 +54,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## A1 -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 204.6 | 211.9 | 135.2 | 147.5 | 181.7 | 204.4 |
-| 96.6 | 23.40 | ss | 300.8 | 321.4 | 209.3 | 243.0 | 268.4 | 302.5 |
-| 96.6 | 23.40 | ff | 144.2 | 150.6 | 87.4 | 103.4 | 128.2 | 141.9 |
-| 329.4 | 64.80 | tt | 411.1 | 439.2 | 340.8 | 372.2 | 358.8 | 370.0 |
-| 329.4 | 64.80 | ss | 611.8 | 685.3 | 525.7 | 612.4 | 534.7 | 552.5 |
-| 329.4 | 64.80 | ff | 278.7 | 304.4 | 219.7 | 261.4 | 248.1 | 256.6 |
+| 96.6 | 23.40 | tt | 204.3 | 211.5 | 135.0 | 147.3 | 181.7 | 204.4 |
+| 96.6 | 23.40 | ss | 300.3 | 320.9 | 209.1 | 242.7 | 268.4 | 302.5 |
+| 96.6 | 23.40 | ff | 144.0 | 150.4 | 87.3 | 103.3 | 128.2 | 141.9 |
+| 329.4 | 64.80 | tt | 410.5 | 438.7 | 340.6 | 372.1 | 358.8 | 370.0 |
+| 329.4 | 64.80 | ss | 611.1 | 684.6 | 525.5 | 612.2 | 534.7 | 552.5 |
+| 329.4 | 64.80 | ff | 278.3 | 304.1 | 219.6 | 261.3 | 248.1 | 256.6 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 8.81 / 9.30, ss 6.99 / 7.36, ff 11.97 / 12.56; kit tt 9.01 / 8.96.
+Internal energy at the second point (fJ per transition; rise / fall): tt 8.77 / 9.26, ss 6.96 / 7.32, ff 11.93 / 12.50; kit tt 9.01 / 8.96.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -71,14 +71,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## S -> X (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 96.6 | 23.40 | tt | 206.6 | 218.5 | 135.1 | 148.1 | 183.3 | 204.8 |
-| 96.6 | 23.40 | ss | 306.7 | 329.8 | 209.3 | 244.0 | 272.6 | 306.4 |
-| 96.6 | 23.40 | ff | 143.3 | 156.4 | 87.2 | 103.7 | 127.7 | 140.0 |
-| 329.4 | 64.80 | tt | 413.0 | 453.5 | 340.1 | 372.6 | 360.7 | 360.8 |
-| 329.4 | 64.80 | ss | 617.3 | 702.1 | 525.3 | 613.5 | 539.2 | 546.9 |
-| 329.4 | 64.80 | ff | 274.4 | 316.3 | 219.2 | 261.4 | 244.2 | 245.2 |
+| 96.6 | 23.40 | tt | 206.2 | 218.2 | 134.9 | 148.0 | 183.3 | 204.8 |
+| 96.6 | 23.40 | ss | 306.2 | 329.3 | 209.1 | 243.7 | 272.6 | 306.4 |
+| 96.6 | 23.40 | ff | 143.1 | 156.1 | 87.2 | 103.5 | 127.7 | 140.0 |
+| 329.4 | 64.80 | tt | 412.5 | 453.1 | 339.9 | 372.5 | 360.7 | 360.8 |
+| 329.4 | 64.80 | ss | 616.6 | 701.4 | 525.1 | 613.2 | 539.2 | 546.9 |
+| 329.4 | 64.80 | ff | 274.0 | 316.0 | 219.1 | 261.3 | 244.2 | 245.2 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 14.01 / 14.21, ss 10.96 / 11.10, ff 19.40 / 20.15; kit tt 9.44 / 9.78.
+Internal energy at the second point (fJ per transition; rise / fall): tt 13.96 / 14.13, ss 10.93 / 11.04, ff 19.35 / 20.06; kit tt 9.44 / 9.78.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -95,6 +95,6 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_mux2_1 | A0 250 MHz, A1=0, S=0 | 187.2 | 10.465 | 6.84 | 32.81 |
+| sapix_mux2_1 | A0 250 MHz, A1=0, S=0 | 186.6 | 10.681 | 6.82 | 32.73 |
 
 Kit area for the same function: 18.14 um2 (sg13g2_mux2_1, 3.78 um template without guard rings).

@@ -32,19 +32,19 @@ Rendered by `make` into `build/datasheets/sapix_rcb_1/` (build folder, not commi
 | Q | output | - | - | - | - |
 | CON | output | - | - | - | - |
 | CLK | input | 7.86 | 8.05 | 8.24 | 2.80 |
-| RN | input | 12.28 | 11.91 | 12.70 | - |
+| RN | input | 12.27 | 11.91 | 12.70 | - |
 
 ## CLK -> CON (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 533.1 | 440.8 | 206.9 | 136.8 | - | - |
-| 174.0 | 39.00 | ss | 820.0 | 671.3 | 319.9 | 224.2 | - | - |
-| 174.0 | 39.00 | ff | 363.9 | 310.7 | 133.6 | 93.5 | - | - |
-| 640.8 | 108.00 | tt | 876.5 | 742.9 | 547.3 | 333.5 | - | - |
-| 640.8 | 108.00 | ss | 1335.2 | 1113.5 | 845.6 | 550.7 | - | - |
-| 640.8 | 108.00 | ff | 582.9 | 517.2 | 350.7 | 229.5 | - | - |
+| 174.0 | 39.00 | tt | 532.2 | 440.2 | 206.7 | 136.6 | - | - |
+| 174.0 | 39.00 | ss | 818.7 | 670.3 | 319.7 | 223.9 | - | - |
+| 174.0 | 39.00 | ff | 363.3 | 310.3 | 133.5 | 93.4 | - | - |
+| 640.8 | 108.00 | tt | 875.6 | 742.1 | 547.2 | 333.4 | - | - |
+| 640.8 | 108.00 | ss | 1333.7 | 1112.3 | 845.3 | 550.5 | - | - |
+| 640.8 | 108.00 | ff | 582.2 | 516.6 | 350.6 | 229.4 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 34.62 / 44.89, ss 27.48 / 35.63, ff 45.03 / 57.44; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 34.50 / 44.81, ss 27.39 / 35.57, ff 44.92 / 57.36; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -54,14 +54,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 438.1 | 509.8 | 275.4 | 278.5 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 656.8 | 794.0 | 420.7 | 455.8 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 308.7 | 355.7 | 181.3 | 195.8 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 826.8 | 898.7 | 588.7 | 650.9 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1215.4 | 1407.9 | 917.8 | 1070.0 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 569.3 | 617.6 | 379.6 | 456.9 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 437.6 | 509.2 | 275.2 | 278.2 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 656.1 | 792.9 | 420.3 | 455.5 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 308.4 | 355.3 | 181.1 | 195.7 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 826.2 | 897.9 | 588.4 | 650.7 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1214.6 | 1406.7 | 917.3 | 1069.6 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 568.8 | 617.1 | 379.4 | 456.8 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 46.31 / 36.85, ss 36.24 / 28.83, ff 61.28 / 49.61; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 46.21 / 36.74, ss 36.17 / 28.75, ff 61.20 / 49.48; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -71,14 +71,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CON (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 446.8 | - | 206.7 | - | - | - |
-| 174.0 | 39.00 | ss | 666.8 | - | 319.7 | - | - | - |
-| 174.0 | 39.00 | ff | 310.1 | - | 133.4 | - | - | - |
-| 640.8 | 108.00 | tt | 818.4 | - | 547.3 | - | - | - |
-| 640.8 | 108.00 | ss | 1223.1 | - | 845.5 | - | - | - |
-| 640.8 | 108.00 | ff | 549.6 | - | 351.0 | - | - | - |
+| 174.0 | 39.00 | tt | 446.2 | - | 206.6 | - | - | - |
+| 174.0 | 39.00 | ss | 665.8 | - | 319.4 | - | - | - |
+| 174.0 | 39.00 | ff | 309.7 | - | 133.3 | - | - | - |
+| 640.8 | 108.00 | tt | 817.6 | - | 547.2 | - | - | - |
+| 640.8 | 108.00 | ss | 1222.0 | - | 845.2 | - | - | - |
+| 640.8 | 108.00 | ff | 549.0 | - | 350.9 | - | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 54.60 / -, ss 43.05 / -, ff 72.76 / -; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 54.45 / -, ss 42.92 / -, ff 72.58 / -; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -88,14 +88,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 431.3 | - | 277.4 | - | - |
-| 174.0 | 39.00 | ss | - | 653.2 | - | 453.8 | - | - |
-| 174.0 | 39.00 | ff | - | 306.8 | - | 195.4 | - | - |
-| 640.8 | 108.00 | tt | - | 850.9 | - | 648.8 | - | - |
-| 640.8 | 108.00 | ss | - | 1312.1 | - | 1065.5 | - | - |
-| 640.8 | 108.00 | ff | - | 590.5 | - | 456.4 | - | - |
+| 174.0 | 39.00 | tt | - | 430.9 | - | 277.2 | - | - |
+| 174.0 | 39.00 | ss | - | 652.5 | - | 453.5 | - | - |
+| 174.0 | 39.00 | ff | - | 306.5 | - | 195.3 | - | - |
+| 640.8 | 108.00 | tt | - | 850.3 | - | 648.6 | - | - |
+| 640.8 | 108.00 | ss | - | 1311.2 | - | 1065.2 | - | - |
+| 640.8 | 108.00 | ff | - | 590.0 | - | 456.3 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 58.07, ss - / 45.80, ff - / 79.02; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 57.92, ss - / 45.67, ff - / 78.85; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -110,19 +110,19 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 
 Minimum pulse widths (ps, tt / ss / ff):
 - CLK high: 239.7 / 375.5 / 181.9
-- CLK low: 277.3 / 323.5 / 239.7
+- CLK low: 277.3 / 320.6 / 239.7
 - RN low: 280.2 / 323.5 / 239.7
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 809.4 | 567.0 |
-| ss | 2717.3 | 2633.7 |
-| ff | 1781.2 | 1160.7 |
+| tt | 898.7 | 567.0 |
+| ss | 2715.7 | 2633.7 |
+| ff | 1927.7 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_rcb_1 | CLK 250 MHz, !RN 0.5 ns | 289.9 | 20.349 | 16.18 | 77.63 |
+| sapix_rcb_1 | CLK 250 MHz, !RN 0.5 ns | 288.9 | 20.604 | 16.14 | 77.45 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

@@ -35,19 +35,19 @@ Rendered by `make` into `build/datasheets/sapix_scb_1/` (build folder, not commi
 | CO | output | - | - | - | - |
 | CI | input | 6.78 | 6.47 | 7.22 | - |
 | CLK | input | 8.13 | 8.06 | 8.30 | 2.80 |
-| RN | input | 12.19 | 12.01 | 12.63 | - |
+| RN | input | 12.18 | 12.01 | 12.62 | - |
 
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 333.0 | 284.4 | 210.1 | 131.5 | - | - |
-| 174.0 | 39.00 | ss | 492.4 | 410.3 | 324.1 | 214.5 | - | - |
-| 174.0 | 39.00 | ff | 233.2 | 206.3 | 137.4 | 91.0 | - | - |
-| 640.8 | 108.00 | tt | 692.4 | 574.6 | 549.6 | 335.3 | - | - |
-| 640.8 | 108.00 | ss | 1027.8 | 852.6 | 847.3 | 550.2 | - | - |
-| 640.8 | 108.00 | ff | 467.1 | 403.3 | 354.6 | 233.1 | - | - |
+| 174.0 | 39.00 | tt | 332.7 | 284.1 | 210.0 | 131.4 | - | - |
+| 174.0 | 39.00 | ss | 491.9 | 409.9 | 323.8 | 214.3 | - | - |
+| 174.0 | 39.00 | ff | 232.9 | 206.1 | 137.3 | 91.0 | - | - |
+| 640.8 | 108.00 | tt | 691.9 | 574.2 | 549.4 | 335.2 | - | - |
+| 640.8 | 108.00 | ss | 1027.2 | 852.1 | 847.1 | 550.0 | - | - |
+| 640.8 | 108.00 | ff | 466.8 | 403.0 | 354.5 | 233.1 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 43.23 / 36.24, ss 33.98 / 28.29, ff 58.28 / 47.84; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 43.10 / 36.17, ss 33.86 / 28.24, ff 58.11 / 47.76; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -57,14 +57,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 625.7 | 585.7 | 210.5 | 134.6 | - | - |
-| 174.0 | 39.00 | ss | 957.9 | 914.4 | 325.3 | 219.7 | - | - |
-| 174.0 | 39.00 | ff | 433.4 | 399.6 | 136.6 | 91.9 | - | - |
-| 640.8 | 108.00 | tt | 1010.7 | 840.2 | 547.4 | 332.3 | - | - |
-| 640.8 | 108.00 | ss | 1512.3 | 1311.7 | 846.1 | 549.2 | - | - |
-| 640.8 | 108.00 | ff | 688.1 | 565.9 | 351.6 | 228.6 | - | - |
+| 174.0 | 39.00 | tt | 624.9 | 584.8 | 210.3 | 134.5 | - | - |
+| 174.0 | 39.00 | ss | 956.4 | 912.9 | 325.1 | 219.5 | - | - |
+| 174.0 | 39.00 | ff | 432.8 | 399.0 | 136.5 | 91.8 | - | - |
+| 640.8 | 108.00 | tt | 1009.6 | 839.1 | 547.3 | 332.1 | - | - |
+| 640.8 | 108.00 | ss | 1510.8 | 1310.0 | 845.9 | 549.0 | - | - |
+| 640.8 | 108.00 | ff | 687.4 | 565.1 | 351.5 | 228.6 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 74.85 / 61.45, ss 59.62 / 48.97, ff 95.75 / 79.11; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 74.65 / 61.32, ss 59.47 / 48.85, ff 95.55 / 78.98; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -74,14 +74,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 449.4 | 493.0 | 292.2 | 299.6 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 674.3 | 770.9 | 451.0 | 490.0 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 316.3 | 343.7 | 190.5 | 210.5 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 838.2 | 875.2 | 573.6 | 672.7 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1232.8 | 1380.1 | 898.3 | 1104.7 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 576.7 | 599.0 | 369.9 | 474.9 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 448.9 | 492.4 | 291.9 | 299.5 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 673.5 | 770.0 | 450.6 | 489.8 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 316.0 | 343.3 | 190.3 | 210.4 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 837.6 | 874.4 | 573.2 | 672.5 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1231.9 | 1379.1 | 897.6 | 1104.4 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 576.2 | 598.5 | 369.7 | 474.7 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 77.36 / 61.96, ss 60.43 / 48.88, ff 102.47 / 82.35; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 77.18 / 61.83, ss 60.28 / 48.79, ff 102.27 / 82.09; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -91,14 +91,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 521.2 | - | 134.5 | - | - |
-| 174.0 | 39.00 | ss | - | 790.9 | - | 219.6 | - | - |
-| 174.0 | 39.00 | ff | - | 362.5 | - | 92.0 | - | - |
-| 640.8 | 108.00 | tt | - | 808.3 | - | 332.2 | - | - |
-| 640.8 | 108.00 | ss | - | 1231.7 | - | 549.2 | - | - |
-| 640.8 | 108.00 | ff | - | 552.5 | - | 228.5 | - | - |
+| 174.0 | 39.00 | tt | - | 520.5 | - | 134.3 | - | - |
+| 174.0 | 39.00 | ss | - | 789.7 | - | 219.4 | - | - |
+| 174.0 | 39.00 | ff | - | 362.0 | - | 91.8 | - | - |
+| 640.8 | 108.00 | tt | - | 807.4 | - | 332.1 | - | - |
+| 640.8 | 108.00 | ss | - | 1230.3 | - | 549.1 | - | - |
+| 640.8 | 108.00 | ff | - | 551.8 | - | 228.4 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 77.91, ss - / 61.54, ff - / 102.56; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 77.71, ss - / 61.37, ff - / 102.33; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -108,14 +108,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 435.3 | - | 298.2 | - | - |
-| 174.0 | 39.00 | ss | - | 658.5 | - | 487.4 | - | - |
-| 174.0 | 39.00 | ff | - | 310.7 | - | 210.0 | - | - |
-| 640.8 | 108.00 | tt | - | 851.5 | - | 671.0 | - | - |
-| 640.8 | 108.00 | ss | - | 1314.2 | - | 1100.8 | - | - |
-| 640.8 | 108.00 | ff | - | 590.1 | - | 474.7 | - | - |
+| 174.0 | 39.00 | tt | - | 434.9 | - | 298.0 | - | - |
+| 174.0 | 39.00 | ss | - | 657.8 | - | 487.1 | - | - |
+| 174.0 | 39.00 | ff | - | 310.4 | - | 209.9 | - | - |
+| 640.8 | 108.00 | tt | - | 850.9 | - | 670.9 | - | - |
+| 640.8 | 108.00 | ss | - | 1313.4 | - | 1100.6 | - | - |
+| 640.8 | 108.00 | ff | - | 589.6 | - | 474.6 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 80.75, ss - / 63.26, ff - / 106.17; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 80.60, ss - / 63.11, ff - / 105.97; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -131,20 +131,20 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | RN | CLK | removal_rising | 43.0 | - | 66.4 | - | 19.5 | - | - | - |
 
 Minimum pulse widths (ps, tt / ss / ff):
-- CLK high: 245.5 / 387.1 / 184.8
+- CLK high: 242.6 / 384.2 / 184.8
 - CLK low: 280.2 / 323.5 / 239.7
 - RN low: 277.3 / 320.6 / 239.7
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 1066.5 | 567.0 |
-| ss | 4426.9 | 2633.7 |
-| ff | 3689.9 | 1160.7 |
+| tt | 1066.3 | 567.0 |
+| ss | 4430.5 | 2633.7 |
+| ff | 2711.1 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 335.1 | 20.633 | 21.86 | 104.93 |
+| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 334.9 | 20.933 | 21.81 | 104.67 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

@@ -31,19 +31,19 @@ Rendered by `make` into `build/datasheets/sapix_tfrq_1/` (build folder, not comm
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CLK | input | 7.86 | 7.99 | 8.25 | 2.80 |
-| RN | input | 12.28 | 11.91 | 12.70 | - |
+| RN | input | 12.27 | 11.90 | 12.70 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 423.9 | 495.8 | 249.6 | 251.3 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 635.4 | 771.8 | 381.8 | 413.0 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 299.1 | 345.6 | 164.3 | 176.1 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 811.8 | 884.5 | 566.9 | 624.4 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1193.2 | 1385.4 | 884.5 | 1027.9 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 558.7 | 607.2 | 365.4 | 437.6 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 423.5 | 495.2 | 249.4 | 251.1 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 634.7 | 770.8 | 381.5 | 412.7 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 298.8 | 345.2 | 164.2 | 176.0 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 811.2 | 883.8 | 566.6 | 624.2 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1192.4 | 1384.2 | 884.0 | 1027.6 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 558.3 | 606.6 | 365.2 | 437.5 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 39.06 / 29.71, ss 30.89 / 23.40, ff 51.61 / 39.01; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 38.97 / 29.65, ss 30.84 / 23.35, ff 51.54 / 38.93; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -53,14 +53,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 415.5 | - | 250.7 | - | - |
-| 174.0 | 39.00 | ss | - | 628.1 | - | 411.5 | - | - |
-| 174.0 | 39.00 | ff | - | 295.4 | - | 175.7 | - | - |
-| 640.8 | 108.00 | tt | - | 834.5 | - | 622.3 | - | - |
-| 640.8 | 108.00 | ss | - | 1286.2 | - | 1023.8 | - | - |
-| 640.8 | 108.00 | ff | - | 578.7 | - | 436.6 | - | - |
+| 174.0 | 39.00 | tt | - | 415.1 | - | 250.5 | - | - |
+| 174.0 | 39.00 | ss | - | 627.4 | - | 411.2 | - | - |
+| 174.0 | 39.00 | ff | - | 295.1 | - | 175.6 | - | - |
+| 640.8 | 108.00 | tt | - | 833.9 | - | 622.1 | - | - |
+| 640.8 | 108.00 | ss | - | 1285.3 | - | 1023.5 | - | - |
+| 640.8 | 108.00 | ff | - | 578.3 | - | 436.5 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 50.74, ss - / 40.24, ff - / 68.11; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 50.63, ss - / 40.14, ff - / 68.00; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -75,19 +75,19 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 
 Minimum pulse widths (ps, tt / ss / ff):
 - CLK high: 225.2 / 346.6 / 173.2
-- CLK low: 277.3 / 323.5 / 239.7
+- CLK low: 277.3 / 320.6 / 239.7
 - RN low: 280.2 / 323.5 / 239.7
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 587.5 | 567.0 |
-| ss | 2451.7 | 2633.7 |
-| ff | 1721.0 | 1160.7 |
+| tt | 751.0 | 567.0 |
+| ss | 2451.6 | 2633.7 |
+| ff | 2311.4 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_tfrq_1 | CLK 250 MHz, !RN 0.5 ns | 289.8 | 20.351 | 13.61 | 65.33 |
+| sapix_tfrq_1 | CLK 250 MHz, !RN 0.5 ns | 288.7 | 20.612 | 13.58 | 65.18 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

@@ -1,7 +1,7 @@
 # sapix_tiehi
 
 SAPIX row cell, 5.04 um template. Function: L_HI = 1.
-Area 12.10 um2 (2.40 x 5.04 um, 5 sites). Views in `cells/row/sapix_tiehi/`
+Area 9.68 um2 (1.92 x 5.04 um, 4 sites). Views in `cells/row/sapix_tiehi/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_tiehi from the
@@ -34,6 +34,6 @@ Rendered by `make` into `build/datasheets/sapix_tiehi/` (build folder, not commi
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_tiehi | static | 1e-12 | 4.58e-15 | 7.17e-06 | 3.44e-05 |
+| sapix_tiehi | static | 3e-12 | 8.83e-14 | 7.17e-06 | 3.44e-05 |
 
 Kit area for the same function: 7.26 um2 (sg13g2_tiehi, 3.78 um template without guard rings).

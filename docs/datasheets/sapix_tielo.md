@@ -1,7 +1,7 @@
 # sapix_tielo
 
 SAPIX row cell, 5.04 um template. Function: L_LO = 0.
-Area 12.10 um2 (2.40 x 5.04 um, 5 sites). Views in `cells/row/sapix_tielo/`
+Area 9.68 um2 (1.92 x 5.04 um, 4 sites). Views in `cells/row/sapix_tielo/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_tielo from the
@@ -34,6 +34,6 @@ Rendered by `make` into `build/datasheets/sapix_tielo/` (build folder, not commi
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_tielo | static | 0 | 1.54e-12 | 1.63e-05 | 7.85e-05 |
+| sapix_tielo | static | 2e-11 | 4.29e-12 | 1.63e-05 | 7.85e-05 |
 
 Kit area for the same function: 7.26 um2 (sg13g2_tielo, 3.78 um template without guard rings).
