@@ -23,12 +23,12 @@ Layout picture: `build/pnr/sapix_column_top/sapix_column_top.png` (rendered by t
 
 | item | value |
 |---|---|
-| die | 296.16 x 249.12 um = 73779 um2 |
-| core (rows) | 286.56 x 171.36 um = 49105 um2 |
-| row cells (logic, without tap/fill) | 19296 um2 |
-| taps | 929 um2 |
+| die | 296.16 x 244.08 um = 72287 um2 |
+| core (rows) | 286.56 x 166.32 um = 47661 um2 |
+| row cells (logic, without tap/fill) | 18959 um2 |
+| taps | 905 um2 |
 | link macros | 10317 um2 |
-| core utilisation (logic + taps / core) | 41.2 % |
+| core utilisation (logic + taps / core) | 41.7 % |
 
 Macro strip below the core: lsup, uod1, vref, loadctl side by side, each with a 10 um supply
 channel on its left; VT, VDDA (the link blocks' 2.5 V VDD, lsup's VDDA), VSS and VDD (core,
@@ -46,12 +46,12 @@ the die's left edge.
 | sapix_buf_8 | 10 |
 | sapix_csb_1 | 96 |
 | sapix_dfrq_1 | 11 |
-| sapix_fill_1 | 143 |
-| sapix_fill_2 | 179 |
-| sapix_fill_4 | 2710 |
+| sapix_fill_1 | 149 |
+| sapix_fill_2 | 166 |
+| sapix_fill_4 | 2603 |
 | sapix_hlatr_1 | 8 |
 | sapix_inv_1 | 9 |
-| sapix_tap | 192 |
+| sapix_tap | 187 |
 | sapix_tielo | 1 |
 | uod1 | 1 |
 | vref | 1 |
@@ -68,11 +68,11 @@ timed by the analog readout below (lsup's delay and toggle rate: docs/datasheets
 
 | corner | shortest period met (ns) | clock / shift rate (MHz) | setup slack (ns) | hold slack (ns) | worst setup path |
 |---|---|---|---|---|---|
-| tt | 5.57 | 179.5 | 0.008 | 0.379 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
-| ss | 8.89 | 112.5 | 0.006 | 0.593 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
+| tt | 5.57 | 179.5 | 0.014 | 0.382 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
+| ss | 8.86 | 112.9 | 0.001 | 0.597 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
 
-At the SDC's 10 ns: tt worst slack max 4.438 worst slack min 0.379; ss worst slack max 1.116 worst slack min 0.593.
-A readout of the 96 bits takes 96 periods: 853 ns at the ss period.
+At the SDC's 10 ns: tt worst slack max 4.444 worst slack min 0.382; ss worst slack max 1.141 worst slack min 0.597.
+A readout of the 96 bits takes 96 periods: 851 ns at the ss period.
 
 ## Analog readout at UOD1's output (ngspice, lsup and UOD1 extracted, tt, 25 C)
 
@@ -83,11 +83,11 @@ sampled at the testbench's sample times
 (`demo/column/pnr/readout.tcl`):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 39.0 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 60.0 s)
 READOUT digital: SOUT stream = expected (96 bits)
 READOUT bits ok: 96 of 96 bits at UOD1 OUT equal the expected serial bits
 READOUT swing ok: VOH 2.497 V, VOL 1.790 V, swing 0.707 V (stated 0.50..0.90 V), worst-case opening 0.707 V
-READOUT power: I(VT) 9.39 mA, I(VDD 2.5 V) 0.997 mA, I(buffer at 1.2 V) 0.6 uA (means over the window; 2.5 V: UOD1 and lsup's VDDA; 1.2 V: the buffer and lsup's VDD)
+READOUT power: I(VT) 9.39 mA, I(VDD 2.5 V) 0.997 mA, I(buffer at 1.2 V) 0.5 uA (means over the window; 2.5 V: UOD1 and lsup's VDDA; 1.2 V: the buffer and lsup's VDD)
 READOUT PASS
 ```
 
@@ -95,7 +95,7 @@ Planted fault `tests/cases/column_uod1_ip_open.sed` (UOD1's input cut from SOUT 
 netlist):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 36.3 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 63.8 s)
 READOUT digital: SOUT stream = expected (96 bits)
 READOUT bits BAD: 68 of 96 wrong at UOD1 OUT: bit 1: want 0, OUT 2.497 V; bit 2: want 0, OUT 2.497 V; bit 3: want 0, OUT 2.497 V; bit 4: want 0, OUT 2.497 V
 READOUT swing BAD: VOH 2.497 V, VOL 2.497 V, swing 0.000 V (stated 0.50..0.90 V), worst-case opening 0.000 V
@@ -108,14 +108,14 @@ READOUT FAIL
 From the analog readout (means over the readout window, tt): UOD1 I(VT) 9.39 mA at 2.5 V,
 I(VDD) 0.997 mA at 2.5 V = 26.0 mW from the 2.5 V supplies (the line termination's
 share included; lsup's VDDA current is in I(VDD)); the IP buffer and lsup's input inverter
-0.6 uA at 1.2 V. The core logic's power was not
+0.5 uA at 1.2 V. The core logic's power was not
 estimated: OpenSTA's report_power crashed (segmentation fault) on this design and library.
 
 ## A 64-pixel column (projection from the measured 8-pixel figures)
 
-- Logic scales with the pixels: about 2412 um2 of row cells per pixel here, so
-  64 pixels need about 154364 um2 of row cells; at this utilisation a core of about
-  374795 um2; the link macros (10317 um2) stay one set.
+- Logic scales with the pixels: about 2370 um2 of row cells per pixel here, so
+  64 pixels need about 151674 um2 of row cells; at this utilisation a core of about
+  363918 um2; the link macros (10317 um2) stay one set.
 - The shift chain grows to 768 bits: a readout takes 768 periods, 6.8 us at the
   ss period found here, if the clock tree keeps the same skew: 64 per-pixel sapix_buf_8 on
   one root sapix_buf_8 would load the root eight times more; a two-level tree or CTS is needed.
@@ -129,4 +129,4 @@ estimated: OpenSTA's report_power crashed (segmentation fault) on this design an
 - VT/VDDA/VSS to the macros and UOD1's OUT (line current) are drawn with fixed widths
   (Metal4 lines 1.2 um, Metal5 buses 2 um; OUT by the signal router): no current-density check.
 
-Run time (this run): place, route, DRC, LVS, STA 188 s; whole column flow 268 s.
+Run time (this run): place, route, DRC, LVS, STA 535 s; whole column flow 729 s.
