@@ -27,10 +27,11 @@
 #   power NET / ground NET   rail port names (default VDD / VSS).
 #   attr NAME VALUE          a cell attribute written verbatim (e.g. `attr dont_use true`).
 #   A cell with no function lines (fill, tap) gets area, leakage, pg_pins only.
+#   ff IQ IQN next_state=EXPR clocked_on=PIN ?clear=..? ?preset=..?
+#   latch IQ IQN data_in=EXPR enable=PIN ?clear=..?  |  latch IQ IQN preset=PIN clear=!PIN
+#                            a sequential cell (tcl/seqchar.tcl characterises it).
 #   Every port that is not a rail, an output or a sub* substrate port (tied to ground) is an
-#   input. Sequential cells are not supported yet; they are meant to extend the format with
-#   e.g. `ff IQ CLK D [clear ..] [preset ..]`, `arc CLK Q rising_edge`, `setup D CLK`,
-#   `hold D CLK`; today any unknown keyword stops the run.
+#   input. Any unknown keyword stops the run.
 #
 # Method (kit conventions, libs.ref/sg13g2_stdcell/lib): delay at 50 % of VDD, slew 20-80 %.
 # Input waveform: a real predriver's edge, not a fitted shape (lib::driver_wave). Once per run
@@ -54,6 +55,8 @@
 # the STA tool adds as switching energy leaves short-circuit and internal-node energy. Input
 # capacitance is the input source's charge per edge / VDD (mean over the 49 points; range
 # reported). Leakage: DC operating point per input state, VDD * I(VDD).
+# Tie outputs get the kit's driver_type; a pin whose arcs to one output have both senses
+# also gets the state-independent non_unate arc (default_arcs).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/spice.tcl
 source $root/tcl/liberty.tcl
@@ -159,8 +162,11 @@ foreach c $cells {
     sp::spiceinit $dir
     set fh [open $dir/char.sp w]; puts -nonewline $fh [cell_deck $c $mos $vdd $temp]; close $fh
     file delete -force $dir/char.log
-    lappend queue $dir
+    lappend queue [list $dir [expr {[dict exists [dict get $c char] seq] ? 100 * [llength [dict get $c inputs]] + [llength [dict get $c outputs]] : [llength [dict get $c inputs]]}]]
 }
+# the longest decks first (sequential cells, the most inputs first), so that no long deck
+# starts last and runs alone; the results do not depend on the order
+set queue [lmap q [lsort -integer -decreasing -index 1 $queue] {lindex $q 0}]
 set running 0
 proc launch {} {
     global queue running jobs
@@ -208,6 +214,44 @@ proc results {c dir vdd} {
     return $r
 }
 
+# The state-independent arc of a pin whose arcs to one output depend on the side inputs
+# with both senses (mux2 S -> X, ha_1 A -> SUM), as the kit writes it: timing_sense
+# non_unate, no `when`, each delay and slew the largest of the conditional arcs' (so a
+# tool that ignores `when` times the worst case), internal power their mean. BYREL: dict
+# REL -> {{sense when tables} ...} of one output's arcs.
+proc default_arcs {byrel i1 i2 pw} {
+    set s ""
+    dict for {rel arcs} $byrel {
+        set senses [lsort -unique [lmap x $arcs {lindex $x 0}]]
+        if {[llength $senses] < 2} continue
+        set tab {}
+        foreach k {cell_rise rise_transition cell_fall fall_transition rise_power fall_power} {
+            set rows {}
+            for {set i 0} {$i < 7} {incr i} {
+                set row {}
+                for {set j 0} {$j < 7} {incr j} {
+                    set v [lmap x $arcs {lindex [dict get [lindex $x 2] $k] $i $j}]
+                    lappend row [expr {[string match *power $k] ? [mean $v] : [sp::max $v]}]
+                }
+                lappend rows $row
+            }
+            dict set tab $k $rows
+        }
+        append s "      timing () \{\n        related_pin : \"$rel\";\n"
+        append s "        timing_sense : non_unate;\n        timing_type : combinational;\n"
+        foreach k {cell_rise rise_transition cell_fall fall_transition} {
+            append s [lib::table "        " $k delay_7x7 $i1 $i2 [dict get $tab $k]]
+        }
+        append s "      \}\n"
+        append s "      internal_power () \{\n        related_pin : \"$rel\";\n        related_pg_pin : \"$pw\";\n"
+        foreach k {rise_power fall_power} {
+            append s [lib::table "        " $k power_7x7 $i1 $i2 [dict get $tab $k]]
+        }
+        append s "      \}\n"
+    }
+    return $s
+}
+
 proc mean {l} { return [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}] }
 
 proc cell_lib {c r vdd} {
@@ -233,6 +277,10 @@ proc cell_lib {c r vdd} {
     foreach o [dict get $c outputs] {
         set f [dict get $ch functions $o]
         append s "    pin ($o) \{\n      direction : output;\n      function : \"$f\";\n"
+        # tie cells as the kit marks them (sg13g2_tiehi/tielo)
+        if {$f eq "1"} { append s "      driver_type : open_drain;\n" }
+        if {$f eq "0"} { append s "      driver_type : open_source;\n" }
+        set byrel {}
         append s "      related_power_pin : \"$pw\";\n      related_ground_pin : \"$gn\";\n"
         set a 0; set hasarc 0
         foreach arc [dict get $ch arcs] {
@@ -287,8 +335,11 @@ proc cell_lib {c r vdd} {
                 append s [lib::table "        " $k power_7x7 $i1 $i2 [dict get $tmp $k]]
             }
             append s "      \}\n"
+            dict lappend byrel $rel [list $sense $when $tmp]
             incr a
         }
+        append s [default_arcs $byrel $i1 $i2 $pw]
+        set byrel {}
         append s "    \}\n"
     }
     foreach i [dict get $c inputs] {

@@ -21,14 +21,16 @@ sx::finish $out
 # LEF abstract: pins and obstruction (-hide: the inside is one obstruction per layer)
 load $sx::top
 if {[info exists ::sx::lefsize]} { lef write $out/$sx::top.lef } else { lef write $out/$sx::top.lef -hide }
+set fh [open $out/$sx::top.lef]; set lef [read $fh]; close $fh
+# Magic writes NOWIREEXTENSIONATPIN, obsolete since LEF 5.6 (OpenROAD warns on it): dropped
+regsub -line {^\s*NOWIREEXTENSIONATPIN[^\n]*\n} $lef "" lef
 # row cells: the macro is the template boundary (0,0)-(W,5.04), not the drawn extent
 if {[info exists ::sx::lefsize]} {
     lassign $::sx::lefsize W H
-    set fh [open $out/$sx::top.lef]; set lef [read $fh]; close $fh
     regsub {ORIGIN\s+\S+\s+\S+ ;} $lef "ORIGIN 0.000 0.000 ;" lef
     regsub {SIZE\s+\S+\s+BY\s+\S+ ;} $lef [format "SIZE %.3f BY %.3f ;" $W $H] lef
     # obstructions below Metal1 mean nothing to a router
     regsub -all {\n\s*LAYER (GatPoly|Activ|Cont|NWell|pSD)[^\n]*;(\n\s*RECT[^\n]*;)*} $lef "" lef
-    set fh [open $out/$sx::top.lef w]; puts -nonewline $fh $lef; close $fh
 }
+set fh [open $out/$sx::top.lef w]; puts -nonewline $fh $lef; close $fh
 quit -noprompt

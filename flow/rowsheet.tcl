@@ -191,6 +191,10 @@ proc truth {libg cell} {
             lappend o [trow $cols [dict merge $r $st2] $q [lib::feval $nx $st]]
         }
     }
+    # a latch holds while its enable is inactive
+    if {$kind eq "latch" && $ck ne ""} {
+        foreach s1 [lib::states [lib::fpins $ck]] { if {![lib::feval $ck $s1]} { set inact [dict merge $inact $s1]; break } }
+    }
     lappend o [trow $cols $inact q "q (held)"]
     lappend o ""
     set fo {}

@@ -187,14 +187,19 @@ proc lib::read_char {file cell} {
 # A sequential statement of a .char file:
 #   ff IQ IQN next_state=EXPR clocked_on=PIN clear=!PIN ?preset=...?
 #   latch IQ IQN preset=PIN clear=!PIN
+#   latch IQ IQN data_in=EXPR enable=PIN ?clear=..? ?preset=..?
 # -> dict kind iq iqn next clock clear preset (absent keys empty). The clock is a plain pin
-# (rising edge); clear/preset are a pin or its negation (the pin's active level).
+# (rising edge; a latch's enable: transparent while high, data_in its next state);
+# clear/preset are a pin or its negation (the pin's active level).
 proc lib::seqspec {kw rest where} {
     set d [dict create kind $kw iq [lindex $rest 0] iqn [lindex $rest 1] next "" clock "" clear "" preset ""]
     foreach kv [lrange $rest 2 end] {
-        if {![regexp {^(next_state|clocked_on|clear|preset)=(.+)$} $kv -> k v]} { error "$where: bad $kw attribute '$kv'" }
-        dict set d [dict get {next_state next clocked_on clock clear clear preset preset} $k] $v
+        if {![regexp {^(next_state|clocked_on|clear|preset|data_in|enable)=(.+)$} $kv -> k v]} { error "$where: bad $kw attribute '$kv'" }
+        if {($kw eq "ff") != ($k in {next_state clocked_on clear preset})} { if {$k ni {clear preset}} { error "$where: $kw has no $k" } }
+        dict set d [dict get {next_state next clocked_on clock clear clear preset preset data_in next enable clock} $k] $v
     }
+    if {$kw eq "latch" && ([dict get $d clock] ne "") != ([dict get $d next] ne "")} { error "$where: a latch needs both data_in= and enable= (or neither)" }
+    if {$kw eq "latch" && [dict get $d clock] ne "" && ![regexp {^[A-Za-z_]\w*$} [dict get $d clock]]} { error "$where: enable must be a pin (active high)" }
     if {$kw eq "ff" && ([dict get $d next] eq "" || ![regexp {^[A-Za-z_]\w*$} [dict get $d clock]])} {
         error "$where: ff needs next_state=EXPR and clocked_on=PIN"
     }

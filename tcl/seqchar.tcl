@@ -19,7 +19,11 @@
 #   of the clear against the clock, minimum pulse widths (CLK high and low, clear active;
 #   latch: preset high, clear active). Pass = the output holds the expected value (within
 #   20 % of a rail).
-#   Leakage: average I(VDD) over 20 ns of quiet, 130 ns after the last edge, IQ = 1 and 0.
+#   Leakage: per stored state (IQ = 1 and 0) a DC operating point started from the node
+#   voltages a transient left in that state (seq::leakage), `when` the inputs' levels and Q.
+#   A latch with an enable and data (`latch .. data_in=D enable=E`, e.g. the kit's dlhq_1):
+#   E -> Q rising_edge, D -> Q through the open latch, setup/hold against E falling, E's
+#   high pulse width; the state is set by the open latch where a clear would set it.
 #   Input capacitance: charge into the pin over one rising and one falling edge / VDD.
 #   Internal energy per output edge as the combinational arcs (both rails' charge over the
 #   edge's window, less the load's 0.5 C V^2).
@@ -33,6 +37,8 @@ namespace eval seq {
 }
 
 proc seq::bench {c mos vdd temp wave} {
+    # the corner, for the leakage decks (seq::leakage)
+    set ::seq::MOS $mos; set ::seq::TEMP $temp
     set s "* SAPIX sequential characterisation: [dict get $c name]\n.lib cornerMOSlv.lib $mos\n.temp $temp\n"
     append s [dict get $c subckt]
     set nodes {}
@@ -70,6 +76,14 @@ proc seq::pin {p level slew edges vdd} {
         append s "alter vs${k}_$p dc = 1\nalter vc${k}_$p dc = $t\n"
     }
     return $s
+}
+
+# 1 for a latch with an enable and data (`latch IQ IQN data_in=.. enable=..`): its enable takes
+# the clock's role (transparent while high; the state is defined while it is high, so each
+# stimulus starts with the enable high and the data giving IQ = 0 where a clear would)
+proc seq::enlatch {c} {
+    set sq [dict get [dict get $c char] seq]
+    return [expr {[dict get $sq kind] eq "latch" && [dict get $sq clock] ne ""}]
 }
 
 # The cell's sequential roles: clock, clear pin/level, preset pin/level, data pins.
@@ -123,6 +137,18 @@ proc seq::comb_state {c o pin} {
     error "[dict get $c name]: $pin never switches $o"
 }
 
+# A latch's data pin PIN through the open latch to output O: {other-data-state sense}
+proc seq::dq_state {c o pin} {
+    set others {}
+    foreach p [dict get [seq::roles $c] data] { if {$p ne $pin} { lappend others $p } }
+    foreach st [lib::states $others] {
+        set y0 [seq::out $c $o [seq::next $c 0 [dict merge $st [list $pin 0]]] $st]
+        set y1 [seq::out $c $o [seq::next $c 0 [dict merge $st [list $pin 1]]] $st]
+        if {$y0 != $y1} { return [list $st [expr {$y1 ? "positive_unate" : "negative_unate"}]] }
+    }
+    error "[dict get $c name]: $pin never switches $o through the open latch"
+}
+
 # Levels of the non-clock pins, the inactive clear/preset, data from dict D
 proc seq::quiet {c d vdd slew {skip {}}} {
     set r [seq::roles $c]
@@ -158,7 +184,46 @@ proc seq::table_control {c tag kind o vdd} {
     append s "  alter c_$o \$&c\n"
     foreach oo [dict get $c outputs] { if {$oo ne $o} { append s "  alter c_$oo 1e-15\n" } }
     set clk [dict get $r clock]
-    if {$kind eq "clock"} {
+    if {$kind eq "clock" && [seq::enlatch $c]} {
+        # enable high from 0 with the data of IQ = 0, low from te0; the data of IQ = 1 from tda;
+        # the enable opens at t1 (IQ 0 -> 1), closes at th1; data back at tdc; opens at t2
+        lassign [seq::edge_data $c $o] d1 d2
+        append s "  let te0 = 0.1e-9\n  let tda = te0 + $xe*tr + 0.2e-9\n  let t1 = tda + $xe*$fs + 0.5e-9\n"
+        # (the data changes only once the enable's fall at th1 is over: a latch is transparent)
+        append s "  let th1 = t1 + 0.5*w\n  let tdc = th1 + $xe*tr + 0.2e-9\n  let t2 = tdc + $xe*$fs + 0.5e-9\n  let th2 = t2 + 0.5*w\n  let tstop = t2 + w\n"
+        set diff {}
+        foreach p [dict get $r data] { if {[dict get $d1 $p] != [dict get $d2 $p]} { lappend diff $p } }
+        append s [seq::quiet $c $d2 $vdd $fs $diff]
+        foreach p $diff {
+            set a [dict get $d2 $p]
+            append s [seq::pin $p $a $fs [list [list [expr {$a ? "F" : "R"}] {$&tda}] [list [expr {$a ? "R" : "F"}] {$&tdc}]] $vdd]
+        }
+        lassign [seq::release $c 0.2e-9] p act e
+        if {$p ne ""} { append s [seq::pin $p $act $fs $e $vdd] }
+        append s [seq::pin $clk 1 {$&tr} {{F $&te0} {R $&t1} {F $&th1} {R $&t2}} $vdd]
+        # breakpoints at both enable openings (t1, t2)
+        append s "  let te = $xe*tr\n  let pw = 0.5*w - te\n  let tp = t2 - t1\n  alter @vbp\[pulse\] = \[ 0 1 \$&t1 \$&te \$&te \$&pw \$&tp \]\n"
+        set rel $clk; set ie1 rise; set ie2 rise
+        set e1 [expr {[seq::out $c $o 1 $d1] ? "rise" : "fall"}]
+        set e2 [expr {[seq::out $c $o 0 $d2] ? "rise" : "fall"}]
+        set w1 {t1 th1}; set w2 {t2 th2}
+    } elseif {[string match dq:* $kind]} {
+        # a latch's data pin through the open latch: the enable high throughout, the pin
+        # rises at t2 and falls at t3 (the other data pins in a state where it matters)
+        set rel [string range $kind 3 end]
+        lassign [seq::dq_state $c $o $rel] st sense
+        append s "  let t2 = 1.5e-9 + $xe*$fs\n  let t3 = t2 + w\n  let tstop = t3 + w\n"
+        append s [seq::quiet $c [dict merge $st [list $rel 0]] $vdd $fs [list $rel]]
+        append s [seq::pin $rel 0 {$&tr} {{R $&t2} {F $&t3}} $vdd]
+        lassign [seq::release $c 0.2e-9] p act e
+        if {$p ne ""} { append s [seq::pin $p $act $fs $e $vdd] }
+        append s [seq::pin $clk 1 $fs {} $vdd]
+        append s "  let te = $xe*tr\n  let pw = w - te\n  alter @vbp\[pulse\] = \[ 0 1 \$&t2 \$&te \$&te \$&pw \$&w \]\n"
+        set ie1 rise; set ie2 fall
+        set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+        set e2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
+        set w1 {t2 t3}; set w2 {t3 tstop}
+    } elseif {$kind eq "clock"} {
         lassign [seq::edge_data $c $o] d1 d2
         append s "  let t1 = 1e-9 + $xe*$fs\n  let t2 = t1 + w\n  let tstop = t2 + w\n  let th1 = t1 + 0.5*w\n  let th2 = t2 + 0.5*w\n  let tdc = t1 + 0.6*w\n"
         append s [seq::quiet $c $d1 $vdd $fs]
@@ -311,7 +376,9 @@ proc seq::constraints {c vdd} {
                 set body "$common[seq::quiet $c [dict merge $st [list $dp $lvl]] $vdd $fs]$rel"
                 append body "let td = [string map {{$&} {}} $t]\n"
                 append body [seq::pin $dp $lvl $fs [list [list $edge {$&td}]] $vdd]
-                append body [seq::pin $clk 0 $fs {{R $&tc}} $vdd]
+                # the capturing edge: a flip-flop's clock rising, a latch's enable falling (the
+                # latch open from 0, so the state starts as the data's)
+                append body [expr {[seq::enlatch $c] ? [seq::pin $clk 1 $fs {{F $&tc}} $vdd] : [seq::pin $clk 0 $fs {{R $&tc}} $vdd]}]
                 append s [seq::bisect "$dp,$kind" $body $o $exp {} $vdd]
                 lappend tags "$dp,$kind"
             }
@@ -319,6 +386,20 @@ proc seq::constraints {c vdd} {
         set d1 [lindex [seq::edge_data $c $o] 0]
         set q1 [seq::out $c $o 1 $d1]; set q0 [seq::out $c $o 0 $d1]
         set base "$common[seq::quiet $c $d1 $vdd $fs [list $cp]]"
+        if {[seq::enlatch $c]} {
+            # a latch: the enable's high pulse width: open from 0 with the data of IQ = 0,
+            # closed at 0.3 ns, the data of IQ = 1 from 1 ns, a pulse of x from tc must set IQ
+            # (a clear's recovery/removal against the enable is not characterised)
+            lassign [seq::edge_data $c $o] d1 d0
+            set diff {}
+            foreach p [dict get $r data] { if {[dict get $d1 $p] != [dict get $d0 $p]} { lappend diff $p } }
+            set body "$common[seq::quiet $c $d0 $vdd $fs [concat [list $cp] $diff]]$rel"
+            foreach p $diff { set a [dict get $d0 $p]; append body [seq::pin $p $a $fs [list [list [expr {$a ? "F" : "R"}] 1e-9]] $vdd] }
+            append body "let td = tc + x\n[seq::pin $clk 1 $fs {{F 0.3e-9} {R $&tc} {F $&td}} $vdd]"
+            append s [seq::bisect "$clk,mpw_high" $body $o $q1 {} $vdd]
+            lappend tags "$clk,mpw_high"
+            return [list $s $tags]
+        }
         if {$cp ne ""} {
             set rl [expr {$cact ? "F" : "R"}]; set ra [expr {$cact ? "R" : "F"}]
             # recovery: release x before the clock edge, the edge must capture
@@ -366,17 +447,42 @@ proc seq::misc_control {c vdd} {
     set d1 {}
     if {$clk ne ""} { set d1 [lindex [seq::edge_data $c $o] 0] }
     append s [seq::quiet $c $d1 $vdd $fs [list $cp]]
-    set rl [expr {$cact ? "F" : "R"}]; set ra [expr {$cact ? "R" : "F"}]
+    if {$cp ne ""} { set rl [expr {$cact ? "F" : "R"}]; set ra [expr {$cact ? "R" : "F"}] }
     set setter [expr {$clk ne "" ? $clk : [lindex [dict get $r preset] 0]}]
     # leakage: clear released at 0.3 ns, IQ = 1 from a clock edge (or preset pulse) at 1 ns,
     # averaged over 130-150 ns; clear pulse at 150 ns -> IQ = 0, averaged over 280-300 ns
     # (stack nodes relax for tens of ns after an edge: a short window reads too high)
-    append s [seq::pin $cp $cact $fs [list [list $rl 0.3e-9] [list $ra 150e-9] [list $rl 152e-9]] $vdd]
-    append s [seq::pin $setter 0 $fs {{R 1e-9} {F 3e-9}} $vdd]
-    append s "tran 10p 300n 0 0.5n\nmeas tran lk1 avg i(vdd) from=130e-9 to=150e-9\nmeas tran lk0 avg i(vdd) from=280e-9 to=300e-9\n"
-    append s "echo \"LEAK \$&lk1 \$&lk0\"\ndestroy all\n"
+    if {$cp ne ""} {
+        append s [seq::pin $cp $cact $fs [list [list $rl 0.3e-9] [list $ra 150e-9] [list $rl 152e-9]] $vdd]
+        append s [seq::pin $setter 0 $fs {{R 1e-9} {F 3e-9}} $vdd]
+    } elseif {[seq::enlatch $c]} {
+        # no clear: IQ = 0 by a second enable pulse at 150 ns, the data of IQ = 0 from 100 ns
+        # (seq::leak_levels: both states are held with that data)
+        lassign [seq::edge_data $c $o] d1x d0
+        foreach p [dict get $r data] {
+            set a [dict get $d1 $p]
+            if {$a != [dict get $d0 $p]} { append s [seq::pin $p $a $fs [list [list [expr {$a ? "F" : "R"}] 100e-9]] $vdd] }
+        }
+        append s [seq::pin $setter 0 $fs {{R 1e-9} {F 3e-9} {R 150e-9} {F 152e-9}} $vdd]
+    } else {
+        error "[dict get $c name]: a register with neither a clear nor an enable is not characterised"
+    }
+    # the transient only sets the state: every node's voltage 1 ns before each window's end
+    # is the starting point (.nodeset) of a DC operating point per state (seq::leakage)
+    # breakpoints at 1..4 ns again (a table loop before moved them) and a step of at most
+    # 50 ps: with 0.5 ns the kit's sg13g2_dfrbp_1 missed the 1 ns clock pulse
+    append s "alter @vbp\[pulse\] = \[ 0 1 1e-9 1e-9 1e-9 1e-9 1 \]\ntran 10p 300n 0 50p\n"
+    set k 0
+    foreach n [concat [dict get $c outputs] [seq::inodes $c]] {
+        set v [expr {$n in [dict get $c outputs] ? "v($n)" : "v(xdut.$n)"}]
+        append s "meas tran na$k find $v at=149e-9\nmeas tran nb$k find $v at=299e-9\necho \"NS $n \$&na$k \$&nb$k\"\n"
+        incr k
+    }
+    append s "destroy all\n"
     # capacitance: clear released at 0.3 ns, pulsed at 10-11 ns; each input's edges at 20 + 2k ns
-    append s [seq::pin $cp $cact $fs [list [list $rl 0.3e-9] [list $ra 10e-9] [list $rl 11e-9]] $vdd]
+    if {$cp ne ""} { append s [seq::pin $cp $cact $fs [list [list $rl 0.3e-9] [list $ra 10e-9] [list $rl 11e-9]] $vdd] }
+    # (the data pins back at their quiet levels)
+    if {[seq::enlatch $c]} { append s [seq::quiet $c $d1 $vdd $fs [list $cp]] }
     set k 0
     set caps {}
     foreach p [dict get $c inputs] {
@@ -403,6 +509,90 @@ proc seq::misc_control {c vdd} {
     return $s
 }
 
+# Internal nodes of the cell's subcircuit (device terminals that are not ports)
+proc seq::inodes {c} {
+    set ports [dict get $c ports]
+    set nodes {}
+    foreach line [split [dict get $c subckt] \n] {
+        set t [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [string index [lindex $t 0] 0]] {
+            x { set n {}; foreach w [lrange $t 1 end] { if {[string first = $w] >= 0} break; lappend n $w }; set n [lrange $n 0 end-1] }
+            m { set n [lrange $t 1 4] }
+            c - r { set n [lrange $t 1 2] }
+            default { continue }
+        }
+        foreach x $n { if {$x ni $ports && $x ni $nodes && $x ne "0"} { lappend nodes $x } }
+    }
+    return $nodes
+}
+
+# Input levels while the leakage states are held (seq::misc_control at 149 and 299 ns):
+# clear and preset inactive, the clock (a latch: its preset) low, data as seq::quiet sets them.
+proc seq::leak_levels {c} {
+    set r [seq::roles $c]
+    set clk [dict get $r clock]
+    set d1 {}
+    if {$clk ne ""} { set d1 [lindex [seq::edge_data $c [lindex [dict get $c outputs] 0]] 0] }
+    # a latch with an enable holds both states with the data of IQ = 0 (seq::misc_control)
+    if {[seq::enlatch $c]} { set d1 [lindex [seq::edge_data $c [lindex [dict get $c outputs] 0]] 1] }
+    set lv {}
+    foreach i [dict get $c inputs] {
+        lassign [dict get $r clear] cp ca; lassign [dict get $r preset] pp pa
+        if {$i eq $cp} { dict set lv $i [expr {!$ca}] } elseif {$i eq $pp} { dict set lv $i [expr {!$pa}] } elseif {$i eq $clk} { dict set lv $i 0 } else { dict set lv $i [expr {[dict exists $d1 $i] ? [dict get $d1 $i] : 0}] }
+    }
+    return $lv
+}
+
+# Leakage per state of a sequential cell: a DC operating point for IQ = 1 and IQ = 0 at the
+# inputs of seq::leak_levels, each started (.nodeset of every node) from the state the
+# transient of seq::misc_control left (NS lines of LOG). A transient average does not do:
+# the stack nodes settle over microseconds (a window 130 ns after the edge read up to 2x the
+# settled value). Runs two small ngspice decks in DIR. Returns {{WHEN PW} {WHEN PW}} (pW),
+# WHEN the input levels and the state's output.
+proc seq::leakage {c dir log vdd} {
+    set ns {}
+    foreach line [split $log \n] {
+        if {[regexp {^NS (\S+) (\S+) (\S+)} $line -> n a b]} {
+            foreach v [list $a $b] { if {![string is double -strict $v]} { error "[dict get $c name]: node $n not measured ($dir)" } }
+            dict set ns $n [list $a $b]
+        }
+    }
+    if {![dict size $ns]} { error "[dict get $c name]: no node voltages for the leakage states ($dir)" }
+    set lv [seq::leak_levels $c]
+    set q ""
+    foreach o [dict get $c outputs] { if {[dict get [dict get $c char] functions $o] eq [dict get [dict get $c char] seq iq]} { set q $o; break } }
+    set out {}
+    # the body at the top level: ngspice ignores a .nodeset on a subcircuit's node
+    set body [lrange [split [string trim [dict get $c subckt]] \n] 1 end-1]
+    set head "[join $body \n]\n"
+    foreach p [dict get $c sub] { append head "v_$p $p [dict get $c ground] 0\n" }
+    append head "vdd [dict get $c power] 0 $vdd\nvss [dict get $c ground] 0 0\n"
+    dict for {i v} $lv { append head "v_$i $i 0 [expr {$v ? $vdd : 0}]\n" }
+    foreach iq {1 0} k {0 1} {
+        # Newton started from the transient's state may still land in the other state (seen
+        # on sapix_dfrq_1): then without a start, then from the other state's voltages; the
+        # first operating point whose output shows IQ is taken (none: an error)
+        set got ""
+        foreach try [list $k none [expr {1 - $k}]] {
+            set s "* SAPIX leakage of [dict get $c name], IQ = $iq (start: $try)\n.lib cornerMOSlv.lib $::seq::MOS\n.temp $::seq::TEMP\n$head"
+            if {$try ne "none"} { dict for {n v} $ns { append s ".nodeset v($n)=[lindex $v $try]\n" } }
+            append s ".control\nset numdgt=7\nop\nlet p = -i(vdd)*$vdd\necho \"LKDC \$&p\"\n"
+            if {$q ne ""} { append s "echo \"LKQ \$&v($q)\"\n" }
+            append s "quit\n.endc\n.end\n"
+            set fh [open $dir/leak$iq.sp w]; puts -nonewline $fh $s; close $fh
+            set l [sp::run $dir leak$iq.sp]
+            set l [regsub -all {([0-9])E([-+])} $l {\1e\2}]
+            if {![regexp -line {^LKDC (\S+)} $l -> p]} { error "[dict get $c name]: no leakage ($dir/leak$iq.log)" }
+            if {$q eq "" || ([regexp -line {^LKQ (\S+)} $l -> vq] && ($iq ? $vq > 0.8*$vdd : $vq < 0.2*$vdd))} { set got $p; break }
+        }
+        if {$got eq ""} { error "[dict get $c name]: no DC operating point holds IQ = $iq ($dir/leak$iq.log)" }
+        set w [lib::dict2cond $lv]
+        if {$q ne ""} { append w "&[expr {$iq ? "" : "!"}]$q" }
+        lappend out [list $w [expr {$got * 1e12}]]
+    }
+    return $out
+}
+
 proc seq::deck {c mos vdd temp} {
     set s [seq::bench $c $mos $vdd $temp $::wave]
     append s ".control\nset numdgt=7\n"
@@ -413,6 +603,9 @@ proc seq::deck {c mos vdd temp} {
         set f [dict get [dict get $c char] functions $o]
         set kinds {clock clear preset}
         foreach p [dict get $r data] { if {$p in [lib::fpins $f]} { lappend kinds comb:$p } }
+        if {[seq::enlatch $c]} {
+            foreach p [dict get $r data] { if {$p in [lib::fpins [dict get [dict get $c char] seq next]]} { lappend kinds dq:$p } }
+        }
         foreach kind $kinds {
             if {$kind eq "clock" && [dict get $r clock] eq ""} continue
             if {$kind in {clear preset} && [dict get $r $kind] eq ""} continue
@@ -427,6 +620,28 @@ proc seq::deck {c mos vdd temp} {
     append s $code
     append s "echo \"DONE\"\nquit\n.endc\n.end\n"
     dict set ::seqinfo [dict get $c name] [list $arcs $tags]
+    return $s
+}
+
+# The clear/preset lines of the ff/latch group. A latch whose only way to 1 is its preset
+# (`latch IQ IQN preset=P clear=C`: no data pin, e.g. the hit latch) is written as what it
+# is to a latch-reading tool: enable P with data_in "1", the clear kept (so no preset and no
+# clear_preset_var, and the clear wins as before). OpenSTA 3.1 report_power crashes and
+# Yosys read_liberty stops on a latch group with no enable/data_in.
+proc seq::state_group {sq} {
+    set s ""
+    set lines {}
+    if {[dict get $sq kind] eq "latch" && [dict get $sq clock] ne ""} {
+        lappend lines enable [dict get $sq clock] data_in [dict get $sq next] clear [dict get $sq clear] preset [dict get $sq preset]
+    } elseif {[dict get $sq kind] eq "latch" && [dict get $sq preset] ne ""} {
+        lappend lines enable [dict get $sq preset] data_in 1 clear [dict get $sq clear]
+    } else {
+        lappend lines clear [dict get $sq clear] preset [dict get $sq preset]
+    }
+    foreach {k v} $lines { if {$v ne ""} { append s "      $k : \"$v\";\n" } }
+    if {([dict get $sq kind] eq "ff" || [dict get $sq clock] ne "") && [dict get $sq clear] ne "" && [dict get $sq preset] ne ""} {
+        append s "      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n"
+    }
     return $s
 }
 
@@ -448,26 +663,22 @@ proc seq::lib {c dir vdd} {
             dict set bs $tag [expr {$v * 1e9}]
         }
         if {[regexp {^CAP (\S+) (\S+) (\S+)} $line -> p a b]} { dict set cap $p [list $a $b] }
-        if {[regexp {^LEAK (\S+) (\S+)} $line -> l1 l0]} { set leak [list $l1 $l0] }
     }
+    set leak [seq::leakage $c $dir $log $vdd]
     foreach t $tags { if {![dict exists $bs $t]} { error "$name: no result for $t ($dir/char.log)" } }
     set ch [dict get $c char]; set sq [dict get $ch seq]
     set pw [dict get $c power]; set gn [dict get $c ground]
     set r [seq::roles $c]
     set s "  cell ($name) \{\n    area : [lib::num [dict get $c area]];\n"
-    set lk {}; foreach l $leak { lappend lk [expr {-$l * $vdd * 1e12}] }
-    append s "    cell_leakage_power : [lib::num [expr {([lindex $lk 0] + [lindex $lk 1]) / 2}]];\n"
-    foreach l $lk iq {1 0} { append s "    leakage_power () \{\n      value : [lib::num $l];\n      when : \"[expr {$iq ? {} : {!}}]Q\";\n    \}\n" }
+    append s "    cell_leakage_power : [lib::num [expr {([lindex $leak 0 1] + [lindex $leak 1 1]) / 2}]];\n"
+    foreach l $leak { append s "    leakage_power () \{\n      value : [lib::num [lindex $l 1]];\n      when : \"[lindex $l 0]\";\n    \}\n" }
     append s "    pg_pin ($pw) \{\n      pg_type : primary_power;\n      voltage_name : \"$pw\";\n    \}\n"
     append s "    pg_pin ($gn) \{\n      pg_type : primary_ground;\n      voltage_name : \"$gn\";\n    \}\n"
     append s "    [dict get $sq kind] ([dict get $sq iq], [dict get $sq iqn]) \{\n"
     if {[dict get $sq kind] eq "ff"} {
         append s "      next_state : \"[dict get $sq next]\";\n      clocked_on : \"[dict get $sq clock]\";\n"
     }
-    foreach k {clear preset} { if {[dict get $sq $k] ne ""} { append s "      $k : \"[dict get $sq $k]\";\n" } }
-    if {[dict get $sq clear] ne "" && [dict get $sq preset] ne ""} {
-        append s "      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n"
-    }
+    append s [seq::state_group $sq]
     append s "    \}\n"
     set i1 {}; set i2 {}
     foreach k $seq::IDX { lappend i1 [lindex $lib::slews $k]; lappend i2 [lindex [lib::loads_for [dict get $ch drive]] $k] }
@@ -499,6 +710,9 @@ proc seq::lib {c dir vdd} {
             } elseif {[string match comb:* $kind]} {
                 set rel [string range $kind 5 end]; set tt combinational
                 set sense [lindex [seq::comb_state $c $o $rel] 2]
+            } elseif {[string match dq:* $kind]} {
+                set rel [string range $kind 3 end]; set tt combinational
+                set sense [lindex [seq::dq_state $c $o $rel] 1]
             } else {
                 lassign [dict get $r $kind] rel act
                 set tt $kind
@@ -536,7 +750,7 @@ proc seq::lib {c dir vdd} {
         if {$i eq $clk} {
             append s "      clock : true;\n"
             append s "      min_pulse_width_high : [lib::num [dict get $bs $i,mpw_high]];\n"
-            append s "      min_pulse_width_low : [lib::num [dict get $bs $i,mpw_low]];\n"
+            if {[dict exists $bs $i,mpw_low]} { append s "      min_pulse_width_low : [lib::num [dict get $bs $i,mpw_low]];\n" }
         } elseif {[dict exists $bs $i,mpw]} {
             set act [expr {$i eq [lindex [dict get $r clear] 0] ? [lindex [dict get $r clear] 1] : [lindex [dict get $r preset] 1]}]
             append s "      min_pulse_width_[expr {$act ? "high" : "low"}] : [lib::num [dict get $bs $i,mpw]];\n"
@@ -544,8 +758,10 @@ proc seq::lib {c dir vdd} {
         if {$clk ne ""} {
             set cons {}
             if {[dict exists $bs $i,setup_rise]} {
-                lappend cons setup_rising [dict get $bs $i,setup_rise] [dict get $bs $i,setup_fall]
-                lappend cons hold_rising [dict get $bs $i,hold_rise] [dict get $bs $i,hold_fall]
+                # a latch's data is captured by the enable's falling edge
+                set ce [expr {[seq::enlatch $c] ? "falling" : "rising"}]
+                lappend cons setup_$ce [dict get $bs $i,setup_rise] [dict get $bs $i,setup_fall]
+                lappend cons hold_$ce [dict get $bs $i,hold_rise] [dict get $bs $i,hold_fall]
             }
             if {[dict exists $bs $i,recovery]} {
                 set act [lindex [dict get $r clear] 1]

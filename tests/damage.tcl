@@ -111,6 +111,28 @@ if {[regexp -line {^vdrop\s+(.+)$} $txt -> re] || [regexp -line {^vsub\s+(.+?)\s
     set fh [open $dlib w]; puts -nonewline $fh [join $outl \n]; close $fh
     file copy -force [dir $c]/$n.gds $gds
     file copy -force [dir $c]/$n.lef $lef
+} elseif {[regexp -line {^libdrop\s+(.+)$} $txt -> re] || [regexp -line {^libcapscale\s+(\S+)\s+(\S+)} $txt -> cpin cfac]} {
+    # damage a copy of the committed typical Liberty inside the block's cell: drop every
+    # line matching RE (libdrop RE), or scale the capacitance of one input pin (libcapscale
+    # PIN FACTOR: its capacitance, rise_ and fall_capacitance)
+    set dlib $D/sapix_tt.lib
+    set fh [open lib/liberty/sapix_tt.lib]; set l [read $fh]; close $fh
+    set incell 0; set inpin 0; set outl {}; set nch 0
+    foreach line [split $l \n] {
+        if {[regexp {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} $line -> lcn]} { set incell [expr {$lcn eq $n}] }
+        if {$incell && [info exists re] && [regexp $re $line]} { incr nch; continue }
+        if {$incell && [info exists cpin]} {
+            if {[regexp {^\s*pin\s*\(\s*"?([^")]+)"?\s*\)} $line -> pn]} { set inpin [expr {$pn eq $cpin}] }
+            if {$inpin && [regexp {^(\s*(?:rise_|fall_)?capacitance\s*:\s*)([-0-9.eE+]+)(\s*;.*)$} $line -> h v t]} {
+                set line "$h[format %.6g [expr {$v * $cfac}]]$t"; incr nch
+            }
+        }
+        lappend outl $line
+    }
+    if {$nch == 0} { puts "damage $cn: the Liberty damage changed nothing"; exit 2 }
+    set fh [open $dlib w]; puts -nonewline $fh [join $outl \n]; close $fh
+    file copy -force [dir $c]/$n.gds $gds
+    file copy -force [dir $c]/$n.lef $lef
 } elseif {[regexp -line {^libtruncate\s+(\S+)} $txt -> frac]} {
     # a truncated copy of the committed typical Liberty (a broken file)
     set dlib $D/sapix_tt.lib
@@ -184,6 +206,8 @@ foreach chk $expect {
         libcmp  { set r [sh cmp -s $dlib $B/lib/sapix_tt.lib] }
         sta     { lassign [sh sh -c "echo 'read_liberty $dlib' | sta -no_init -exit 2>&1"] ok out
                   set r [list [expr {$ok && ![regexp -nocase {warning|error} $out]}] $out [expr {($ok && ![regexp -nocase {warning|error} $out]) ? 0 : 1}]] }
+        libcheck { set r [sh tclsh flow/libcheck.tcl $D/libcheck $dlib] }
+        pincheck { set r [sh env SAPIX_CHAR_DIR=$D/char tclsh flow/pincheck.tcl $dlib tt cells/$c:[dir $c]/${n}_pex.spice] }
         symnet  { set r [sh tclsh flow/symcheck.tcl [expr {[file isdir $D/cells] ? "$D/cells" : "cells"}] tests/cases/symbols_tb.sch $D/symcheck] }
         symcmp  { set r [sh tclsh flow/symbol.tcl cells/$c $D/${n}_regen.sym]
                   if {[lindex $r 0]} { set r [sh cmp -s [expr {[file isdir $D/cells] ? "$D/cells" : "cells"}]/$c/$n.sym $D/${n}_regen.sym] } else { set r [list 0 "symbol.tcl: [lindex $r 1]" 2] } }

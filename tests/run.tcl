@@ -124,7 +124,13 @@ if {[llength $rows] && [file exists $B/link/uod1/uod1.gds]} {
 if {[llength $rows]} {
     lappend jobs [list pnr [list env ROWDIR=$B/row PNR_OUT=$B/pnr bash flow/pnr/run.sh pnr_block]]
     lappend jobs [list "supply noise simulated for every row cell" [list env SAPIX_NOISE_DIR=$B/noise tclsh flow/noise.tcl $B/supply-noise.md {*}$specs]]
-    lappend jobs [list kitinv [list env SAPIX_CHAR_DIR=$B/char_kit tclsh flow/char.tcl tt $B/lib/kit_inv_tt.lib tests/cases/sg13g2_inv_1:tests/fixtures/sg13g2_inv_1/sg13g2_inv_1.spice]]
+    # the characteriser on the kit's own cells (tests/cases/sg13g2_*, netlists in
+    # tests/fixtures) at tt and ss, for flow/charcheck.tcl
+    set kitcells [lmap d [lsort [glob -nocomplain -type d tests/cases/sg13g2_*]] {file tail $d}]
+    set kitspecs [lmap k $kitcells {set x tests/cases/$k:tests/fixtures/$k/$k.spice}]
+    foreach corner {tt ss} {
+        lappend jobs [list kitchar_$corner [list env SAPIX_CHAR_DIR=$B/char_kit tclsh flow/char.tcl $corner $B/lib/kit_$corner.lib {*}$kitspecs]]
+    }
 }
 lappend jobs [list demo [list sh demo/column/run.sh]]
 # the Verilog models' timing checks (a short clock pulse, a setup violation) and an OpenSTA
@@ -153,6 +159,17 @@ foreach j $plain {
 check "link-block figures measured (flow/measures.tcl)" tclsh flow/measures.tcl $B/link
 
 puts "-- liberty"
+# the link blocks' Liberty (flow/linklib.tcl) from the benches run here, tt and ss, equal to
+# the committed files
+set linkcorners {}
+if {[llength [lsearch -all -inline $cells link/*]]} {
+    foreach corner {tt ss} {
+        if {[check "link-block liberty written ($corner, from the benches)" tclsh flow/linklib.tcl $corner $B/lib/sapix_link_$corner.lib $B/link]} {
+            result [lindex [sh cmp -s $B/lib/sapix_link_$corner.lib lib/liberty/sapix_link_$corner.lib] 0] "liberty committed == regenerated sapix_link_$corner"
+            lappend linkcorners $corner
+        }
+    }
+}
 # the arc re-simulations run in the damage stage's pool
 set arcjobs {}
 foreach corner $corners {
@@ -165,17 +182,35 @@ foreach corner $corners {
     result [lindex [sh cmp -s $new lib/liberty/sapix_$corner.lib] 0] "liberty committed == regenerated $corner"
     lassign [sh sh -c "echo 'read_liberty $new' | sta -no_init -exit 2>&1"] ok out
     result [expr {$ok && ![regexp -nocase {warning|error} $out]}] "opensta reads sapix_$corner.lib with no warning" [lindex [split $out \n] 0]
+    # every tool of the flow reads the committed Liberty (with the link blocks' of the corner)
+    # with no warning: Yosys (read_liberty with and without -lib, synthesis with dfflibmap
+    # and abc), OpenSTA (report_power on the synthesised block), OpenROAD (flow/libcheck.tcl)
+    set ll [list lib/liberty/sapix_$corner.lib]
+    if {$corner in $linkcorners} { lappend ll lib/liberty/sapix_link_$corner.lib }
+    lassign [sh tclsh flow/libcheck.tcl $B/libcheck/$corner {*}$ll] ok out
+    puts [join [lsearch -all -inline -regexp [split $out \n] {^(ok|FAIL) }] \n]
+    result $ok "liberty read by yosys, opensta (report_power) and openroad with no warning ([join [lmap l $ll {file tail $l}] { + }])" [lindex [split $out \n] end]
     if {$corner eq "tt"} {
         # the row-vs-kit report from the Liberty (its ratios are aims: tests/aims.tsv)
         check "row-vs-kit report written, ratios measured" tclsh flow/rowsheet.tcl --report $B/row-vs-kit.md {*}[lmap c $rows {nm $c}]
     }
     lappend arcjobs [list "arc re-simulation within 10 % of the table ($corner, one arc per cell)" [list tclsh flow/arccheck.tcl lib/liberty/sapix_$corner.lib $corner {*}$specs]]
 }
-# method validation on the kit's own inv_1 (a report: the aim is 3 %, see docs/char-validation.md)
-if {[passed $r kitinv]} {
-    lassign [sh tclsh flow/charcheck.tcl $B/lib/kit_inv_tt.lib sg13g2_inv_1] ok2 out2
-    regexp -line {^all .*$} $out2 summary
-    puts "REPORT characteriser on the kit's sg13g2_inv_1 vs the kit Liberty (aim: mean within 3 %): [expr {[info exists summary] ? $summary : $out2}]"
+# every input pin's capacitance and every cell's leakage re-measured at tt (flow/pincheck.tcl)
+if {[llength $rows]} {
+    lappend arcjobs [list "liberty re-measured: every pin capacitance and cell leakage within 5 % (tt)" [list env SAPIX_CHAR_DIR=$B/char tclsh flow/pincheck.tcl lib/liberty/sapix_tt.lib tt {*}$specs]]
+}
+# the characteriser validated on the kit's own cells against the kit's Liberty, every table
+# kind (flow/charcheck.tcl): timing, pin capacitance, leakage and internal power are aims
+# (tests/aims.tsv), measured here; the check is that each cell was characterised and compared
+foreach corner {tt ss} {
+    if {![dict exists $r kitchar_$corner]} continue
+    lassign [dict get $r kitchar_$corner] ok out
+    result $ok "characteriser runs on the kit's cells ($corner: [llength $kitcells] cells)" [lindex [split $out \n] end]
+    if {!$ok} continue
+    lassign [sh tclsh flow/charcheck.tcl $B/lib/kit_$corner.lib {*}$kitcells -corner $corner] ok2 out2
+    puts [join [lsearch -all -inline -regexp [split $out2 \n] {SUMMARY|^FAIL}] \n]
+    result $ok2 "characteriser compared with the kit's Liberty on every table kind ($corner)" [lindex [split $out2 \n] end]
 }
 
 puts "-- noise"

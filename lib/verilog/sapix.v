@@ -100,7 +100,7 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
     $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.1172, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge SH &&& tchk_en, 0.2031, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, posedge SI &&& tchk_en, 0.1172, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1953, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1914, 0.0000, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -131,7 +131,7 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SH < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SH)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SI < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1953) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1914) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -155,7 +155,7 @@ module sapix_dfrq_1 (Q, CLK, D, RN);
     (CLK => Q) = (0.656505, 0.74999);
     (RN => Q) = (0.686776, 0.686776);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $width (posedge CLK &&& tchk_en, 0.2108, 0, notifier);
+    $width (posedge CLK &&& tchk_en, 0.2079, 0, notifier);
     $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
     $setuphold (posedge CLK &&& tchk_en, posedge D &&& tchk_en, 0.0156, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge D &&& tchk_en, 0.0742, 0.0000, notifier);
@@ -174,7 +174,7 @@ module sapix_dfrq_1 (Q, CLK, D, RN);
   always @(posedge CLK) tchk_p_CLK <= $realtime;
   realtime tchk_p_D = -1.0e9;
   always @(posedge D) tchk_p_D <= $realtime;
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2108) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2079) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_D < 0.0156) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge D)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_D < 0.0742) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge D)", $realtime); notifier = (notifier === 1'b0); end

@@ -157,6 +157,12 @@ vector at tt and ss (tie cells likewise; fill/tap: rails separate, |I(VDD)| <= 1
 closed ptap/ntap rings; kit DRC on an abutment array (every cell beside every other, both
 mirror orientations, flipped rows sharing rails); re-characterisation at tt and ss compared
 byte for byte with the committed Liberty; OpenSTA reading both Liberty files with no warning;
+every tool of the flow reading each corner's Liberty (with the link blocks' at tt and ss)
+with no warning and no crash (`flow/libcheck.tcl`: Yosys `read_liberty` with and without
+`-lib`, `tests/cases/pnr_block.v` synthesised with `dfflibmap` and `abc`; OpenSTA
+`report_power` on that netlist with a 10 ns clock and input activity 0.1; OpenROAD
+`read_liberty`); every input pin's capacitance and every cell's leakage re-measured at tt
+and compared with the committed Liberty within 5 % (`flow/pincheck.tcl`);
 one arc per cell re-simulated within 10 % of its table; the row LEF library equal to the
 committed one; the originality XOR (Activ, GatPoly, Metal1) against every kit cell; a block
 using every row cell synthesised, placed and routed (zero detailed-route violations), its
@@ -195,12 +201,42 @@ Q^CI, CO = Q&CI). The flip-flops are the six-NAND edge-triggered flip-flop (thre
 with the clear on three gates; gate lists are placed and wired by `rg::cell`
 (`tcl/rowgates.tcl`). Their Liberty comes from `tcl/seqchar.tcl` (called by `flow/char.tcl`):
 clock-to-Q and clear 4x4 tables, combinational CI->CO arcs, scalar setup/hold,
-recovery/removal and minimum pulse widths by bisection, leakage after 130 ns of quiet, pin
+recovery/removal and minimum pulse widths by bisection, leakage per stored state (a DC
+operating point started from the state a transient set, `when` the input levels and Q), pin
 capacitance; `ff`/`latch` groups that Yosys `dfflibmap` uses (the P&R block's register maps onto
 sapix_dfrq_1, checked) and OpenSTA reads without warning. The Verilog models are registers with
 asynchronous clear; `flow/logic.tcl` drives the extracted netlist and the model with the same
 24 clocked, cleared, pseudo-random steps at tt and ss. Supply noise of every cell:
 `docs/supply-noise.md` (`flow/noise.tcl`), also on each datasheet.
+
+## Liberty for every tool (issue 14)
+- `sapix_hlatr_1`'s `latch` group is written with `enable : "HIT"; data_in : "1"; clear :
+  "!RN"` (the same function: RN low clears and wins, HIT high sets; Yosys reads it as a
+  `$_DLATCH_PP0_` with D = 1, E = HIT, R = !RN). With only clear/preset, OpenSTA 3.1
+  `report_power` crashed and Yosys `read_liberty` stopped. A `.char` latch may also be
+  `latch IQ IQN data_in=EXPR enable=PIN` (the characteriser handles such latches: the kit's
+  sg13g2_dlhq_1).
+- Fill cells carry `dont_touch`, `dont_use`, `is_filler_cell`, the tap `dont_touch`,
+  `dont_use` (the kit's fill cells likewise); tie outputs `driver_type : open_drain`
+  (tiehi) / `open_source` (tielo), as the kit marks its tie cells.
+- A pin whose arcs to an output have both senses by side-input state (mux2 S -> X, ha_1
+  A/B -> SUM) gets, beside its `when` arcs, the state-independent `non_unate` arc the kit
+  writes (each delay the largest of the conditional arcs', internal power their mean).
+- `flow/libcheck.tcl` (make test, every corner): ABC maps single-output gates only, so the
+  synthesis names the library's multi-output combinational cells (ha_1) with `-dont_use`;
+  the one ABC line not counted as a warning is "The network is combinational" (about the
+  logic handed to it; the kit's Liberty gives it too). Planted fault
+  `hlatr_latch_no_enable` (the latch group without enable/data_in).
+- `flow/pincheck.tcl` (make test, tt): planted fault `inv1_pin_cap_x10`.
+- Link blocks: `lib/liberty/sapix_link_{tt,ss}.lib` (`flow/linklib.tcl`, `make linklib`), a
+  cell per block: its LEF's pins (power/ground as `pg_pin`), the input capacitance of the
+  pins a logic cell drives (lsup A, uod1 IP, cml IP/IPB; measured on the extracted netlist
+  under the bench's bias), and the delay arcs its bench measured, read from the bench's
+  results and waveforms (uod1 IP -> OUT, cml IP -> OUTN, uib INP -> OUTP / INN -> OUTN, lsup
+  A -> Y; scalar, at the bench's load and edge). make test regenerates them from the benches
+  it runs and compares them with the committed files. The block LEFs no longer carry
+  Magic's obsolete `NOWIREEXTENSIONATPIN` (dropped in `flow/magic.tcl`).
+- The characteriser on the kit's own cells: `docs/char-validation.md` (below).
 
 ## Where tools differ from what was asked, and why
 - **npn13G2 and rppd** are drawn with the kit's KLayout PCells (`flow/pcells.py`, library
@@ -224,10 +260,18 @@ asynchronous clear; `flow/logic.tcl` drives the extracted netlist and the model 
   50 % delay, 20-80 % slew. The input waveform is the normalised edge of a real driver (a
   fanout-4 chain of plain lv MOS inverters simulated once per corner), stretched so that its
   20-80 % time equals each index slew: its shape comes from the transistors, not from a fit
-  to the kit. On the kit's own sg13g2_inv_1 it lands at a mean difference of about 3.4 % from
-  the kit's tables (`docs/char-validation.md`; aim 3 %, not reached: the error sits where
-  input and output slews are alike). An RC-smoothed ramp whose time constant was fitted to
-  the kit came to 3.0 %; we dropped it because a validation against the data it was fitted
+  to the kit. It is validated on eight of the kit's own cells (inv_1, inv_4, nand2_1,
+  mux2_1, buf_1, and2_1, dfrbp_1, dlhq_1; netlists copied from the kit into tests/fixtures,
+  their `.char` in tests/cases) at tt and ss against the kit's typ and slow Liberty, every
+  table kind (timing, pin capacitance, leakage, internal power; `flow/charcheck.tcl`, run
+  by make test, `docs/char-validation.md`). The aims (timing mean 3 %, capacitance 5 %,
+  leakage 5 %, internal power 10 %) are rows of `tests/aims.tsv`; most are not met (input
+  capacitance 13-44 % high: the charge counts the Miller charge after the edge; tt leakage
+  13-28 % low on the combinational cells while ss agrees within 2 %). Power convention:
+  our internal power excludes the load's 1/2 C V^2, like the kit's combinational and latch
+  tables; the kit's flip-flop tables include it (the comparison adds it to ours there).
+  An RC-smoothed ramp whose time constant was fitted to
+  the kit came to 3.0 % on inv_1; we dropped it because a validation against the data it was fitted
   to proves nothing. ngspice runs one thread each (`set num_threads=1`
   in our `.spiceinit` copy): its OpenMP model evaluation thrashed with two runs on two cores.
 

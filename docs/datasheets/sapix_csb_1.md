@@ -45,11 +45,11 @@ Rendered by `make` into `build/datasheets/sapix_csb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CO | output | - | - | - | - |
-| CI | input | 6.78 | 6.47 | 7.22 | - |
-| CLK | input | 8.46 | 8.06 | 8.29 | 2.80 |
-| RN | input | 12.30 | 11.99 | 12.64 | - |
-| SH | input | 7.10 | 6.74 | 7.46 | - |
-| SI | input | 2.62 | 2.52 | 2.70 | - |
+| CI | input | 6.80 | 6.48 | 7.19 | - |
+| CLK | input | 8.40 | 8.06 | 8.25 | 2.80 |
+| RN | input | 12.32 | 12.04 | 12.66 | - |
+| SH | input | 7.07 | 6.74 | 7.44 | - |
+| SI | input | 2.60 | 2.51 | 2.69 | - |
 
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -145,8 +145,8 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | RN | CLK | removal_rising | 43.0 | - | 66.4 | - | 19.5 | - | - | - |
 | SH | CLK | setup_rising | 117.2 | 203.1 | 175.8 | 281.2 | 85.9 | 144.5 | - | - |
 | SH | CLK | hold_rising | -113.3 | -199.2 | -171.9 | -277.3 | -82.0 | -140.6 | - | - |
-| SI | CLK | setup_rising | 117.2 | 195.3 | 171.9 | 269.5 | 85.9 | 136.7 | - | - |
-| SI | CLK | hold_rising | -113.3 | -191.4 | -168.0 | -261.7 | -82.0 | -132.8 | - | - |
+| SI | CLK | setup_rising | 117.2 | 191.4 | 171.9 | 269.5 | 85.9 | 136.7 | - | - |
+| SI | CLK | hold_rising | -113.3 | -187.5 | -168.0 | -265.6 | -82.0 | -132.8 | - | - |
 
 Minimum pulse widths (ps, tt / ss / ff):
 - CLK high: 248.4 / 392.9 / 187.7
@@ -156,9 +156,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 1330.5 | 567.0 |
-| ss | 5264.5 | 2633.7 |
-| ff | 2649.1 | 1160.7 |
+| tt | 1121.5 | 567.0 |
+| ss | 5127.4 | 2633.7 |
+| ff | 2397.6 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -30,9 +30,9 @@ Rendered by `make` into `build/datasheets/sapix_dfrq_1/` (build folder, not comm
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| CLK | input | 7.05 | 6.71 | 7.43 | 2.80 |
-| D | input | 3.73 | 3.55 | 3.94 | 1.55 |
-| RN | input | 11.34 | 10.96 | 11.78 | - |
+| CLK | input | 7.05 | 6.71 | 7.44 | 2.80 |
+| D | input | 3.74 | 3.56 | 3.95 | 1.55 |
+| RN | input | 11.37 | 11.00 | 11.82 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -77,16 +77,16 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | RN | CLK | removal_rising | 7.8 | - | 15.6 | - | 0.0 | - | - | - |
 
 Minimum pulse widths (ps, tt / ss / ff):
-- CLK high: 210.8 / 335.1 / 161.6
+- CLK high: 207.9 / 335.1 / 161.6
 - CLK low: 277.3 / 320.6 / 239.7
 - RN low: 285.9 / 338.0 / 242.6
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 718.5 | 567.0 |
-| ss | 2699.1 | 2633.7 |
-| ff | 1329.8 | 1160.7 |
+| tt | 504.1 | 567.0 |
+| ss | 2520.2 | 2633.7 |
+| ff | 987.7 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

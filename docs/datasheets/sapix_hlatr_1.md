@@ -1,6 +1,6 @@
 # sapix_hlatr_1
 
-SAPIX row cell, 5.04 um template. Function: Q = IQ. State IQ, IQN (latch): clear = !RN, preset = HIT
+SAPIX row cell, 5.04 um template. Function: Q = IQ. State IQ, IQN (latch): clear = !RN, enable = HIT, data_in = 1
 Area 33.87 um2 (6.72 x 5.04 um, 14 sites). Views in `cells/row/sapix_hlatr_1/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
@@ -29,8 +29,8 @@ Rendered by `make` into `build/datasheets/sapix_hlatr_1/` (build folder, not com
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| HIT | input | 3.75 | 3.56 | 3.94 | - |
-| RN | input | 6.50 | 6.28 | 6.74 | - |
+| HIT | input | 3.73 | 3.56 | 3.94 | - |
+| RN | input | 6.50 | 6.32 | 6.74 | - |
 
 ## HIT -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -69,9 +69,9 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 221.1 | 397.2 |
-| ss | 1042.5 | 1837.2 |
-| ff | 499.6 | 852.0 |
+| tt | 209.5 | 397.2 |
+| ss | 1011.4 | 1837.2 |
+| ff | 418.7 | 852.0 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -32,10 +32,10 @@ Rendered by `make` into `build/datasheets/sapix_lfsr_1/` (build folder, not comm
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| A | input | 9.24 | 8.90 | 9.61 | - |
-| B | input | 7.64 | 7.32 | 8.01 | - |
-| CLK | input | 8.16 | 7.83 | 8.53 | 2.80 |
-| RN | input | 13.01 | 12.60 | 13.47 | - |
+| A | input | 9.24 | 8.89 | 9.62 | - |
+| B | input | 7.65 | 7.34 | 8.03 | - |
+| CLK | input | 8.16 | 7.82 | 8.54 | 2.80 |
+| RN | input | 13.03 | 12.64 | 13.51 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -89,9 +89,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 908.1 | 567.0 |
-| ss | 3759.2 | 2633.7 |
-| ff | 1758.8 | 1160.7 |
+| tt | 773.7 | 567.0 |
+| ss | 3663.2 | 2633.7 |
+| ff | 1590.1 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

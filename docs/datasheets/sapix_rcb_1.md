@@ -31,8 +31,8 @@ Rendered by `make` into `build/datasheets/sapix_rcb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CON | output | - | - | - | - |
-| CLK | input | 7.86 | 8.05 | 8.24 | 2.80 |
-| RN | input | 12.28 | 11.91 | 12.70 | - |
+| CLK | input | 7.87 | 8.04 | 8.25 | 2.80 |
+| RN | input | 12.30 | 11.95 | 12.75 | - |
 
 ## CLK -> CON (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -116,9 +116,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 809.4 | 567.0 |
-| ss | 2717.3 | 2633.7 |
-| ff | 1781.2 | 1160.7 |
+| tt | 584.4 | 567.0 |
+| ss | 2597.9 | 2633.7 |
+| ff | 1327.5 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -33,9 +33,9 @@ Rendered by `make` into `build/datasheets/sapix_scb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CO | output | - | - | - | - |
-| CI | input | 6.78 | 6.47 | 7.22 | - |
-| CLK | input | 8.13 | 8.06 | 8.30 | 2.80 |
-| RN | input | 12.19 | 12.01 | 12.63 | - |
+| CI | input | 6.80 | 6.48 | 7.19 | - |
+| CLK | input | 8.08 | 8.06 | 8.25 | 2.80 |
+| RN | input | 12.22 | 12.05 | 12.68 | - |
 
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -131,16 +131,16 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | RN | CLK | removal_rising | 43.0 | - | 66.4 | - | 19.5 | - | - | - |
 
 Minimum pulse widths (ps, tt / ss / ff):
-- CLK high: 245.5 / 387.1 / 184.8
-- CLK low: 280.2 / 323.5 / 239.7
+- CLK high: 245.5 / 384.2 / 184.8
+- CLK low: 280.2 / 326.4 / 239.7
 - RN low: 277.3 / 320.6 / 239.7
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 1066.5 | 567.0 |
-| ss | 4426.9 | 2633.7 |
-| ff | 3689.9 | 1160.7 |
+| tt | 858.9 | 567.0 |
+| ss | 4059.8 | 2633.7 |
+| ff | 1804.5 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

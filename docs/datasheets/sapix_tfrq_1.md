@@ -30,8 +30,8 @@ Rendered by `make` into `build/datasheets/sapix_tfrq_1/` (build folder, not comm
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| CLK | input | 7.86 | 7.99 | 8.25 | 2.80 |
-| RN | input | 12.28 | 11.91 | 12.70 | - |
+| CLK | input | 7.87 | 7.98 | 8.26 | 2.80 |
+| RN | input | 12.30 | 11.95 | 12.74 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -81,9 +81,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 587.5 | 567.0 |
-| ss | 2451.7 | 2633.7 |
-| ff | 1721.0 | 1160.7 |
+| tt | 531.0 | 567.0 |
+| ss | 2340.2 | 2633.7 |
+| ff | 1221.8 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
