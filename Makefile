@@ -68,7 +68,7 @@ docs/link-budget.md: $(foreach c,$(LINK),$(B)/link/$(c)/bench/results.txt) flow/
 rowlib: lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib lib/verilog/sapix.v \
         docs/supply-noise.md $(foreach c,$(ROW),docs/datasheets/$(c).md) docs/row-vs-kit.md docs/char-validation.md
 
-$(B)/row/%/built: cells/row/%/* cells/row/gates/* tcl/layout.tcl tcl/row.tcl tcl/rowgates.tcl flow/build.tcl flow/magic.tcl | tools
+$(B)/row/%/built: cells/row/%/* cells/row/gates/* tcl/layout.tcl tcl/row.tcl tcl/rowgates.tcl tcl/rowseq.tcl flow/build.tcl flow/magic.tcl | tools
 	$(T) tclsh flow/build.tcl cells/row/$* $(B)/row/$*
 	@touch $@
 

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/layout.tcl
 source $root/tcl/row.tcl
 source $root/tcl/rowgates.tcl
+source $root/tcl/rowseq.tcl
 set out $env(SX_OUT)
 file mkdir $out
 cd $out

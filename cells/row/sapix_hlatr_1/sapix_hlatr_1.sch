@@ -4,27 +4,49 @@ K {}
 V {}
 S {}
 E {}
-T {sapix_hlatr_1: hit latch, HB = NAND(HIT,RN), Q = NAND(HB,QB), QB = NAND(Q,RN); RN low clears (dominates)} -100 -400 0 0 0.3 0.3 {}
-C {row/gates/sapix_g_nand2.sym} 0 0 0 0 {name=XH1}
-C {lab_pin.sym} -60 -100 0 0 {name=l1 sig_type=std_logic lab=HIT}
-C {lab_pin.sym} -60 -80 0 0 {name=l2 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 60 -60 0 1 {name=l3 sig_type=std_logic lab=HB}
-C {lab_pin.sym} -60 -40 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -60 -20 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {row/gates/sapix_g_nand2.sym} 300 0 0 0 {name=XH2}
-C {lab_pin.sym} 240 -100 0 0 {name=l6 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 240 -80 0 0 {name=l7 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 360 -60 0 1 {name=l8 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 240 -40 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 -20 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {row/gates/sapix_g_nand2.sym} 600 0 0 0 {name=XH3}
-C {lab_pin.sym} 540 -100 0 0 {name=l11 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 540 -80 0 0 {name=l12 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 660 -60 0 1 {name=l13 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 540 -40 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 540 -20 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {ipin.sym} -100 300 0 0 {name=p1 lab=HIT}
-C {ipin.sym} -100 320 0 0 {name=p2 lab=RN}
-C {opin.sym} 200 340 0 0 {name=p3 lab=Q}
-C {iopin.sym} -100 360 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -100 380 0 0 {name=p5 lab=VSS}
+T {sapix_hlatr_1: hit latch with reset, QB = !(RN & (HIT | Q)) (OAI21), Q = !QB; one device a finger, named after its gate} -200 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNR l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNH l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=HIT}
+C {lab_pin.sym} 220 -30 0 1 {name=l6 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNQ l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 420 -30 0 1 {name=l10 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNI l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 620 -30 0 1 {name=l14 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPR l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 820 30 0 1 {name=l18 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 820 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPH l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=HIT}
+C {lab_pin.sym} 1020 30 0 1 {name=l22 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1020 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPQ l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l25 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 20 230 0 1 {name=l26 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 20 170 0 1 {name=l27 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPI l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 200 0 0 {name=l29 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 220 230 0 1 {name=l30 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 220 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {ipin.sym} -200 500 0 0 {name=p1 lab=HIT}
+C {ipin.sym} -200 520 0 0 {name=p2 lab=RN}
+C {opin.sym} 200 540 0 0 {name=p3 lab=Q}
+C {iopin.sym} -200 560 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -200 580 0 0 {name=p5 lab=VSS}
