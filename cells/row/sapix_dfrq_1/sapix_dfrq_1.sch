@@ -65,7 +65,7 @@ C {lab_pin.sym} 980 200 0 0 {name=l45 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1020 230 0 1 {name=l46 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1020 170 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 200 0 1 {name=l48 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN6 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN6 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 370 0 1 {name=l50 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 20 430 0 1 {name=l51 sig_type=std_logic lab=s}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 180 600 0 0 {name=l77 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 220 630 0 1 {name=l78 sig_type=std_logic lab=x6}
 C {lab_pin.sym} 220 570 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 600 0 1 {name=l80 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN7 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN7 l=0.13u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l81 sig_type=std_logic lab=s}
 C {lab_pin.sym} 420 570 0 1 {name=l82 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 420 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 580 600 0 0 {name=l85 sig_type=std_logic lab=s}
 C {lab_pin.sym} 620 630 0 1 {name=l86 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 620 570 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 600 0 1 {name=l88 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN11 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN11 l=0.13u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l89 sig_type=std_logic lab=s}
 C {lab_pin.sym} 820 570 0 1 {name=l90 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 820 630 0 1 {name=l91 sig_type=std_logic lab=VSS}

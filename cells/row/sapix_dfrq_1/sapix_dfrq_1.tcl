@@ -14,9 +14,9 @@
 #   I0  VSS |CLK| cn            VDD |CLK| cn
 #   T1  D |cn| m                D |CLK| m
 #   F1G1 m |CLK| x2 |mb| VSS |m| x1 |RN| mb      m |cn| x3 |mb| VDD |m| mb |RN| VDD
-#   T2  mb |CLK| s              mb |cn| s
+#   T2  mb |CLK| s  (0.74)      mb |cn| s
 #   FB  VSS |RN| x5 |cn| x4 |sb| s               VDD |RN| s |CLK| x6 |sb| VDD
-#   G2Q sb |s| VSS |s| Q        sb |s| VDD |s| Q
+#   G2Q sb |s| VSS |s| Q (0.78) sb |s| VDD |s| Q (0.84)
 # Wiring: Metal1 and poly, except CLK and RN. Common gates (CLK of I0, mb, m, RN, sb, s) are
 # Metal1 verticals between the NMOS and PMOS gate pads; m reaches G1's gate on a poly track
 # under the NMOS (through G1's NMOS gate finger); mb and s are joined across T2's PMOS on a
@@ -40,13 +40,13 @@ set k4 [expr {$k2 + 2*$P}]
 set n2 [rs::chain NFG n $k4 0.42 4]
 set p2 [rs::chain PFG p $k4 0.50 4]
 set k9 [expr {$k4 + 5*$P}]
-set n3 [rs::chain NT2 n $k9 0.42 1]
+set n3 [rs::chain NT2 n $k9 0.74 1]
 set p3 [rs::chain PT2 p [expr {$k9 + 0.25}] 0.50 1]
 set k11 [expr {$k9 + 2*$P + 0.31}]
 set n4 [rs::chain NFB n $k11 0.42 3]
 set p4 [rs::chain PFB p $k11 0.50 3]
 set k15 [expr {$k11 + 4*$P + 0.28}]
-set n5 [rs::chain NGQ n $k15 0.64 2]
+set n5 [rs::chain NGQ n $k15 0.78 2]
 set p5 [rs::chain PGQ p $k15 0.84 2]
 proc fx {ch i} { return [lindex [dict get $ch fx] $i] }
 proc cx {ch i} { return [lindex [dict get $ch cols] $i] }
@@ -151,8 +151,10 @@ set xs [expr {[fx $p3 0] + 0.39}]
 rs::m1 [cx $n3 1] [dict get $n3 m1] [expr {$xs+0.08}] [dict get $n3 m2]
 rs::m1 [expr {$xs-0.08}] [dict get $n3 m1] [expr {$xs+0.08}] [dict get $p3 m2]
 rs::m1 [cx $p3 1] [dict get $p3 m1] [expr {$xs+0.08}] [dict get $p3 m2]
-foreach {ch k} [list $n3 1 $n4 3] { set x [rs::col $ch $k [expr {$ylo-0.08}]]; rs::pad $x $ylo }
-rs::poly [cx $n3 1] [expr {$ylo-0.065}] [fx $n5 1] [expr {$ylo+0.065}]
+rs::m1 [expr {$xs-0.08}] [expr {$ylo-0.13}] [expr {$xs+0.08}] [dict get $n3 m2]
+rs::pad $xs $ylo v
+set x [rs::col $n4 3 [expr {$ylo-0.08}]]; rs::pad $x $ylo
+rs::poly $xs [expr {$ylo-0.065}] [fx $n5 1] [expr {$ylo+0.065}]
 rs::outer $n5 0 [expr {$ylo-0.065}]
 rs::outer $n5 1 [expr {$ylo-0.065}]
 gv [fx $n5 0] [fx $p5 0] $yn $yp
