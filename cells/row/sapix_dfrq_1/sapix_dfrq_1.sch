@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {sapix_dfrq_1: transmission-gate master-slave D flip-flop, clear RN in the master NAND and the slave's clocked NAND feedback; cn = !CLK} -200 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP0 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 220 30 0 1 {name=l6 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}

@@ -31,8 +31,8 @@ set yR 2.50 ;# Metal2 RN; poly cn
 set yB 3.00 ;# Metal2 CLK, PMOS pads
 # ---- chains
 set k0 0.945
-set n0 [rs::chain NI0 n $k0 0.50 1]
-set p0 [rs::chain PI0 p $k0 0.74 1]
+set n0 [rs::chain NI0 n $k0 0.74 1]
+set p0 [rs::chain PI0 p $k0 0.84 1]
 set k2 [expr {$k0 + $P + 0.895}]
 set n1 [rs::chain NT1 n $k2 0.42 1]
 set p1 [rs::chain PT1 p $k2 0.42 1]
