@@ -1,19 +1,7 @@
-# sapix_rcb_1: ripple-counter bit, rising edge, asynchronous active-low reset (drive 1).
-# The toggle flip-flop of sapix_tfrq_1 (six NANDs, D = !Q) plus an inverter CON = !Q:
-#   A  = NAND(D4, B)          B  = NAND(A, RN, CLK)     C = NAND(CLK, D4, B)
-#   D4 = NAND(RN, C, QN)      QN = NAND(C, RN, Q)       Q = NAND(B, QN)       CON = !Q
-# Q toggles on every rising CLK edge; CON rises when Q falls, so CON drives the CLK of the
-# next bit and a chain of bits counts up in binary. RN = 0 clears Q (CON = 1).
-# Gate order, mirrors and input order chosen so that four middle-band Metal2 tracks carry
-# the nets and CLK and RN stay reachable by a router (rg::cell).
+# sapix_rcb_1: ripple-counter bit, rising edge, asynchronous active-low reset (drive 1), drawn
+# dense: the toggle flip-flop of sapix_tfrq_1 (rs::dff, tcl/rowseq.tcl) plus an inverter
+# CON = !Q right of the Q pin, its gate on Q. Q toggles on every rising CLK edge; CON rises when
+# Q falls, so CON drives the CLK of the next bit and a chain of bits counts up in binary.
+# RN = 0 clears Q (CON = 1).
 sx::begin sapix_rcb_1
-set r [rg::cell {
-    {G2 n3 {RN CLK A} B 1}
-    {G1 n2 {D4 B} A 1}
-    {G3 n3 {CLK D4 B} C}
-    {G4 n3 {RN QN C} D4 1}
-    {G6 n3 {RN C Q} QN}
-    {G5 n2 {QN B} Q 1}
-    {G7 inv {Q} CON}
-} {CLK RN}]
-rg::finish [rg::cellpins $r {CLK RN} {Q CON}]
+rs::dff rcb
