@@ -133,8 +133,12 @@ proc rs::dff {mode} {
     set yB 3.00 ;# Metal2 CLK, PMOS pads
     # ---- chains
     set k0 0.945
-    set n0 [rs::chain NI0 n $k0 0.74 1]
-    set p0 [rs::chain PI0 p $k0 0.84 1]
+    # lfsr: the XOR D = A ^ B takes the first eight sites; D reaches T1 on poly tracks under
+    # the clock inverter, whose devices are then narrower (their gate end caps clear the tracks)
+    set wi {0.74 0.84}
+    if {$mode eq "lfsr"} { set k0 [expr {$k0 + 3.84}]; set wi {0.50 0.50} }
+    set n0 [rs::chain NI0 n $k0 [lindex $wi 0] 1]
+    set p0 [rs::chain PI0 p $k0 [lindex $wi 1] 1]
     set k2 [expr {$k0 + $P + 0.895}]
     set n1 [rs::chain NT1 n $k2 0.42 1]
     set p1 [rs::chain PT1 p $k2 0.42 1]
@@ -193,6 +197,9 @@ proc rs::dff {mode} {
     rs::m1 $xd [dict get $p1 m1] [cx $p1 0] [dict get $p1 m2]
     if {$mode eq "d"} {
         row::pinspine D $xd [dict get $n1 m1] [dict get $p1 m2] input
+    } elseif {$mode eq "lfsr"} {
+        rs::m1 [expr {$xd-0.13}] [dict get $n1 m1] [expr {$xd+0.13}] [dict get $p1 m2]
+        rs::xor2 $n1 $p1
     } else {
         # toggle: the master's input is s (= !Q), brought back from T2's PMOS output on Metal2
         # along the PMOS contact row (y of T2's PMOS contacts)
@@ -266,7 +273,7 @@ proc rs::dff {mode} {
     rs::m1 [cx $n5 2] [dict get $n5 m1] $xq [dict get $n5 m2]
     rs::m1 [cx $p5 2] [dict get $p5 m1] $xq [dict get $p5 m2]
     row::pinspine Q $xq [dict get $n5 m1] [dict get $p5 m2] output
-    if {$mode ne "d"} {
+    if {$mode in {t rcb}} {
         set yt [dict get $p3 yc]
         via_at $xd $yt
         via_at [cx $p3 1] $yt
@@ -290,4 +297,76 @@ proc rs::dff {mode} {
     }
     rs::finish $W
 
+}
+
+# The XOR of sapix_lfsr_1, D = A ^ B, left of the flip-flop (first column at 0.945):
+#   NMOS  An |A| VSS |B| Bn   Bn |A| D   D |An| B     PMOS  An |A| VDD |B| Bn   Bn |An| D   D |A| B
+# (inverters of A and B sharing the rail column, then two transmission gates: Bn -> D while
+# A = 1, B -> D while A = 0). Pins A and B on the common gates of the inverters. Bn: the chain
+# ends bridged, a vertical between them. The first transmission gate gets its gates from outer
+# poly tracks: A under the NMOS (through the pin's NMOS finger), An over the PMOS (from An's
+# PMOS column). An (left ends) also reaches the NMOS gate of the
+# second gate on the poly track across the middle band; A its PMOS gate on Metal2 at y 3.00;
+# B (right ends) the pin on Metal2 at y 2.50. D: the two chains' ends joined across the
+# middle band and, under the NMOS, on a poly track to T1's input column.
+proc rs::xor2 {n1 p1} {
+    set c0 0.945
+    set nw [rs::chain NXI n $c0 0.42 2]
+    set pw [rs::chain PXI p $c0 0.50 2]
+    set nx [rs::chain NXR n [expr {$c0 + 3*0.51}] 0.42 1]
+    set px [rs::chain PXR p [expr {$c0 + 3*0.51}] 0.50 1]
+    set c4 [expr {$c0 + 5*0.51}]
+    set ny [rs::chain NXS n $c4 0.42 1]
+    set py [rs::chain PXS p $c4 0.50 1]
+    rs::col $nw 1 0; rs::col $pw 1 5.04
+    foreach f {0 1} { set yn [rs::inner $nw $f]; set yp [rs::inner $pw $f] }
+    rs::inner $ny 0; rs::inner $py 0
+    # pins
+    gv [fx $nw 0] [fx $pw 0] $yn $yp
+    row::pinspine A [fx $nw 0] [expr {$yn-0.08}] [expr {$yp+0.08}] input
+    gv [fx $nw 1] [fx $pw 1] $yn $yp
+    set xbp [expr {round(([fx $nw 1] - 0.24) / 0.48) * 0.48 + 0.24}]
+    row::pinspine B $xbp [expr {$yn-0.08}] [expr {$yp+0.08}] input
+    # A under the NMOS: pin finger 0 through to finger 2
+    rs::outer $nw 0 0.485; rs::outer $nx 0 0.485
+    rs::poly [fx $nw 0] 0.485 [fx $nx 0] 0.615
+    # Bn: the chain ends bridged, a vertical between them
+    set xbn [expr {([cx $nw 2] + [cx $nx 0]) / 2.0}]
+    rs::m1 [cx $nw 2] [dict get $nw m1] [cx $nx 0] [dict get $nw m2]
+    rs::m1 [cx $pw 2] [dict get $pw m1] [cx $px 0] [dict get $pw m2]
+    rs::m1 [expr {$xbn-0.08}] [dict get $nw m1] [expr {$xbn+0.08}] [dict get $pw m2]
+    # An: left ends joined left of the pads; over the PMOS to finger 2; across the middle band
+    # (poly contact at y 2.50) to the NMOS gate of the second gate
+    set xan [expr {[cx $nw 0] - 0.14}]
+    rs::m1 [expr {$xan-0.08}] [dict get $nw m1] [cx $nw 0] [dict get $nw m2]
+    rs::m1 [expr {$xan-0.08}] [dict get $pw m1] [cx $pw 0] [dict get $pw m2]
+    rs::m1 [expr {$xan-0.08}] [dict get $nw m1] [expr {$xan+0.08}] [dict get $pw m2]
+    set x [rs::col $pw 0 4.60]; rs::pad $x 4.52
+    rs::outer $px 0 4.585
+    rs::poly [cx $pw 0] 4.455 [fx $px 0] 4.585
+    rs::pad $xan 2.50 v
+    stub [fx $ny 0] $yn 2.50; rs::pad [fx $ny 0] 2.50 v
+    rs::poly $xan 2.435 [fx $ny 0] 2.565
+    # A to the PMOS gate of the second gate: Metal2 at y 3.00
+    set xa [fx $nw 0]
+    via_at $xa 3.00
+    stub [fx $py 0] $yp 3.00 0.26; via_at [fx $py 0] 3.00
+    sx::wire metal2 0.26 $xa 3.00 [fx $py 0] 3.00
+    # B: right ends joined right of the pads, Metal2 at y 2.50 to the pin
+    set xb [expr {[cx $ny 1] + 0.14}]
+    rs::m1 [cx $ny 1] [dict get $ny m1] [expr {$xb+0.08}] [dict get $ny m2]
+    rs::m1 [cx $py 1] [dict get $py m1] [expr {$xb+0.08}] [dict get $py m2]
+    rs::m1 [expr {$xb-0.08}] [dict get $ny m1] [expr {$xb+0.08}] [dict get $py m2]
+    via_at $xb 2.50; via_at $xbp 2.50
+    sx::wire metal2 0.26 $xbp 2.50 $xb 2.50
+    # D: the chains' ends bridged on both rows, a vertical between them, a poly contact under
+    # the NMOS and the lower track to T1's NMOS input column
+    set xdd [expr {([cx $nx 1] + [cx $ny 0]) / 2.0}]
+    rs::m1 [cx $nx 1] [dict get $nx m1] [cx $ny 0] [dict get $nx m2]
+    rs::m1 [cx $px 1] [dict get $px m1] [cx $py 0] [dict get $px m2]
+    rs::m1 [expr {$xdd-0.08}] 0.67 [expr {$xdd+0.08}] [dict get $px m2]
+    rs::pad $xdd 0.80 v
+    rs::poly [expr {$xdd-0.15}] 0.485 [expr {$xdd+0.15}] 0.80
+    set x [rs::col $n1 0 0.47]; rs::pad $x 0.55
+    rs::poly $xdd 0.485 [cx $n1 0] 0.615
 }
