@@ -98,7 +98,7 @@ $(SYMS): %.sym: %.sch flow/symbol.tcl
 docs/supply-noise.md: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(c)/$(c).char) flow/noise.tcl
 	$(T) tclsh flow/noise.tcl $@ $(ROWPEX)
 
-docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib flow/rowsheet.tcl tcl/png.tcl docs/supply-noise.md $(B)/datasheets/sapix_%/layout.png
+docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib lib/lef/sapix_row.lef flow/rowsheet.tcl tcl/png.tcl docs/supply-noise.md $(B)/datasheets/sapix_%/layout.png
 	tclsh flow/rowsheet.tcl sapix_$* $@ $(B)/datasheets/sapix_$*
 
 docs/row-vs-kit.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl

@@ -242,6 +242,20 @@ proc plots {cell kc pin rel dir} {
     return [list $files [lindex $i1 $si] [expr {$ks eq "" ? "" : [lindex $k1 $ks]}]]
 }
 
+# Metal2 area (um2) of a cell in the library LEF: every RECT on LAYER Metal2 (pins and OBS)
+proc metal2 {cell} {
+    global root
+    set fh [open $root/lib/lef/sapix_row.lef]; set lef [read $fh]; close $fh
+    if {![regexp "MACRO $cell\n(.*?)\nEND $cell\n" $lef -> body]} { return 0 }
+    set a 0.0; set on 0
+    foreach line [split $body \n] {
+        if {[regexp {LAYER\s+(\S+)} $line -> l]} { set on [expr {$l eq "Metal2"}]; continue }
+        if {$on && [regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
+            set a [expr {$a + ($x2-$x1)*($y2-$y1)}]
+        }
+    }
+    return $a
+}
 proc sheet {cell out {picdir ""}} {
     global L K pts root corners
     set kc [kitname $cell]
@@ -264,9 +278,13 @@ proc sheet {cell out {picdir ""}} {
             set st [string trimright $st ,]
         }
     }
+    # Metal2 inside the cell (pins and obstructions of the library LEF): the router cannot use it
+    set m2 [metal2 $cell]
+    set m2txt [expr {$m2 > 0 ? "Metal2 inside the cell (pin and obstruction shapes of \`lib/lef/sapix_row.lef\`, closed to a router): [f $m2 2] um2, [f [expr {100.0*$m2/$area}] 1] % of the cell." : "Wiring inside the cell on Metal1 and poly only (no Metal2)."}]
     puts $o "\nSAPIX row cell, 5.04 um template. Function: [expr {[llength $fn] ? [join $fn {; }] : {none (rails, rings and well only)}}].$st"
     puts $o "Area [f $area 2] um2 ([f $W 2] x 5.04 um, [expr {round($W/0.48)}] sites). Views in \`cells/row/$cell/\`
 (schematic, xschem symbol, layout source, .char), \`lib/lef/sapix_row.lef\`, \`lib/liberty/sapix_{tt,ss,ff}.lib\`, \`lib/verilog/sapix.v\`.
+$m2txt
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: $kc from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.\n"
