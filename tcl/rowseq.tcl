@@ -118,9 +118,9 @@ proc rs::gv {x1 x2 yn yp {w 0.16}} {
     rs::m1 [expr {min($x1,$x2)-$h}] 2.44 [expr {max($x1,$x2)+$h}] 2.60
     rs::m1 [expr {$x2-$h}] 2.44 [expr {$x2+$h}] [expr {$yp+0.08}]
 }
-proc rs::via_at {x y} {
-    # Metal1 0.26 x 0.36 (on a vertical), Metal2 0.36 x 0.26 (on a track)
-    sx::rect metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+proc rs::via_at {x y {w1 0.26}} {
+    # Metal1 W1 x 0.36 (on a vertical), Metal2 0.36 x 0.26 (on a track)
+    sx::rect metal1 [expr {$x-$w1/2}] [expr {$y-0.18}] [expr {$x+$w1/2}] [expr {$y+0.18}]
     sx::rect metal2 [expr {$x-0.18}] [expr {$y-0.13}] [expr {$x+0.18}] [expr {$y+0.13}]
     lappend ::sx::cuts [list via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]]
 }
@@ -197,9 +197,9 @@ proc rs::dff {mode} {
     rs::m1 $xd [dict get $p1 m1] [cx $p1 0] [dict get $p1 m2]
     if {$mode eq "d"} {
         row::pinspine D $xd [dict get $n1 m1] [dict get $p1 m2] input
-    } elseif {$mode eq "lfsr"} {
+    } elseif {$mode in {lfsr scb}} {
         rs::m1 [expr {$xd-0.13}] [dict get $n1 m1] [expr {$xd+0.13}] [dict get $p1 m2]
-        rs::xor2 $n1 $p1
+        if {$mode eq "lfsr"} { rs::xor2 0.945 lfsr $n1 $p1 }
     } else {
         # toggle: the master's input is s (= !Q), brought back from T2's PMOS output on Metal2
         # along the PMOS contact row (y of T2's PMOS contacts)
@@ -280,6 +280,17 @@ proc rs::dff {mode} {
         sx::wire metal2 0.26 $xd $yt [cx $p3 1] $yt
     }
     set W [row::sites [expr {max($xq + 0.41, [cx $n5 2] + 0.57)}]]
+    if {$mode eq "scb"} {
+        # the XOR D = Q ^ CI right of the Q pin (Q on Metal2 at y 2.00 to its first input), D
+        # back to T1's input on Metal2 along the PMOS contact row; CO = Q & CI = NOR(!Q, !CI)
+        set x [rs::xor2 [expr {$xq + 0.585}] scb]
+        via_at $xq 2.00; via_at [dict get $x xa] 2.00
+        sx::wire metal2 0.26 $xq 2.00 [dict get $x xa] 2.00
+        set yt [dict get $p3 yc]
+        via_at $xd $yt; via_at [dict get $x xdd] $yt
+        sx::wire metal2 0.26 $xd $yt [dict get $x xdd] $yt
+        set W [rs::nor2co $x $yn $yp]
+    }
     if {$mode eq "rcb"} {
         # CON = !Q: an inverter right of the Q pin, its gate joined to the pin across the middle band
         set kc [expr {$xq + 0.44}]
@@ -309,8 +320,7 @@ proc rs::dff {mode} {
 # second gate on the poly track across the middle band; A its PMOS gate on Metal2 at y 3.00;
 # B (right ends) the pin on Metal2 at y 2.50. D: the two chains' ends joined across the
 # middle band and, under the NMOS, on a poly track to T1's input column.
-proc rs::xor2 {n1 p1} {
-    set c0 0.945
+proc rs::xor2 {c0 mode {n1 {}} {p1 {}}} {
     set nw [rs::chain NXI n $c0 0.42 2]
     set pw [rs::chain PXI p $c0 0.50 2]
     set nx [rs::chain NXR n [expr {$c0 + 3*0.51}] 0.42 1]
@@ -322,11 +332,11 @@ proc rs::xor2 {n1 p1} {
     foreach f {0 1} { set yn [rs::inner $nw $f]; set yp [rs::inner $pw $f] }
     rs::inner $ny 0; rs::inner $py 0
     # pins
-    gv [fx $nw 0] [fx $pw 0] $yn $yp
-    row::pinspine A [fx $nw 0] [expr {$yn-0.08}] [expr {$yp+0.08}] input
+    gv [fx $nw 0] [fx $pw 0] $yn $yp 0.26
+    if {$mode eq "lfsr"} { row::pinspine A [fx $nw 0] [expr {$yn-0.08}] [expr {$yp+0.08}] input }
     gv [fx $nw 1] [fx $pw 1] $yn $yp
     set xbp [expr {round(([fx $nw 1] - 0.24) / 0.48) * 0.48 + 0.24}]
-    row::pinspine B $xbp [expr {$yn-0.08}] [expr {$yp+0.08}] input
+    row::pinspine [expr {$mode eq "lfsr" ? "B" : "CI"}] $xbp [expr {$yn-0.08}] [expr {$yp+0.08}] input
     # A under the NMOS: pin finger 0 through to finger 2
     rs::outer $nw 0 0.485; rs::outer $nx 0 0.485
     rs::poly [fx $nw 0] 0.485 [fx $nx 0] 0.615
@@ -364,9 +374,41 @@ proc rs::xor2 {n1 p1} {
     set xdd [expr {([cx $nx 1] + [cx $ny 0]) / 2.0}]
     rs::m1 [cx $nx 1] [dict get $nx m1] [cx $ny 0] [dict get $nx m2]
     rs::m1 [cx $px 1] [dict get $px m1] [cx $py 0] [dict get $px m2]
-    rs::m1 [expr {$xdd-0.08}] 0.67 [expr {$xdd+0.08}] [dict get $px m2]
-    rs::pad $xdd 0.80 v
-    rs::poly [expr {$xdd-0.15}] 0.485 [expr {$xdd+0.15}] 0.80
-    set x [rs::col $n1 0 0.47]; rs::pad $x 0.55
-    rs::poly $xdd 0.485 [cx $n1 0] 0.615
+    if {$mode eq "lfsr"} {
+        rs::m1 [expr {$xdd-0.08}] 0.67 [expr {$xdd+0.08}] [dict get $px m2]
+        rs::pad $xdd 0.80 v
+        rs::poly [expr {$xdd-0.15}] 0.485 [expr {$xdd+0.15}] 0.80
+        set x [rs::col $n1 0 0.47]; rs::pad $x 0.55
+        rs::poly $xdd 0.485 [cx $n1 0] 0.615
+    } else {
+        rs::m1 [expr {$xdd-0.08}] [dict get $nx m1] [expr {$xdd+0.08}] [dict get $px m2]
+    }
+    return [dict create xdd $xdd xb $xb xbn $xbn xa [fx $nw 0] anx [fx $ny 0] right [cx $ny 1]]
+}
+
+# CO = NOR(An, Bn) = A & B of sapix_scb_1, right of its XOR (X: the dict rs::xor2 returns):
+#   NMOS  CO |An| VSS |Bn| CO      PMOS  VDD |An| x |Bn| CO
+# An on the XOR's poly track across the middle band, Bn on Metal2 at y 2.00; the NMOS's left
+# CO column joins the right one on a poly track under the NMOS. Returns the cell width.
+proc rs::nor2co {x yn yp} {
+    set c0 [expr {[dict get $x xb] + 0.39}]
+    set n [rs::chain NCO n $c0 0.42 2]
+    set p [rs::chain PCO p $c0 0.50 2]
+    rs::col $n 1 0; rs::col $p 0 5.04
+    rs::col $p 1 [expr {[dict get $p m1] - 0.0}]
+    foreach f {0 1} { rs::inner $n $f; rs::inner $p $f; gv [fx $n $f] [fx $p $f] $yn $yp 0.26 }
+    # An: the XOR's middle poly track on to a poly contact on the first gate vertical
+    rs::pad [fx $n 0] 2.50 v
+    rs::poly [dict get $x anx] 2.435 [fx $n 0] 2.565
+    # Bn: Metal2 at y 2.00 from the XOR's Bn vertical
+    via_at [dict get $x xbn] 2.00 0.21; via_at [fx $n 1] 2.00
+    sx::wire metal2 0.26 [dict get $x xbn] 2.00 [fx $n 1] 2.00
+    # CO: right ends joined right of the pads (pin); left NMOS end on the poly track under it
+    set xco [expr {ceil(([cx $n 2] + 0.185 - 0.24) / 0.48) * 0.48 + 0.24}]
+    rs::m1 [cx $n 2] [dict get $n m1] $xco [dict get $n m2]
+    rs::m1 [cx $p 2] [dict get $p m1] $xco [dict get $p m2]
+    row::pinspine CO $xco [dict get $n m1] [dict get $p m2] output
+    foreach k {0 2} { set xx [rs::col $n $k 0.47]; rs::pad $xx 0.55 }
+    rs::poly [cx $n 0] 0.485 [cx $n 2] 0.615
+    return [row::sites [expr {max($xco + 0.41, [cx $n 2] + 0.57)}]]
 }
