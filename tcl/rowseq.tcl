@@ -280,16 +280,23 @@ proc rs::dff {mode} {
         sx::wire metal2 0.26 $xd $yt [cx $p3 1] $yt
     }
     set W [row::sites [expr {max($xq + 0.41, [cx $n5 2] + 0.57)}]]
-    if {$mode eq "scb"} {
-        # the XOR D = Q ^ CI right of the Q pin (Q on Metal2 at y 2.00 to its first input), D
-        # back to T1's input on Metal2 along the PMOS contact row; CO = Q & CI = NOR(!Q, !CI)
+    if {$mode in {scb csb}} {
+        # the XOR T = Q ^ CI right of the Q pin (Q on Metal2 at y 2.00 to its first input);
+        # CO = Q & CI = NOR(!Q, !CI) right of it; scb: D = T, back to T1's input on Metal2 along
+        # the PMOS contact row; csb: D = SH ? SI : T from the multiplexer right of CO (T on
+        # Metal2 along the NMOS contact row, D back as for scb)
         set x [rs::xor2 [expr {$xq + 0.585}] scb]
         via_at $xq 2.00; via_at [dict get $x xa] 2.00
         sx::wire metal2 0.26 $xq 2.00 [dict get $x xa] 2.00
         set yt [dict get $p3 yc]
-        via_at $xd $yt; via_at [dict get $x xdd] $yt
-        sx::wire metal2 0.26 $xd $yt [dict get $x xdd] $yt
-        set W [rs::nor2co $x $yn $yp]
+        lassign [rs::nor2co $x $yn $yp] W xco
+        if {$mode eq "scb"} {
+            set xdm [dict get $x xdd]
+        } else {
+            lassign [rs::mux2sh [expr {$xco + 0.52}] $yn $yp [dict get $x xdd]] W xdm
+        }
+        via_at $xd $yt; via_at $xdm $yt
+        sx::wire metal2 0.26 $xd $yt $xdm $yt
     }
     if {$mode eq "rcb"} {
         # CON = !Q: an inverter right of the Q pin, its gate joined to the pin across the middle band
@@ -386,10 +393,11 @@ proc rs::xor2 {c0 mode {n1 {}} {p1 {}}} {
     return [dict create xdd $xdd xb $xb xbn $xbn xa [fx $nw 0] anx [fx $ny 0] right [cx $ny 1]]
 }
 
-# CO = NOR(An, Bn) = A & B of sapix_scb_1, right of its XOR (X: the dict rs::xor2 returns):
+# CO = NOR(An, Bn) = A & B of sapix_scb_1 and sapix_csb_1, right of the XOR (X: the dict
+# rs::xor2 returns):
 #   NMOS  CO |An| VSS |Bn| CO      PMOS  VDD |An| x |Bn| CO
 # An on the XOR's poly track across the middle band, Bn on Metal2 at y 2.00; the NMOS's left
-# CO column joins the right one on a poly track under the NMOS. Returns the cell width.
+# CO column joins the right one on a poly track under the NMOS. Returns {cell width, CO pin x}.
 proc rs::nor2co {x yn yp} {
     set c0 [expr {[dict get $x xb] + 0.39}]
     set n [rs::chain NCO n $c0 0.42 2]
@@ -410,5 +418,70 @@ proc rs::nor2co {x yn yp} {
     row::pinspine CO $xco [dict get $n m1] [dict get $p m2] output
     foreach k {0 2} { set xx [rs::col $n $k 0.47]; rs::pad $xx 0.55 }
     rs::poly [cx $n 0] 0.485 [cx $n 2] 0.615
-    return [row::sites [expr {max($xco + 0.41, [cx $n 2] + 0.57)}]]
+    return [list [row::sites [expr {max($xco + 0.41, [cx $n 2] + 0.57)}]] $xco]
+}
+
+# The multiplexer of sapix_csb_1, D = SH ? SI : T, first column at X0 (T: the XOR's output
+# vertical at XT, brought on Metal2 along the NMOS contact row):
+#   NMOS  SHn |SH| VSS   T |SHn| D   D |SH| SI      PMOS  SHn |SH| VDD   T |SH| D   D |SHn| SI
+# SH pin on the inverter's common gate; SHn (left ends) on the poly track across the middle
+# band to the crossed gates; SH on Metal2 at y 2.00 (NMOS pad) and 3.00 (PMOS pad); SI pin
+# right of the right ends. Returns {cell width, x of the D vertical}.
+proc rs::mux2sh {x0 yn yp xt} {
+    # SH pin on the 0.48 um grid: the first finger lands on it
+    set c0 [expr {ceil(($x0 + 0.255 - 0.24) / 0.48) * 0.48 + 0.24 - 0.255}]
+    set na [rs::chain NMA n $c0 0.42 1]
+    set pa [rs::chain PMA p $c0 0.50 1]
+    set c2 [expr {$c0 + 0.51 + 0.56}]
+    set nb [rs::chain NMB n $c2 0.42 1]
+    set pb [rs::chain PMB p $c2 0.50 1]
+    set c4 [expr {$c2 + 0.51 + 0.51}]
+    set nc [rs::chain NMC n $c4 0.42 1]
+    set pc [rs::chain PMC p $c4 0.50 1]
+    rs::col $na 1 0; rs::col $pa 1 5.04
+    foreach ch [list $na $pa $nb $pb $nc $pc] { rs::inner $ch 0 }
+    gv [fx $na 0] [fx $pa 0] $yn $yp 0.26
+    row::pinspine SH [fx $na 0] [expr {$yn-0.08}] [expr {$yp+0.08}] input
+    # SHn: left ends joined left of the pads, poly contact at y 2.50, poly to the NMOS gate of
+    # the first gate and the PMOS gate of the second
+    set xs [expr {[cx $na 0] - 0.14}]
+    rs::m1 [expr {$xs-0.08}] [dict get $na m1] [cx $na 0] [dict get $na m2]
+    rs::m1 [expr {$xs-0.08}] [dict get $pa m1] [cx $pa 0] [dict get $pa m2]
+    rs::m1 [expr {$xs-0.08}] [dict get $na m1] [expr {$xs+0.08}] [dict get $pa m2]
+    rs::pad $xs 2.50 v
+    stub [fx $nb 0] $yn 2.50; rs::pad [fx $nb 0] 2.50 v
+    stub [fx $pc 0] $yp 2.50; rs::pad [fx $pc 0] 2.50 v
+    rs::poly $xs 2.435 [fx $pc 0] 2.565
+    # SH: Metal2 from the pin to the PMOS gate of the first gate (y 3.00), the NMOS gate of the
+    # second (y 2.00)
+    set xa [fx $na 0]
+    via_at $xa 3.00; via_at $xa 2.00
+    stub [fx $pb 0] $yp 3.00 0.26; via_at [fx $pb 0] 3.00
+    stub [fx $nc 0] $yn 2.00 0.26; via_at [fx $nc 0] 2.00
+    sx::wire metal2 0.26 $xa 3.00 [fx $pb 0] 3.00
+    sx::wire metal2 0.26 $xa 2.00 [fx $nc 0] 2.00
+    # T: the first gate's left ends joined left of the pads; Metal2 from the XOR along the
+    # NMOS contact row
+    set xtt [expr {[cx $nb 0] - 0.14}]
+    rs::m1 [expr {$xtt-0.08}] [dict get $nb m1] [cx $nb 0] [dict get $nb m2]
+    rs::m1 [expr {$xtt-0.08}] [dict get $pb m1] [cx $pb 0] [dict get $pb m2]
+    rs::m1 [expr {$xtt-0.08}] [dict get $nb m1] [expr {$xtt+0.08}] [dict get $pb m2]
+    set yt 1.26
+    foreach xx [list $xt [cx $nb 0]] {
+        sx::rect metal1 [expr {$xx-0.13}] [expr {$yt-0.17}] [expr {$xx+0.13}] [expr {$yt+0.17}]
+        sx::rect metal2 [expr {$xx-0.18}] [expr {$yt-0.13}] [expr {$xx+0.18}] [expr {$yt+0.13}]
+        lappend ::sx::cuts [list via1 [expr {$xx-0.1}] [expr {$yt-0.1}] [expr {$xx+0.1}] [expr {$yt+0.1}]]
+    }
+    sx::wire metal2 0.26 $xt $yt [cx $nb 0] $yt
+    # D: the two gates' ends bridged, a vertical between them
+    set xdm [expr {([cx $nb 1] + [cx $nc 0]) / 2.0}]
+    rs::m1 [cx $nb 1] [dict get $nb m1] [cx $nc 0] [dict get $nb m2]
+    rs::m1 [cx $pb 1] [dict get $pb m1] [cx $pc 0] [dict get $pb m2]
+    rs::m1 [expr {$xdm-0.08}] [dict get $nb m1] [expr {$xdm+0.08}] [dict get $pb m2]
+    # SI: right ends joined right of the pads, pin on the grid
+    set xsi [expr {ceil(([cx $nc 1] + 0.185 - 0.24) / 0.48) * 0.48 + 0.24}]
+    rs::m1 [cx $nc 1] [dict get $nc m1] $xsi [dict get $nc m2]
+    rs::m1 [cx $pc 1] [dict get $pc m1] $xsi [dict get $pc m2]
+    row::pinspine SI $xsi [dict get $nc m1] [dict get $pc m2] input
+    return [list [row::sites [expr {max($xsi + 0.41, [cx $nc 1] + 0.57)}]] $xdm]
 }
