@@ -4,8 +4,7 @@
 # from an empty folder, and check the netlist: no symbol or schematic missing; every
 # instance of a SAPIX symbol calls its cell's subcircuit with, in each position, the net
 # <INSTANCE>_<PIN> that the schematic draws at that pin; every called cell's subcircuit is
-# written from its schematic (devices or gate instances inside, the gates of the sequential
-# cells found through the same line).
+# written from its schematic (devices inside).
 #   usage: tclsh flow/symcheck.tcl CELLSDIR SCHEMATIC OUTDIR
 #          tclsh flow/symcheck.tcl --draw CELLSDIR SCHEMATIC
 # --draw redraws the test schematic from the committed symbols (a label <INSTANCE>_<PIN> on
@@ -73,11 +72,6 @@ foreach l [split $nl \n] {
     puts "ok   $inst $cell: [llength $ports] pins"
 }
 if {$seen != [llength $insts]} { lappend fails "[llength $insts] SAPIX instances placed, $seen called in the netlist" }
-# the gates of a sequential cell's schematic resolved through the same line
-foreach g {sapix_g_nand2 sapix_g_nand3} {
-    if {[regexp {sapix_(dfrq|csb|hlatr|tfrq|rcb|scb|lfsr)_1} [dict keys $subs]] && (![dict exists $subs $g] || [lindex [dict get $subs $g] 1] == 0)} {
-        lappend fails "gate $g not netlisted from cells/row/gates"
-    }
-}
+# (the sequential cells are drawn at transistor level since issue 12: no gate symbols to resolve)
 if {[llength $fails]} { foreach f $fails { puts "FAIL $f" }; puts "symcheck: FAILED ([llength $fails])"; exit 1 }
 puts "symcheck: PASS ($seen instances)"
