@@ -91,9 +91,9 @@ table and its wall time; from an empty `build/` on 2 cores that wall time is the
 
       append XSCHEM_LIBRARY_PATH :$SAPIX/cells
 
-  then place `row/sapix_inv_1/sapix_inv_1.sym`, `link/uib/uib.sym`, ... The sequential cells'
-  schematics find their gates (`row/gates/sapix_g_nand2.sym`) through the same line;
-  `flow/build.tcl` sets exactly this line and no other.
+  then place `row/sapix_inv_1/sapix_inv_1.sym`, `link/uib/uib.sym`, ... (every row cell's
+  schematic is drawn with the kit's devices; the gate symbols of `row/gates/` resolve through
+  the same line); `flow/build.tcl` sets exactly this line and no other.
 - **Verilog** (`lib/verilog/sapix.v`, `flow/verilog.tcl`): functional models with specify path
   delays and, on the registers, the kit's kind of timing checks: `$setuphold` (data against
   the clock), `$recrem` (clear release against the clock), `$width` (clock high/low, clear
@@ -125,10 +125,11 @@ table and its wall time; from an empty `build/` on 2 cores that wall time is the
 | `cells/link/<block>/` | one folder per block: `<block>.sch` (xschem, drawn by hand), `<block>.tcl` (Magic layout source), `devs.spec` (kit-PCell devices), `bench.tcl` (ngspice bench + test; also runs on the xschem netlist for sizing), `size.tcl` (pre-layout sizing bench, vref/loadctl) |
 | `cells/row/<cell>/` | one folder per row cell: `<cell>.sch`, `<cell>.tcl` (layout source calling `tcl/row.tcl`), `<cell>.char` (function and arcs for the characteriser and the Verilog writer) |
 | `cells/*/<cell>/<cell>.sym` | xschem symbols written from the schematics' pins (`flow/symbol.tcl`) |
-| `cells/row/gates/` | xschem gate symbols (sapix_g_inv/nand2/nand3, transistor level; pin A = the NMOS next to VSS, so a schematic states each stack's order) that the sequential cells' schematics are drawn with |
+| `cells/row/gates/` | xschem gate symbols (sapix_g_inv/nand2/nand3, transistor level; pin A = the NMOS next to VSS, so a schematic states each stack's order); no cell uses them since the sequential cells were redrawn (issue 12) |
 | `demo/column/` | issue-7 demonstrator: 8-pixel counter column RTL, Icarus testbench, Yosys script, `run.sh` (RTL + gate sims, planted faults); `pnr/` the column placed and routed with the link blocks as hard macros (`pnr/run.sh`: DRC, LVS, STA periods, post-route sim, analog readout into UOD1, `docs/demonstrator.md`); both run by `make test` |
 | `tcl/row.tcl` | the row template (rings, rails, well, tap rows) and the cell builders (MOS pairs from Magic's lv generators, stages, ties, empty cells) |
 | `tcl/rowgates.tcl` | gate building blocks (NAND2, NAND3, inverter) and `rg::cell`, which places a gate list and wires it with Metal1 jumpers and four Metal2 tracks |
+| `tcl/rowseq.tcl` | the dense sequential cells' builders: diffusion chains (`rs::chain`), gate pads and poly tracks, the flip-flop family (`rs::dff`), the XOR, carry NOR and multiplexer of the counter cells |
 | `tcl/liberty.tcl`, `tcl/cellspec.tcl`, `tcl/seqchar.tcl` | Liberty reading/writing helpers, `.char` reader (incl. `ff`/`latch`), sequential characteriser (work in progress) |
 | `flow/pnr/` | the OpenROAD flow on our rows: `run.sh DESIGN [CONFIG]` (a config adds hard macros, a design floorplan/supply script, extra STA Liberty) (Yosys onto our Liberty, floorplan on sapix_site, taps, Metal1 follow-pins + Metal4/5 grid, place, route, fill), `def2gds.py` (merge with our cell and macro GDS, LEF ORIGIN applied), `render.py` (layout PNG), `v2cdl.tcl`, `sta.tcl`; the test block is `tests/cases/pnr_block.v` |
 | `lib/` | committed `lef/sapix_row.lef` (with the SITE), `lef/<block>.lef`, `liberty/sapix_{tt,ss}.lib`, `verilog/sapix.v` |
@@ -191,9 +192,17 @@ cells: `sapix_hlatr_1` (hit latch: RN low clears and dominates, HIT sets), `sapi
 flip-flop, rising CLK, asynchronous clear RN), `sapix_tfrq_1` (toggle flip-flop), `sapix_rcb_1`
 (ripple-counter bit, CON = !Q clocks the next bit), `sapix_scb_1` (synchronous counter bit,
 Q <= Q^CI, CO = Q&CI), `sapix_lfsr_1` (Q <= A^B), `sapix_csb_1` (count/shift bit, Q <= SH ? SI :
-Q^CI, CO = Q&CI). The flip-flops are the six-NAND edge-triggered flip-flop (three SR latches)
-with the clear on three gates; gate lists are placed and wired by `rg::cell`
-(`tcl/rowgates.tcl`). Their Liberty comes from `tcl/seqchar.tcl` (called by `flow/char.tcl`):
+Q^CI, CO = Q&CI). Since issue 12 they are drawn dense at transistor level (`tcl/rowseq.tcl`):
+diffusion chains from Magic's lv generator (separate gates, no generator gate contacts) that
+share source/drain between neighbouring devices, gate pads drawn by the cell, wiring on
+Metal1 and poly (poly tracks under the NMOS, over the PMOS and across the middle band).
+The flip-flop (`rs::dff`, shared by dfrq, tfrq, rcb, lfsr, scb, csb) is a transmission-gate
+master-slave flip-flop with the clear in the master's NAND and in the slave's clocked-NAND
+feedback; CLK and RN still run on short Metal2 tracks (and tfrq/rcb's feedback, the counter
+cells' Q/D/CI/A/SH nets), whose area each datasheet states. hlatr is an OAI21 with an output
+inverter (`QB = !(RN & (HIT | Q))`). lfsr, scb and csb are single cells whose transmission-gate
+XOR (`rs::xor2`), carry NOR (`rs::nor2co`) and multiplexer (`rs::mux2sh`) sit beside the
+flip-flop in the same rows. Their Liberty comes from `tcl/seqchar.tcl` (called by `flow/char.tcl`):
 clock-to-Q and clear 4x4 tables, combinational CI->CO arcs, scalar setup/hold,
 recovery/removal and minimum pulse widths by bisection, leakage after 130 ns of quiet, pin
 capacitance; `ff`/`latch` groups that Yosys `dfflibmap` uses (the P&R block's register maps onto
