@@ -85,22 +85,22 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.69145, 0.781608);
-    (RN => Q) = (0.725997, 0.725997);
-    (CLK => CO) = (0.870607, 0.750649);
-    (RN => CO) = (0.685478, 0.685478);
-    (CI => CO) = (0.568878, 0.437039);
+    (CLK => Q) = (0.694553, 0.58448);
+    (RN => Q) = (0.451657, 0.451657);
+    (CLK => CO) = (1.78762, 0.850115);
+    (RN => CO) = (0.75459, 0.75459);
+    (CI => CO) = (1.59401, 0.706966);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.2344, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.3164, 0.0000, notifier);
-    $width (posedge CLK &&& tchk_en, 0.2484, 0, notifier);
-    $width (negedge CLK &&& tchk_en, 0.2802, 0, notifier);
-    $recrem (posedge RN, posedge CLK, 0.0000, 0.0430, notifier);
-    $width (negedge RN, 0.2773, 0, notifier);
-    $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.1172, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge SH &&& tchk_en, 0.2031, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, posedge SI &&& tchk_en, 0.1172, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1914, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.3555, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.2461, 0.0000, notifier);
+    $width (posedge CLK &&& tchk_en, 0.1848, 0, notifier);
+    $width (negedge CLK &&& tchk_en, 0.2946, 0, notifier);
+    $recrem (posedge RN, posedge CLK, 0.0547, 0.0000, notifier);
+    $width (negedge RN, 0.2830, 0, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.2812, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge SH &&& tchk_en, 0.2578, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge SI &&& tchk_en, 0.2617, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1758, 0.0000, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -118,20 +118,22 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   always @(posedge CI) tchk_p_CI <= $realtime;
   realtime tchk_p_CLK = -1.0e9;
   always @(posedge CLK) tchk_p_CLK <= $realtime;
+  realtime tchk_p_RN = -1.0e9;
+  always @(posedge RN) tchk_p_RN <= $realtime;
   realtime tchk_p_SH = -1.0e9;
   always @(posedge SH) tchk_p_SH <= $realtime;
   realtime tchk_p_SI = -1.0e9;
   always @(posedge SI) tchk_p_SI <= $realtime;
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.2344) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.3164) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2484) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2802) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0430) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SH < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SH)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SI < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1914) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.3555) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.2461) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.1848) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2946) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0547) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.2812) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SH < 0.2578) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SH)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SI < 0.2617) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1758) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -152,15 +154,15 @@ module sapix_dfrq_1 (Q, CLK, D, RN);
   wire tchk_en = RN;
   assign Q = IQ;
   specify
-    (CLK => Q) = (0.656093, 0.749451);
-    (RN => Q) = (0.686405, 0.686405);
+    (CLK => Q) = (0.67756, 0.573632);
+    (RN => Q) = (0.441512, 0.441512);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $width (posedge CLK &&& tchk_en, 0.2079, 0, notifier);
-    $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
-    $setuphold (posedge CLK &&& tchk_en, posedge D &&& tchk_en, 0.0156, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge D &&& tchk_en, 0.0742, 0.0000, notifier);
-    $recrem (posedge RN, posedge CLK, 0.0000, 0.0078, notifier);
-    $width (negedge RN, 0.2859, 0, notifier);
+    $width (posedge CLK &&& tchk_en, 0.1905, 0, notifier);
+    $width (negedge CLK &&& tchk_en, 0.2541, 0, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge D &&& tchk_en, 0.1875, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge D &&& tchk_en, 0.1172, 0.0000, notifier);
+    $recrem (posedge RN, posedge CLK, 0.0586, 0.0000, notifier);
+    $width (negedge RN, 0.2830, 0, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -174,12 +176,14 @@ module sapix_dfrq_1 (Q, CLK, D, RN);
   always @(posedge CLK) tchk_p_CLK <= $realtime;
   realtime tchk_p_D = -1.0e9;
   always @(posedge D) tchk_p_D <= $realtime;
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2079) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_D < 0.0156) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge D)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_D < 0.0742) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge D)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0078) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2859) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  realtime tchk_p_RN = -1.0e9;
+  always @(posedge RN) tchk_p_RN <= $realtime;
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.1905) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2541) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_D < 0.1875) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge D)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_D < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge D)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0586) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -233,11 +237,11 @@ module sapix_hlatr_1 (Q, HIT, RN);
   wire tchk_en = RN & ~(HIT);
   assign Q = IQ;
   specify
-    (RN => Q) = (0.600232, 0.600232);
-    (HIT => Q) = (0.531146, 0.531146);
+    (RN => Q) = (0.464694, 0.464694);
+    (HIT => Q) = (0.622213, 0.622213);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $width (posedge HIT, 0.1443, 0, notifier);
-    $width (negedge RN, 0.2368, 0, notifier);
+    $width (posedge HIT, 0.1674, 0, notifier);
+    $width (negedge RN, 0.2570, 0, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -245,8 +249,8 @@ module sapix_hlatr_1 (Q, HIT, RN);
   always @(negedge RN) tchk_n_RN <= $realtime;
   realtime tchk_p_HIT = -1.0e9;
   always @(posedge HIT) tchk_p_HIT <= $realtime;
-  always @(negedge HIT) if ($realtime - tchk_p_HIT < 0.1443) begin $display("%m: %s violated at %t", "$width(posedge HIT)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2368) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge HIT) if ($realtime - tchk_p_HIT < 0.1674) begin $display("%m: %s violated at %t", "$width(posedge HIT)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2570) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -301,17 +305,17 @@ module sapix_lfsr_1 (Q, A, B, CLK, RN);
   wire tchk_en = RN;
   assign Q = IQ;
   specify
-    (CLK => Q) = (0.660363, 0.747422);
-    (RN => Q) = (0.686324, 0.686324);
+    (CLK => Q) = (0.677885, 0.585871);
+    (RN => Q) = (0.441511, 0.441511);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $setuphold (posedge CLK &&& tchk_en, posedge A &&& tchk_en, 0.1211, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge A &&& tchk_en, 0.2031, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, posedge B &&& tchk_en, 0.1250, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge B &&& tchk_en, 0.2031, 0.0000, notifier);
-    $width (posedge CLK &&& tchk_en, 0.2223, 0, notifier);
-    $width (negedge CLK &&& tchk_en, 0.2802, 0, notifier);
-    $recrem (posedge RN, posedge CLK, 0.0000, 0.0430, notifier);
-    $width (negedge RN, 0.2859, 0, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge A &&& tchk_en, 0.3320, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge A &&& tchk_en, 0.2070, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge B &&& tchk_en, 0.2461, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge B &&& tchk_en, 0.1602, 0.0000, notifier);
+    $width (posedge CLK &&& tchk_en, 0.1905, 0, notifier);
+    $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
+    $recrem (posedge RN, posedge CLK, 0.0508, 0.0000, notifier);
+    $width (negedge RN, 0.2830, 0, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -329,14 +333,16 @@ module sapix_lfsr_1 (Q, A, B, CLK, RN);
   always @(posedge B) tchk_p_B <= $realtime;
   realtime tchk_p_CLK = -1.0e9;
   always @(posedge CLK) tchk_p_CLK <= $realtime;
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_A < 0.1211) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge A)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_A < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge A)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_B < 0.1250) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge B)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_B < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge B)", $realtime); notifier = (notifier === 1'b0); end
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2223) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2802) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0430) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2859) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  realtime tchk_p_RN = -1.0e9;
+  always @(posedge RN) tchk_p_RN <= $realtime;
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_A < 0.3320) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge A)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_A < 0.2070) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge A)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_B < 0.2461) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge B)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_B < 0.1602) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge B)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.1905) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0508) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -374,15 +380,15 @@ module sapix_rcb_1 (Q, CON, CLK, RN);
   assign Q = IQ;
   assign CON = ~IQ;
   specify
-    (CLK => Q) = (0.675446, 0.791691);
-    (RN => Q) = (0.71627, 0.71627);
-    (CLK => CON) = (0.769485, 0.595131);
-    (RN => CON) = (0.682964, 0.682964);
+    (CLK => Q) = (0.71793, 0.618909);
+    (RN => Q) = (0.461507, 0.461507);
+    (CLK => CON) = (0.746859, 0.594172);
+    (RN => CON) = (0.642432, 0.642432);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $width (posedge CLK &&& tchk_en, 0.2397, 0, notifier);
-    $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
-    $recrem (posedge RN, posedge CLK, 0.0000, 0.0430, notifier);
-    $width (negedge RN, 0.2802, 0, notifier);
+    $width (posedge CLK &&& tchk_en, 0.2223, 0, notifier);
+    $width (negedge CLK &&& tchk_en, 0.2830, 0, notifier);
+    $recrem (posedge RN, posedge CLK, 0.0547, 0.0000, notifier);
+    $width (negedge RN, 0.2888, 0, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -392,10 +398,12 @@ module sapix_rcb_1 (Q, CON, CLK, RN);
   always @(negedge RN) tchk_n_RN <= $realtime;
   realtime tchk_p_CLK = -1.0e9;
   always @(posedge CLK) tchk_p_CLK <= $realtime;
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2397) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0430) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2802) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  realtime tchk_p_RN = -1.0e9;
+  always @(posedge RN) tchk_p_RN <= $realtime;
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2223) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0547) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2888) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -418,18 +426,18 @@ module sapix_scb_1 (Q, CO, CI, CLK, RN);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.686631, 0.775869);
-    (RN => Q) = (0.720229, 0.720229);
-    (CLK => CO) = (0.861574, 0.740895);
-    (RN => CO) = (0.675263, 0.675263);
-    (CI => CO) = (0.568865, 0.437061);
+    (CLK => Q) = (0.694926, 0.584526);
+    (RN => Q) = (0.451678, 0.451678);
+    (CLK => CO) = (1.76699, 0.849377);
+    (RN => CO) = (0.7534, 0.7534);
+    (CI => CO) = (1.56764, 0.655448);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.1211, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.2031, 0.0000, notifier);
-    $width (posedge CLK &&& tchk_en, 0.2426, 0, notifier);
-    $width (negedge CLK &&& tchk_en, 0.2802, 0, notifier);
-    $recrem (posedge RN, posedge CLK, 0.0000, 0.0430, notifier);
-    $width (negedge RN, 0.2773, 0, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.2578, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.1758, 0.0000, notifier);
+    $width (posedge CLK &&& tchk_en, 0.1848, 0, notifier);
+    $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
+    $recrem (posedge RN, posedge CLK, 0.0586, 0.0000, notifier);
+    $width (negedge RN, 0.2830, 0, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -443,12 +451,14 @@ module sapix_scb_1 (Q, CO, CI, CLK, RN);
   always @(posedge CI) tchk_p_CI <= $realtime;
   realtime tchk_p_CLK = -1.0e9;
   always @(posedge CLK) tchk_p_CLK <= $realtime;
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.1211) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2426) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2802) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0430) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  realtime tchk_p_RN = -1.0e9;
+  always @(posedge RN) tchk_p_RN <= $realtime;
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.2578) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.1758) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.1848) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0586) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine
@@ -473,13 +483,13 @@ module sapix_tfrq_1 (Q, CLK, RN);
   wire tchk_en = RN;
   assign Q = IQ;
   specify
-    (CLK => Q) = (0.660869, 0.777492);
-    (RN => Q) = (0.700199, 0.700199);
+    (CLK => Q) = (0.706862, 0.612221);
+    (RN => Q) = (0.455453, 0.455453);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $width (posedge CLK &&& tchk_en, 0.2252, 0, notifier);
-    $width (negedge CLK &&& tchk_en, 0.2773, 0, notifier);
-    $recrem (posedge RN, posedge CLK, 0.0000, 0.0430, notifier);
-    $width (negedge RN, 0.2802, 0, notifier);
+    $width (negedge CLK &&& tchk_en, 0.2830, 0, notifier);
+    $recrem (posedge RN, posedge CLK, 0.0547, 0.0000, notifier);
+    $width (negedge RN, 0.2888, 0, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -489,10 +499,12 @@ module sapix_tfrq_1 (Q, CLK, RN);
   always @(negedge RN) tchk_n_RN <= $realtime;
   realtime tchk_p_CLK = -1.0e9;
   always @(posedge CLK) tchk_p_CLK <= $realtime;
+  realtime tchk_p_RN = -1.0e9;
+  always @(posedge RN) tchk_p_RN <= $realtime;
   always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2252) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0430) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2802) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0547) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2888) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine

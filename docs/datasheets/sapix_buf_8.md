@@ -3,6 +3,7 @@
 SAPIX row cell, 5.04 um template. Function: X = A.
 Area 36.29 um2 (7.20 x 5.04 um, 15 sites). Views in `cells/row/sapix_buf_8/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
+Wiring inside the cell on Metal1 and poly only (no Metal2).
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_buf_8 from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.

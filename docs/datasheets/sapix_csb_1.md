@@ -1,8 +1,9 @@
 # sapix_csb_1
 
 SAPIX row cell, 5.04 um template. Function: Q = IQ; CO = IQ&CI. State IQ, IQN (ff): next_state = ((SH&SI)|(!SH&(IQ^CI))), clocked_on = CLK, clear = !RN
-Area 176.60 um2 (35.04 x 5.04 um, 73 sites). Views in `cells/row/sapix_csb_1/`
+Area 106.44 um2 (21.12 x 5.04 um, 44 sites). Views in `cells/row/sapix_csb_1/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
+Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 13.46 um2, 12.6 % of the cell.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_dfrbp_1 from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
@@ -45,23 +46,23 @@ Rendered by `make` into `build/datasheets/sapix_csb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CO | output | - | - | - | - |
-| CI | input | 6.78 | 6.47 | 7.22 | - |
-| CLK | input | 8.45 | 8.06 | 8.29 | 2.80 |
-| RN | input | 12.29 | 11.99 | 12.63 | - |
-| SH | input | 7.10 | 6.73 | 7.46 | - |
-| SI | input | 2.61 | 2.52 | 2.70 | - |
+| CI | input | 19.54 | 18.64 | 19.92 | - |
+| CLK | input | 9.62 | 8.99 | 9.94 | 2.80 |
+| RN | input | 4.77 | 4.63 | 4.98 | - |
+| SH | input | 4.70 | 4.52 | 4.86 | - |
+| SI | input | 1.19 | 1.22 | 1.16 | - |
 
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 332.8 | 284.1 | 210.0 | 131.5 | - | - |
-| 174.0 | 39.00 | ss | 492.1 | 409.9 | 323.8 | 214.5 | - | - |
-| 174.0 | 39.00 | ff | 233.0 | 206.1 | 137.3 | 91.0 | - | - |
-| 640.8 | 108.00 | tt | 691.9 | 574.2 | 549.3 | 335.2 | - | - |
-| 640.8 | 108.00 | ss | 1027.1 | 852.0 | 846.9 | 550.0 | - | - |
-| 640.8 | 108.00 | ff | 466.8 | 403.0 | 354.4 | 233.0 | - | - |
+| 174.0 | 39.00 | tt | 722.7 | 421.0 | 725.2 | 261.9 | - | - |
+| 174.0 | 39.00 | ss | 1107.2 | 642.8 | 1138.6 | 439.2 | - | - |
+| 174.0 | 39.00 | ff | 477.3 | 294.1 | 458.7 | 173.6 | - | - |
+| 640.8 | 108.00 | tt | 1762.3 | 884.4 | 1932.9 | 617.6 | - | - |
+| 640.8 | 108.00 | ss | 2713.4 | 1345.8 | 3032.6 | 1030.7 | - | - |
+| 640.8 | 108.00 | ff | 1133.4 | 613.8 | 1221.7 | 420.0 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 54.59 / 50.37, ss 42.92 / 39.51, ff 70.68 / 66.08; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 13.73 / 12.39, ss 11.17 / 10.01, ff 17.91 / 16.22; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -71,14 +72,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 633.9 | 594.8 | 210.3 | 134.6 | - | - |
-| 174.0 | 39.00 | ss | 970.9 | 929.7 | 325.1 | 219.8 | - | - |
-| 174.0 | 39.00 | ff | 438.7 | 405.7 | 136.8 | 92.5 | - | - |
-| 640.8 | 108.00 | tt | 1018.9 | 849.0 | 547.3 | 332.4 | - | - |
-| 640.8 | 108.00 | ss | 1525.2 | 1326.5 | 845.8 | 549.0 | - | - |
-| 640.8 | 108.00 | ff | 693.6 | 571.7 | 351.3 | 228.3 | - | - |
+| 174.0 | 39.00 | tt | 913.5 | 574.3 | 725.0 | 230.4 | - | - |
+| 174.0 | 39.00 | ss | 1429.9 | 891.9 | 1138.2 | 386.4 | - | - |
+| 174.0 | 39.00 | ff | 600.8 | 382.0 | 458.4 | 156.0 | - | - |
+| 640.8 | 108.00 | tt | 1915.3 | 931.4 | 1932.8 | 606.6 | - | - |
+| 640.8 | 108.00 | ss | 2979.2 | 1481.0 | 3032.5 | 1018.5 | - | - |
+| 640.8 | 108.00 | ff | 1234.7 | 616.6 | 1221.5 | 410.6 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 87.60 / 75.83, ss 69.51 / 60.52, ff 110.46 / 97.59; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 39.86 / 33.82, ss 28.25 / 26.13, ff 56.47 / 46.08; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -88,14 +89,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 453.9 | 498.2 | 298.1 | 307.2 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 681.3 | 779.6 | 460.6 | 502.6 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 319.1 | 347.3 | 194.3 | 216.0 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 842.5 | 880.2 | 578.7 | 680.1 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1239.5 | 1388.6 | 906.3 | 1117.3 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 579.3 | 602.5 | 372.9 | 478.4 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 437.6 | 428.2 | 279.5 | 176.6 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 662.6 | 643.2 | 428.3 | 282.6 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 306.8 | 288.4 | 186.0 | 120.6 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 827.6 | 663.1 | 637.4 | 352.6 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1227.2 | 1020.1 | 979.4 | 577.4 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 569.2 | 443.7 | 415.3 | 242.6 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 89.98 / 76.50, ss 70.31 / 60.53, ff 116.23 / 99.93; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 40.41 / 34.08, ss 31.49 / 26.20, ff 55.56 / 45.90; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -105,14 +106,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 530.8 | - | 134.5 | - | - |
-| 174.0 | 39.00 | ss | - | 807.1 | - | 219.6 | - | - |
-| 174.0 | 39.00 | ff | - | 368.9 | - | 92.5 | - | - |
-| 640.8 | 108.00 | tt | - | 817.5 | - | 331.9 | - | - |
-| 640.8 | 108.00 | ss | - | 1247.4 | - | 548.8 | - | - |
-| 640.8 | 108.00 | ff | - | 558.5 | - | 228.6 | - | - |
+| 174.0 | 39.00 | tt | - | 477.4 | - | 230.2 | - | - |
+| 174.0 | 39.00 | ss | - | 731.0 | - | 386.3 | - | - |
+| 174.0 | 39.00 | ff | - | 329.9 | - | 156.0 | - | - |
+| 640.8 | 108.00 | tt | - | 892.8 | - | 606.3 | - | - |
+| 640.8 | 108.00 | ss | - | 1392.6 | - | 1018.6 | - | - |
+| 640.8 | 108.00 | ff | - | 599.9 | - | 410.4 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 92.72, ss - / 73.33, ff - / 119.13; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 33.94, ss - / 26.99, ff - / 45.58; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -122,14 +123,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 440.9 | - | 305.7 | - | - |
-| 174.0 | 39.00 | ss | - | 667.6 | - | 499.9 | - | - |
-| 174.0 | 39.00 | ff | - | 314.4 | - | 215.2 | - | - |
-| 640.8 | 108.00 | tt | - | 856.7 | - | 678.0 | - | - |
-| 640.8 | 108.00 | ss | - | 1323.0 | - | 1113.3 | - | - |
-| 640.8 | 108.00 | ff | - | 593.6 | - | 477.7 | - | - |
+| 174.0 | 39.00 | tt | - | 307.7 | - | 140.5 | - | - |
+| 174.0 | 39.00 | ss | - | 447.3 | - | 228.2 | - | - |
+| 174.0 | 39.00 | ff | - | 221.2 | - | 98.1 | - | - |
+| 640.8 | 108.00 | tt | - | 598.1 | - | 334.1 | - | - |
+| 640.8 | 108.00 | ss | - | 886.8 | - | 547.7 | - | - |
+| 640.8 | 108.00 | ff | - | 410.6 | - | 232.5 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 94.87, ss - / 74.79, ff - / 126.11; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.30, ss - / 27.09, ff - / 45.02; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -139,30 +140,30 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## Timing checks (ps; a table's middle point, else the scalar at slew 174 ps on both pins)
 | pin | related | check | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall | kit tt rise | kit tt fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CI | CLK | setup_rising | 234.4 | 316.4 | 367.2 | 453.1 | 164.1 | 218.8 | - | - |
-| CI | CLK | hold_rising | -230.5 | -312.5 | -359.4 | -449.2 | -160.2 | -214.8 | - | - |
-| RN | CLK | recovery_rising | -39.1 | - | -62.5 | - | -15.6 | - | - | - |
-| RN | CLK | removal_rising | 43.0 | - | 66.4 | - | 19.5 | - | - | - |
-| SH | CLK | setup_rising | 117.2 | 203.1 | 175.8 | 281.2 | 85.9 | 144.5 | - | - |
-| SH | CLK | hold_rising | -113.3 | -199.2 | -168.0 | -273.4 | -82.0 | -140.6 | - | - |
-| SI | CLK | setup_rising | 117.2 | 191.4 | 171.9 | 265.6 | 85.9 | 136.7 | - | - |
-| SI | CLK | hold_rising | -113.3 | -187.5 | -164.1 | -261.7 | -82.0 | -132.8 | - | - |
+| CI | CLK | setup_rising | 355.5 | 246.1 | 511.7 | 316.4 | 257.8 | 203.1 | - | - |
+| CI | CLK | hold_rising | -351.6 | -242.2 | -496.1 | -312.5 | -253.9 | -199.2 | - | - |
+| RN | CLK | recovery_rising | 54.7 | - | 74.2 | - | 43.0 | - | - | - |
+| RN | CLK | removal_rising | -50.8 | - | -70.3 | - | -39.1 | - | - | - |
+| SH | CLK | setup_rising | 281.2 | 257.8 | 402.3 | 339.8 | 199.2 | 199.2 | - | - |
+| SH | CLK | hold_rising | -277.3 | -253.9 | -398.4 | -335.9 | -195.3 | -195.3 | - | - |
+| SI | CLK | setup_rising | 261.7 | 175.8 | 351.6 | 199.2 | 199.2 | 152.3 | - | - |
+| SI | CLK | hold_rising | -257.8 | -171.9 | -347.7 | -195.3 | -195.3 | -148.4 | - | - |
 
 Minimum pulse widths (ps, tt / ss / ff):
-- CLK high: 248.4 / 392.9 / 187.7
-- CLK low: 280.2 / 323.5 / 239.7
-- RN low: 277.3 / 317.7 / 239.7
+- CLK high: 184.8 / 265.7 / 150.1
+- CLK low: 294.6 / 369.8 / 245.5
+- RN low: 283.0 / 329.3 / 239.7
 
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 575.5 | 567.0 |
-| ss | 5261.1 | 2633.7 |
-| ff | 3366.2 | 1160.7 |
+| tt | 422.5 | 567.0 |
+| ss | 2347.0 | 2633.7 |
+| ff | 900.0 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 336.5 | 21.010 | 24.66 | 118.33 |
+| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 283.7 | 18.105 | 11.72 | 56.27 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

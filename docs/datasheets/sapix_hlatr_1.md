@@ -1,8 +1,9 @@
 # sapix_hlatr_1
 
 SAPIX row cell, 5.04 um template. Function: Q = IQ. State IQ, IQN (latch): clear = !RN, preset = HIT
-Area 33.87 um2 (6.72 x 5.04 um, 14 sites). Views in `cells/row/sapix_hlatr_1/`
+Area 21.77 um2 (4.32 x 5.04 um, 9 sites). Views in `cells/row/sapix_hlatr_1/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
+Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 0.38 um2, 1.8 % of the cell.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_dlhrq_1 from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
@@ -29,20 +30,20 @@ Rendered by `make` into `build/datasheets/sapix_hlatr_1/` (build folder, not com
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| HIT | input | 3.75 | 3.56 | 3.94 | - |
-| RN | input | 6.50 | 6.27 | 6.74 | - |
+| HIT | input | 2.01 | 1.91 | 2.10 | - |
+| RN | input | 2.08 | 1.99 | 2.18 | - |
 
 ## HIT -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 294.8 | - | 238.4 | - | - | - |
-| 174.0 | 39.00 | ss | 435.4 | - | 370.5 | - | - | - |
-| 174.0 | 39.00 | ff | 200.4 | - | 152.1 | - | - | - |
-| 640.8 | 108.00 | tt | 607.7 | - | 521.5 | - | - | - |
-| 640.8 | 108.00 | ss | 921.4 | - | 822.4 | - | - | - |
-| 640.8 | 108.00 | ff | 402.5 | - | 331.3 | - | - | - |
+| 174.0 | 39.00 | tt | 356.7 | - | 243.5 | - | - | - |
+| 174.0 | 39.00 | ss | 525.9 | - | 376.9 | - | - | - |
+| 174.0 | 39.00 | ff | 250.2 | - | 157.5 | - | - | - |
+| 640.8 | 108.00 | tt | 747.5 | - | 626.9 | - | - | - |
+| 640.8 | 108.00 | ss | 1119.0 | - | 968.1 | - | - | - |
+| 640.8 | 108.00 | ff | 501.0 | - | 403.6 | - | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 19.71 / -, ss 15.43 / -, ff 28.40 / -; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 9.08 / -, ss 7.15 / -, ff 12.32 / -; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -52,14 +53,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 319.6 | - | 249.1 | - | - |
-| 174.0 | 39.00 | ss | - | 489.6 | - | 408.5 | - | - |
-| 174.0 | 39.00 | ff | - | 224.6 | - | 175.6 | - | - |
-| 640.8 | 108.00 | tt | - | 677.1 | - | 624.4 | - | - |
-| 640.8 | 108.00 | ss | - | 1068.7 | - | 1024.9 | - | - |
-| 640.8 | 108.00 | ff | - | 468.1 | - | 438.4 | - | - |
+| 174.0 | 39.00 | tt | - | 286.4 | - | 156.4 | - | - |
+| 174.0 | 39.00 | ss | - | 420.4 | - | 257.9 | - | - |
+| 174.0 | 39.00 | ff | - | 205.0 | - | 107.5 | - | - |
+| 640.8 | 108.00 | tt | - | 586.1 | - | 397.4 | - | - |
+| 640.8 | 108.00 | ss | - | 891.6 | - | 657.1 | - | - |
+| 640.8 | 108.00 | ff | - | 403.9 | - | 272.4 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 13.70, ss - / 10.43, ff - / 19.62; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 9.51, ss - / 7.39, ff - / 13.16; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -69,13 +70,13 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 219.7 | 397.2 |
-| ss | 1042.5 | 1837.2 |
-| ff | 497.6 | 852.0 |
+| tt | 94.8 | 397.2 |
+| ss | 491.0 | 1837.2 |
+| ff | 166.3 | 852.0 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_hlatr_1 | HIT, !RN 1 ns pulses alternating, 250 MHz | 314.9 | 21.802 | 10.68 | 51.30 |
+| sapix_hlatr_1 | HIT, !RN 1 ns pulses alternating, 250 MHz | 142.7 | 6.397 | 6.82 | 32.73 |
 
 Kit area for the same function: 27.22 um2 (sg13g2_dlhrq_1, 3.78 um template without guard rings).

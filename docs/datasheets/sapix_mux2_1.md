@@ -3,6 +3,7 @@
 SAPIX row cell, 5.04 um template. Function: X = (S&A1)|(!S&A0).
 Area 41.13 um2 (8.16 x 5.04 um, 17 sites). Views in `cells/row/sapix_mux2_1/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
+Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 3.45 um2, 8.4 % of the cell.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_mux2_1 from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.

@@ -3,6 +3,7 @@
 SAPIX row cell, 5.04 um template. Function: none (rails, rings and well only).
 Area 4.84 um2 (0.96 x 5.04 um, 2 sites). Views in `cells/row/sapix_tap/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
+Wiring inside the cell on Metal1 and poly only (no Metal2).
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit:  from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
