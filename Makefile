@@ -75,7 +75,7 @@ lib/liberty/sapix_link_%.lib: $(foreach c,$(LINK),$(B)/link/$(c)/bench/results.t
 rowlib: lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib lib/verilog/sapix.v \
         docs/supply-noise.md $(foreach c,$(ROW),docs/datasheets/$(c).md) docs/row-vs-kit.md docs/char-validation.md
 
-$(B)/row/%/built: cells/row/%/* cells/row/gates/* tcl/layout.tcl tcl/row.tcl tcl/rowgates.tcl flow/build.tcl flow/magic.tcl | tools
+$(B)/row/%/built: cells/row/%/* cells/row/gates/* tcl/layout.tcl tcl/row.tcl tcl/rowgates.tcl tcl/rowseq.tcl flow/build.tcl flow/magic.tcl | tools
 	$(T) tclsh flow/build.tcl cells/row/$* $(B)/row/$*
 	@touch $@
 
@@ -105,7 +105,7 @@ $(SYMS): %.sym: %.sch flow/symbol.tcl
 docs/supply-noise.md: $(foreach c,$(ROW),$(B)/row/$(c)/pex.spice cells/row/$(c)/$(c).char) flow/noise.tcl
 	$(T) tclsh flow/noise.tcl $@ $(ROWPEX)
 
-docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib flow/rowsheet.tcl tcl/png.tcl docs/supply-noise.md $(B)/datasheets/sapix_%/layout.png
+docs/datasheets/sapix_%.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib lib/liberty/sapix_ff.lib lib/lef/sapix_row.lef flow/rowsheet.tcl tcl/png.tcl docs/supply-noise.md $(B)/datasheets/sapix_%/layout.png
 	tclsh flow/rowsheet.tcl sapix_$* $@ $(B)/datasheets/sapix_$*
 
 docs/row-vs-kit.md: lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib flow/rowsheet.tcl
