@@ -28,7 +28,7 @@ ROWPEX = $(foreach c,$(ROW),cells/row/$(c):$(B)/row/$(c)/pex.spice)
 
 .PHONY: all tools cells rowlib pnr column test clean release
 .SECONDARY:
-all: tools cells rowlib symbols docs/link-budget.md pnr column plots
+all: tools cells rowlib symbols docs/link-budget.md pnr column docs/blocks.md plots
 	@tclsh flow/timed.tcl --report
 
 tools:
@@ -109,6 +109,24 @@ pnr: $(B)/pnr/pnr_block/done
 $(B)/pnr/pnr_block/done: rowlib flow/pnr/* tests/cases/pnr_block.v
 	$(T) bash flow/pnr/run.sh pnr_block
 	@touch $@
+
+# a design through OpenROAD-flow-scripts on the SAPIX platform (flow/orfs/platform/sapix),
+# signed off (kit DRC, LVS, STA at tt and ss with parasitics): make orfs DESIGN=pnr_block
+# (design configs flow/orfs/designs/DESIGN.mk); ORFS_PLATFORM=ihp-sg13g2 runs it on the kit's
+# platform instead. Output in build/orfs/DESIGN/PLATFORM.
+DESIGN ?= pnr_block
+ORFS_PLATFORM ?= sapix
+.PHONY: orfs
+orfs: $(foreach c,$(ROW),$(B)/row/$(c)/built) lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib
+	$(T) bash flow/orfs/run.sh $(DESIGN) $(ORFS_PLATFORM)
+
+# the blocks through ORFS on SAPIX and on the kit's platform, side by side (flow/orfs/blocks.tcl)
+ORFS_BLOCKS := pnr_block
+docs/blocks.md: $(foreach c,$(ROW),$(B)/row/$(c)/built) lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib \
+                lib/verilog/sapix.v flow/orfs/*.sh flow/orfs/*.tcl flow/orfs/platform/sapix/* flow/orfs/designs/* \
+                flow/pnr/def2gds.py flow/pnr/v2cdl.tcl $(foreach d,$(ORFS_BLOCKS),tests/cases/$(d).v)
+	for d in $(ORFS_BLOCKS); do for p in sapix ihp-sg13g2; do $(T) bash flow/orfs/run.sh $$d $$p || exit 1; done; done
+	tclsh flow/orfs/blocks.tcl $@ $(foreach d,$(ORFS_BLOCKS),$(d):$(B)/orfs/$(d)/sapix:$(B)/orfs/$(d)/ihp-sg13g2)
 
 # the demonstrator column placed and routed with the link blocks as hard macros, signed off,
 # simulated post-route and into UOD1's extracted netlist; writes docs/demonstrator.md (and the

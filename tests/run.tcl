@@ -123,6 +123,10 @@ if {[llength $rows] && [file exists $B/link/uod1/uod1.gds]} {
 }
 if {[llength $rows]} {
     lappend jobs [list pnr [list env ROWDIR=$B/row PNR_OUT=$B/pnr bash flow/pnr/run.sh pnr_block]]
+    # the same block through OpenROAD-flow-scripts on the SAPIX platform, signed off, and on
+    # the kit's ihp-sg13g2 platform for the comparison (flow/orfs/run.sh; one core each)
+    lappend jobs [list orfs_sapix [list env ROWDIR=$B/row ORFS_OUT=$B/orfs NUM_CORES=1 bash flow/orfs/run.sh pnr_block sapix]]
+    lappend jobs [list orfs_kit [list env ORFS_OUT=$B/orfs NUM_CORES=1 bash flow/orfs/run.sh pnr_block ihp-sg13g2]]
     lappend jobs [list "supply noise simulated for every row cell" [list env SAPIX_NOISE_DIR=$B/noise tclsh flow/noise.tcl $B/supply-noise.md {*}$specs]]
     lappend jobs [list kitinv [list env SAPIX_CHAR_DIR=$B/char_kit tclsh flow/char.tcl tt $B/lib/kit_inv_tt.lib tests/cases/sg13g2_inv_1:tests/fixtures/sg13g2_inv_1/sg13g2_inv_1.spice]]
 }
@@ -204,6 +208,33 @@ if {[dict exists $r pnr]} {
     set ndff 0
     if {[file exists $syn]} { set fh [open $syn]; set ndff [regexp -all {\msapix_dfrq_1\M} [read $fh]]; close $fh }
     result [expr {$ndff >= 4}] "yosys dfflibmap maps the block's register onto sapix_dfrq_1 ($ndff instances)"
+}
+
+puts "-- orfs"
+if {[dict exists $r orfs_sapix]} {
+    # pnr_block through OpenROAD-flow-scripts on our platform (flow/orfs/platform/sapix):
+    # repair_design, CTS on our buffers, timing repair, routing, OpenRCX SPEF; then the merged
+    # GDS through the kit DRC and LVS, sign-off STA at tt and ss (propagated clocks, SPEF)
+    lassign [dict get $r orfs_sapix] ok out
+    puts [join [lsearch -all -inline -regexp [split $out \n] {^(ORFS|==|[0-9]_)}] \n]
+    result [regexp -line {^ORFS pnr_block sapix: DRT violations 0$} $out] "orfs pnr_block on the SAPIX platform routed with zero detailed-route violations"
+    result [regexp -line {^ORFS DRC pnr_block: clean$} $out] "orfs drc pnr_block (ORFS DEF merged with the cells' GDS, kit deck)"
+    result [regexp -line {^ORFS LVS pnr_block: match$} $out] "orfs lvs pnr_block (deep, against the ORFS netlist + cell schematics)"
+    result [regexp -line {^ORFS LVS fault pnr_block: caught} $out] "orfs lvs pnr_block planted fault (mux2 nets swapped in the netlist) caught"
+    foreach c {tt ss} {
+        result [expr {[regexp -line "^ORFS STA pnr_block sapix $c: setup \[0-9.\]+ hold \[0-9.\]+$" $out] && ![regexp -line "^ORFS STA $c: " $out]}] "orfs opensta pnr_block at $c meets its SDC (propagated clocks, SPEF on every net)"
+    }
+    result [regexp -line {^ORFS STA fault pnr_block: caught} $out] "orfs sta planted fault (SDC periods cut to a tenth) caught"
+    result $ok "orfs flow exit status (sapix)"
+}
+if {[dict exists $r orfs_kit]} {
+    lassign [dict get $r orfs_kit] ok out
+    puts [join [lsearch -all -inline -regexp [split $out \n] {^(ORFS|==)}] \n]
+    result $ok "orfs pnr_block on the kit's ihp-sg13g2 platform (routed, STA at typ and slow met)" [lindex [split $out \n] end]
+    if {[passed $r orfs_sapix] && $ok} {
+        # the block's figures beside the kit's; the ratios are aims (tests/aims.tsv)
+        check "orfs block figures beside the kit's written, ratios measured (flow/orfs/blocks.tcl)" tclsh flow/orfs/blocks.tcl $B/blocks.md pnr_block:$B/orfs/pnr_block/sapix:$B/orfs/pnr_block/ihp-sg13g2
+    }
 }
 
 puts "-- verilog"

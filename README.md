@@ -131,6 +131,7 @@ table and its wall time; from an empty `build/` on 2 cores that wall time is the
 | `tcl/rowgates.tcl` | gate building blocks (NAND2, NAND3, inverter) and `rg::cell`, which places a gate list and wires it with Metal1 jumpers and four Metal2 tracks |
 | `tcl/liberty.tcl`, `tcl/cellspec.tcl`, `tcl/seqchar.tcl` | Liberty reading/writing helpers, `.char` reader (incl. `ff`/`latch`), sequential characteriser (work in progress) |
 | `flow/pnr/` | the OpenROAD flow on our rows: `run.sh DESIGN [CONFIG]` (a config adds hard macros, a design floorplan/supply script, extra STA Liberty) (Yosys onto our Liberty, floorplan on sapix_site, taps, Metal1 follow-pins + Metal4/5 grid, place, route, fill), `def2gds.py` (merge with our cell and macro GDS, LEF ORIGIN applied), `render.py` (layout PNG), `v2cdl.tcl`, `sta.tcl`; the test block is `tests/cases/pnr_block.v` |
+| `flow/orfs/` | OpenROAD-flow-scripts on our rows: `platform/sapix/` (the ORFS platform: `config.mk`, `pdn.tcl`, `make_tracks.tcl`, `tapcell.tcl`, `setRC.tcl`, `fastroute.tcl`, `synthlib.tcl`), `designs/<design>.mk` (design configs, on SAPIX or the kit's platform), `run.sh DESIGN [sapix\|ihp-sg13g2]` (ORFS, then the sign-off: `flow/pnr/def2gds.py`, `flow/pnr/v2cdl.tcl`, kit DRC and LVS, `sta.tcl` at two corners with the SPEF), `blocks.tcl` (`docs/blocks.md`: SAPIX beside the kit) |
 | `lib/` | committed `lef/sapix_row.lef` (with the SITE), `lef/<block>.lef`, `liberty/sapix_{tt,ss}.lib`, `verilog/sapix.v` |
 | `tcl/layout.tcl` | Magic layout library: device placement with the kit's Magic generators, guard-ring taps, MOS hook-up, wires, vias, pins, GDS writer |
 | `tcl/spice.tcl` | tclsh ngspice helpers: corners, extracted-netlist flattening, runs, wrdata tables |
@@ -184,6 +185,43 @@ undamaged copy of each link block to pass kit DRC and LVS, so no fault is caught
 copying alone (it once was: the tool dropped the kit PCells' TEXT labels and every npn13G2
 failed CntB.h1). `inv1_edge_metal` is clean alone and caught only by the abutment check; the
 routed block's LVS is shown to mismatch on a netlist with a mux2's inputs swapped.
+
+## OpenROAD-flow-scripts platform (issue 16)
+`flow/orfs/platform/sapix` is an ORFS platform for the rows: any ORFS design runs on SAPIX with
+`PLATFORM = sapix` and `PLATFORM_DIR = <repo>/flow/orfs/platform/sapix` in its config.mk and
+`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...` (after `make`, which builds the cells' GDS;
+`SAPIX_ROWDIR` names another build folder). From the repository: `make orfs DESIGN=pnr_block`
+(`flow/orfs/designs/pnr_block.mk`; `ORFS_PLATFORM=ihp-sg13g2` runs it on the kit's platform).
+- Views: the kit's technology LEF, `lib/lef/sapix_row.lef` (site `sapix_site` 0.48 x 5.04),
+  `lib/liberty/sapix_{tt,ss}.lib` (CORNERS = tt ss: placement, CTS and timing repair see both),
+  the cells' GDS from `build/row`.
+- Tracks on the 0.48 um pin grid (x offset 0.24, 0.42 um vertical pitch); taps `sapix_tap`
+  every 25 um (no endcap cell); PDN: Metal1 follow-pins 0.48 um on the rails, Metal4 and Metal5
+  straps 1.6 um at 20.16 um, pins on Metal5 (no TopMetal ring, so small blocks need no 100 um
+  core); body pins VNW/VPW, where the cells have them, are joined to VDD/VSS by
+  `add_global_connection`.
+- Cells: tie `sapix_tiehi`/`sapix_tielo`, fill `sapix_fill_4/2/1` alone (no decap cell), CTS
+  buffers `sapix_buf_1/2/4/8` (without CTS dummy loads), Yosys buffer `sapix_buf_1`, ABC driver
+  `sapix_buf_4`. No antenna diode cell yet: antenna repair is off (`check_antennas` still
+  reports; 0 violations on pnr_block). No plain D latch or clock gate: RTL must not infer latches.
+- RC: placement estimates from the kit's technology LEF per layer (`setRC.tcl`); the final
+  SPEF by OpenRCX with the kit's rules (`libs.tech/librelane/openrcx/IHP_rcx_patterns.rules`).
+- The hit latch's Liberty group has clear and preset but no enable/data_in: Yosys's
+  read_liberty (as ORFS calls it) rejects it and OpenSTA's report_power, which every ORFS stage
+  calls, crashes on it. The platform gives the flow a copy with enable = HIT, data_in = RN
+  (`synthlib.tcl`, written under `build/orfs` when make reads `config.mk`; the same function);
+  the sign-off STA reads the committed Liberty.
+- ORFS's own `make` runs to its GDS (`6_final.gds`, the kit's KLayout technology with the layer
+  map named by its path). The sign-off (`flow/orfs/run.sh`, in `make test`) merges the final
+  DEF with `flow/pnr/def2gds.py`, writes the CDL with `flow/pnr/v2cdl.tcl` and runs the kit DRC
+  (zero) and KLayout LVS (match) (`make lvs` of ORFS fails as installed), and OpenSTA at tt and
+  ss on the routed netlist with propagated clocks and the SPEF (every loaded driver annotated).
+  Planted faults, in the same run: a mux2's nets swapped in the CDL (LVS must mismatch) and the
+  SDC's periods cut to a tenth (setup slack must go negative).
+- The same RTL on the kit's platform (the SAPIX cells it instantiates given as RTL from
+  `lib/verilog/sapix.v`), so the block's figures stand beside the kit's from the same flow:
+  `docs/blocks.md` (generated by `make`); the area and period ratios are aims in
+  `tests/aims.tsv`.
 
 ## The row library (23 cells)
 inv_1/2/4, buf_1/2/4/8, and2_1, mux2_1, ha_1, tiehi, tielo, tap, fill_1/2/4, and the counter
