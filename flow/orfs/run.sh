@@ -67,7 +67,19 @@ if [ "$PLATFORM" = sapix ]; then
     > "$OUT/def2gds.log" 2>&1 || rc=1
   tail -1 "$OUT/def2gds.log"
   stage cdl
-  tclsh "$REPO/flow/pnr/v2cdl.tcl" "$RES/6_final.v" "$OUT/$DESIGN.cdl" $CDL
+  # the netlist with the physical-only cells (taps, fillers; ORFS's 6_final.v leaves them
+  # out), as flow/pnr writes it
+  echo "read_db $RES/6_final.odb; write_verilog $OUT/$DESIGN.v" > "$OUT/netlist.tcl"
+  openroad -no_init -exit "$OUT/netlist.tcl" > "$OUT/netlist.log" 2>&1 || { echo "ORFS $DESIGN: no netlist"; exit 1; }
+  # with the row cells' body pins: the well and substrate nets of the placement, as
+  # flow/pnr/run.sh does (flow/pnr/wells.py, v2cdl -wells)
+  WELLS=""
+  if [ -f "$REPO/flow/pnr/wells.py" ]; then
+    klayout -zz -r "$REPO/flow/pnr/wells.py" -rd def="$RES/6_final.def" -rd lef="$REPO/lib/lef/sapix_row.lef" \
+      -rd out="$OUT/$DESIGN.wells" > "$OUT/wells.log" 2>&1 || { echo "ORFS $DESIGN: wells.py failed"; rc=1; }
+    WELLS="-wells $OUT/$DESIGN.wells"
+  fi
+  tclsh "$REPO/flow/pnr/v2cdl.tcl" "$OUT/$DESIGN.v" "$OUT/$DESIGN.cdl" $CDL $WELLS
   stage drc
   tclsh "$REPO/flow/drc.tcl" "$OUT/$DESIGN.gds" "$DESIGN" "$OUT/drc" | sed "s/^DRC /ORFS DRC /" || rc=1
   stage lvs
