@@ -222,7 +222,7 @@ if {[dict exists $r orfs_sapix]} {
     result [regexp -line {^ORFS LVS pnr_block: match$} $out] "orfs lvs pnr_block (deep, against the ORFS netlist + cell schematics)"
     result [regexp -line {^ORFS LVS fault pnr_block: caught} $out] "orfs lvs pnr_block planted fault (mux2 nets swapped in the netlist) caught"
     foreach c {tt ss} {
-        result [expr {[regexp -line "^ORFS STA pnr_block sapix $c: setup \[0-9.\]+ hold \[0-9.\]+$" $out] && ![regexp -line "^ORFS STA $c: " $out]}] "orfs opensta pnr_block at $c meets its SDC (propagated clocks, SPEF on every net)"
+        result [expr {[regexp -line "^ORFS STA pnr_block sapix $c: setup \[0-9.\]+ hold \[0-9.\]+$" $out] && ![regexp -line "^ORFS STA $c: " $out]}] "orfs opensta pnr_block at $c meets its SDC (propagated clocks, SPEF on every loaded net, no slew or capacitance violation)"
     }
     result [regexp -line {^ORFS STA fault pnr_block: caught} $out] "orfs sta planted fault (SDC periods cut to a tenth) caught"
     result $ok "orfs flow exit status (sapix)"

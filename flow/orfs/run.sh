@@ -111,6 +111,8 @@ i=0; for corner in $STA_CORNERS; do
   echo "ORFS STA $DESIGN $PLATFORM $name: setup ${ws:-none} hold ${wh:-none}"
   [ -n "$ws" ] && [ -n "$wh" ] || { echo "ORFS STA $name: no timing report"; rc=1; continue; }
   for s in $ws $wh; do awk -v s="$s" 'BEGIN { exit !(s >= 0) }' || { echo "ORFS STA $name: negative slack $s"; rc=1; }; done
+  # no pin beyond its Liberty slew or capacitance limit
+  grep -q "^DRV max_slew 0 max_capacitance 0$" "$OUT/sta_$name.rpt" || { echo "ORFS STA $name: $(grep '^DRV' "$OUT/sta_$name.rpt" || echo 'no DRV count')"; rc=1; }
   # the parasitics were read (every net annotated)
   grep -q "^SPEF unannotated drivers with loads: 0 *$" "$OUT/sta_$name.rpt" || { echo "ORFS STA $name: SPEF not annotated on every loaded driver"; rc=1; }
   sed -n "s/^period_min \(\S*\) \(\S*\)$/period_min $name \1 \2/p" "$OUT/sta_$name.rpt" >> "$FIG"

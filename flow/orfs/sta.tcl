@@ -34,3 +34,5 @@ report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_tns -digits 3
 report_check_types -max_slew -max_capacitance -violators
+# the Liberty's slew and capacitance limits (what repair_design is there for)
+puts "DRV max_slew [sta::max_slew_violation_count] max_capacitance [sta::max_capacitance_violation_count]"
