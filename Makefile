@@ -120,13 +120,17 @@ ORFS_PLATFORM ?= sapix
 orfs: $(foreach c,$(ROW),$(B)/row/$(c)/built) lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib
 	$(T) bash flow/orfs/run.sh $(DESIGN) $(ORFS_PLATFORM)
 
-# the blocks through ORFS on SAPIX and on the kit's platform, side by side (flow/orfs/blocks.tcl)
-ORFS_BLOCKS := pnr_block
-docs/blocks.md: $(foreach c,$(ROW),$(B)/row/$(c)/built) lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib \
-                lib/verilog/sapix.v flow/orfs/*.sh flow/orfs/*.tcl flow/orfs/platform/sapix/* flow/orfs/designs/* \
-                flow/pnr/def2gds.py flow/pnr/v2cdl.tcl $(foreach d,$(ORFS_BLOCKS),tests/cases/$(d).v)
-	for d in $(ORFS_BLOCKS); do for p in sapix ihp-sg13g2; do $(T) bash flow/orfs/run.sh $$d $$p || exit 1; done; done
-	tclsh flow/orfs/blocks.tcl $@ $(foreach d,$(ORFS_BLOCKS),$(d):$(B)/orfs/$(d)/sapix:$(B)/orfs/$(d)/ihp-sg13g2)
+# the blocks through ORFS on SAPIX and on the kit's platform, side by side (flow/orfs/blocks.tcl):
+# docs/blocks.md (pnr_block, part of make) and docs/blocks-column.md (the demonstrator column's
+# core, sapix_column: two runs of 10 to 40 minutes, so only on request: make docs/blocks-column.md)
+ORFS_DEPS := $(foreach c,$(ROW),$(B)/row/$(c)/built) lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib \
+             lib/verilog/sapix.v flow/orfs/*.sh flow/orfs/*.tcl flow/orfs/platform/sapix/* flow/pnr/def2gds.py flow/pnr/v2cdl.tcl
+docs/blocks.md: $(ORFS_DEPS) flow/orfs/designs/pnr_block.mk tests/cases/pnr_block.v flow/pnr/pnr_block.sdc
+	for p in sapix ihp-sg13g2; do $(T) bash flow/orfs/run.sh pnr_block $$p || exit 1; done
+	tclsh flow/orfs/blocks.tcl $@ pnr_block:$(B)/orfs/pnr_block/sapix:$(B)/orfs/pnr_block/ihp-sg13g2
+docs/blocks-column.md: $(ORFS_DEPS) flow/orfs/designs/sapix_column.mk demo/column/rtl/column.v demo/column/pnr/column.sdc
+	for p in sapix ihp-sg13g2; do $(T) bash flow/orfs/run.sh sapix_column $$p || exit 1; done
+	tclsh flow/orfs/blocks.tcl $@ sapix_column:$(B)/orfs/sapix_column/sapix:$(B)/orfs/sapix_column/ihp-sg13g2
 
 # the demonstrator column placed and routed with the link blocks as hard macros, signed off,
 # simulated post-route and into UOD1's extracted netlist; writes docs/demonstrator.md (and the

@@ -37,8 +37,9 @@ append md "Std-cell area is ORFS's (no fill; on SAPIX it includes the tap cells,
 append md "do not need); instances include ORFS's port buffers on both sides. Power is ORFS's final\n"
 append md "report_power at the first corner (tt / typ) with its default activities, a report and not\n"
 append md "like for like: the kit's sequential internal power includes the output load's C V^2 / 2, our\n"
-append md "Liberty's does not, and the kit's block has a fixed 110 um core (its TopMetal ring wants\n"
-append md "100 um), so longer wires. Area and the clock ck's period are aims (tests/aims.tsv).\n\n"
+append md "Liberty's does not, and a small block on the kit has a fixed 110 um core (its TopMetal ring\n"
+append md "wants 100 um; pnr_block), so longer wires. Area and the clock ck's period are aims\n"
+append md "(tests/aims.tsv: pnr_block, measured by make test).\n\n"
 append md "| block | figure | SAPIX | kit | SAPIX / kit |\n|---|---|---|---|---|\n"
 set ok 1
 foreach spec [lrange $argv 1 end] {

@@ -12,8 +12,9 @@ Std-cell area is ORFS's (no fill; on SAPIX it includes the tap cells, which the 
 do not need); instances include ORFS's port buffers on both sides. Power is ORFS's final
 report_power at the first corner (tt / typ) with its default activities, a report and not
 like for like: the kit's sequential internal power includes the output load's C V^2 / 2, our
-Liberty's does not, and the kit's block has a fixed 110 um core (its TopMetal ring wants
-100 um), so longer wires. Area and the clock ck's period are aims (tests/aims.tsv).
+Liberty's does not, and a small block on the kit has a fixed 110 um core (its TopMetal ring
+wants 100 um; pnr_block), so longer wires. Area and the clock ck's period are aims
+(tests/aims.tsv: pnr_block, measured by make test).
 
 | block | figure | SAPIX | kit | SAPIX / kit |
 |---|---|---|---|---|
