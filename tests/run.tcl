@@ -220,7 +220,7 @@ if {[dict exists $r orfs_sapix]} {
     result [regexp -line {^ORFS pnr_block sapix: DRT violations 0$} $out] "orfs pnr_block on the SAPIX platform routed with zero detailed-route violations"
     result [regexp -line {^ORFS DRC pnr_block: clean$} $out] "orfs drc pnr_block (ORFS DEF merged with the cells' GDS, kit deck)"
     result [regexp -line {^ORFS LVS pnr_block: match$} $out] "orfs lvs pnr_block (deep, against the ORFS netlist + cell schematics)"
-    result [regexp -line {^ORFS LVS fault pnr_block: caught} $out] "orfs lvs pnr_block planted fault (mux2 nets swapped in the netlist) caught"
+    result [regexp -line {^ORFS LVS fault pnr_block: caught} $out] "orfs lvs pnr_block planted fault (a mux2's first two nets swapped in the netlist) caught"
     foreach c {tt ss} {
         result [expr {[regexp -line "^ORFS STA pnr_block sapix $c: setup \[0-9.\]+ hold \[0-9.\]+$" $out] && ![regexp -line "^ORFS STA $c: " $out]}] "orfs opensta pnr_block at $c meets its SDC (propagated clocks, SPEF on every loaded net, no slew or capacitance violation)"
     }

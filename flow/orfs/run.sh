@@ -84,18 +84,24 @@ if [ "$PLATFORM" = sapix ]; then
   tclsh "$REPO/flow/drc.tcl" "$OUT/$DESIGN.gds" "$DESIGN" "$OUT/drc" | sed "s/^DRC /ORFS DRC /" || rc=1
   stage lvs
   tclsh "$REPO/flow/lvs.tcl" "$OUT/$DESIGN.gds" "$OUT/$DESIGN.cdl" "$DESIGN" "$OUT/lvs" | sed "s/^LVS /ORFS LVS /" || rc=1
-  # planted fault: the first sapix_mux2_1 instance with its first two nets swapped must not match
-  if grep -q '^X.* sapix_mux2_1$' "$OUT/$DESIGN.cdl"; then
-    awk '!done && /^X.* sapix_mux2_1$/ { t = $2; $2 = $3; $3 = t; done = 1 } { print }' "$OUT/$DESIGN.cdl" > "$OUT/${DESIGN}_fault.cdl"
+  # planted fault: the first instance of an asymmetric cell (mux2, else a flip-flop or a
+  # counter cell) with its first two nets (different ones) swapped must not match
+  fm=""
+  for m in sapix_mux2_1 sapix_dfrq_1 sapix_csb_1 sapix_scb_1; do
+    grep -q "^X.* $m\$" "$OUT/$DESIGN.cdl" && { fm=$m; break; }
+  done
+  if [ -n "$fm" ]; then
+    awk -v m="$fm" '!done && $1 ~ /^X/ && $NF == m && $2 != $3 { t = $2; $2 = $3; $3 = t; done = 1 } { print }' \
+      "$OUT/$DESIGN.cdl" > "$OUT/${DESIGN}_fault.cdl"
     if tclsh "$REPO/flow/lvs.tcl" "$OUT/$DESIGN.gds" "$OUT/${DESIGN}_fault.cdl" "$DESIGN" "$OUT/lvs_fault" > "$OUT/lvs_fault.log" 2>&1; then
-      echo "ORFS LVS fault $DESIGN: missed (mux2 nets swapped in the netlist, LVS still matched)"; rc=1
+      echo "ORFS LVS fault $DESIGN: missed ($fm nets swapped in the netlist, LVS still matched)"; rc=1
     elif grep -q MISMATCH "$OUT/lvs_fault.log"; then
-      echo "ORFS LVS fault $DESIGN: caught (mux2 nets swapped in the netlist)"
+      echo "ORFS LVS fault $DESIGN: caught ($fm nets swapped in the netlist)"
     else
       echo "ORFS LVS fault $DESIGN: broken run ($(tail -1 "$OUT/lvs_fault.log"))"; rc=1
     fi
   else
-    echo "ORFS LVS fault $DESIGN: no sapix_mux2_1 in the netlist"; rc=1
+    echo "ORFS LVS fault $DESIGN: no mux2, flip-flop or counter cell in the netlist"; rc=1
   fi
 fi
 
