@@ -7,7 +7,7 @@
 # OpenRCX SPEF) and the block's figures in OUT/figures.txt.
 # usage: flow/orfs/run.sh DESIGN [sapix|ihp-sg13g2]   (design config flow/orfs/designs/DESIGN.mk)
 # env: ROWDIR (built row cells, default build/row), ORFS_OUT (default build/orfs),
-#      NUM_CORES (default: nproc), FLOW_HOME (default /opt/orfs/flow)
+#      NUM_CORES (default: nproc), FLOW_HOME (default /opt/orfs/flow), ORFS_KEEP=1 (resume)
 # output: ORFS_OUT/DESIGN/PLATFORM/ (ORFS's results/, logs/, reports/ below it)
 set -euo pipefail
 DESIGN=${1:?usage: run.sh DESIGN [sapix|ihp-sg13g2]}
@@ -20,7 +20,9 @@ CONFIG=$REPO/flow/orfs/designs/$DESIGN.mk
 export SAPIX_ROWDIR=${ROWDIR:-$REPO/build/row}
 OUT=${ORFS_OUT:-$REPO/build/orfs}/$DESIGN/$PLATFORM
 NUM_CORES=${NUM_CORES:-$(nproc)}
-rm -rf "$OUT"; mkdir -p "$OUT"
+# ORFS_KEEP=1: keep an earlier run's folder (ORFS's make then redoes only what is out of date)
+[ "${ORFS_KEEP:-0}" = 1 ] || rm -rf "$OUT"
+mkdir -p "$OUT"
 # the platform's derived files (Liberty for the flow, KLayout technology) for this run
 export SAPIX_LIBDIR=$OUT/platform
 T0=$(date +%s)
@@ -40,7 +42,9 @@ else
   # (lib/verilog/sapix.v) without the specify blocks and timing checks
   awk '/^ *specify/ {s=1} s && /endspecify/ {s=0; next} s {next}
        /^`ifdef SAPIX_TCHK_BEHAVIOURAL/ {b=1; next} b && /^`endif/ {b=0; next} b {next}
-       /notifier|tchk_en/ {next} {print}' "$REPO/lib/verilog/sapix.v" > "$OUT/sapix_cells_rtl.v"
+       /notifier|tchk_en/ {next} {print}' "$REPO/lib/verilog/sapix.v" > "$OUT/sapix_cells_rtl.v.new"
+  # replaced only when changed (ORFS's make sees the date)
+  cmp -s "$OUT/sapix_cells_rtl.v.new" "$OUT/sapix_cells_rtl.v" && rm "$OUT/sapix_cells_rtl.v.new" || mv "$OUT/sapix_cells_rtl.v.new" "$OUT/sapix_cells_rtl.v"
   export SAPIX_CELLS_RTL=$OUT/sapix_cells_rtl.v
   KL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
   LIBS="$KL/sg13g2_stdcell_@C@.lib"; STA_CORNERS="typ_1p20V_25C slow_1p08V_125C"

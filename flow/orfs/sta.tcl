@@ -27,8 +27,12 @@ foreach line [split $ann \n] {
 puts "SPEF unannotated drivers with loads: [llength $bad] [join $bad { }]"
 report_checks -path_delay max -digits 3 -fields {slew cap fanout}
 report_checks -path_delay min -digits 3
+# each clock's minimum period: register to register; a clock with no such path (a virtual
+# clock of the ports) with its port paths, marked "(io)"
 foreach clk [all_clocks] {
-    puts [format "period_min %s %.4f" [get_name $clk] [sta::time_sta_ui [sta::find_clk_min_period $clk 1]]]
+    set p [sta::find_clk_min_period $clk 0]; set name [get_name $clk]
+    if {$p <= 0} { set p [sta::find_clk_min_period $clk 1]; append name "(io)" }
+    puts [format "period_min %s %.4f" $name [sta::time_sta_ui $p]]
 }
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
