@@ -58,7 +58,7 @@ LOGS=$OUT/logs/$PLATFORM/$DESIGN/base
 # up to ORFS's final report (routed DEF, netlist, SPEF, metrics); the GDS is merged below
 ( cd "$OUT" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$CONFIG" PLATFORM="$PLATFORM" WORK_HOME="$OUT" NUM_CORES="$NUM_CORES" \
     "$LOGS/6_report.log" "$RES/6_final.sdc" > "$OUT/orfs.log" 2>&1 ) || { tail -20 "$OUT/orfs.log"; echo "ORFS $DESIGN $PLATFORM: flow failed"; exit 1; }
-grep -E '^[0-9]_[0-9a-z_]+ +[0-9]+ ' "$OUT/orfs.log" | awk '{ printf "%s %ss  ", $1, $2 } END { print "" }'
+grep -E '^[0-9]_[0-9a-z_]+ +[0-9]+ ' "$OUT/orfs.log" | awk '{ printf "%s %ss  ", $1, $2 } END { print "" }' || true
 ndrt=$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' "$LOGS/5_2_route.log" | tail -1)
 echo "ORFS $DESIGN $PLATFORM: DRT violations ${ndrt:-unknown}"
 [ "$ndrt" = "0" ] || rc=1
