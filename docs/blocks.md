@@ -6,7 +6,8 @@ kit's `ihp-sg13g2` platform (sg13g2_stdcell, corners typ and slow), where the SA
 RTL instantiates are given as RTL (their functional models from `lib/verilog/sapix.v`) and
 mapped by ORFS's synthesis. Both flows repair design, build the clock tree, repair timing
 at both corners, route, and extract with OpenRCX (the kit's rules); the periods are OpenSTA's
-minimum periods (`report_clock_min_period`) with propagated clocks and the SPEF, at tt
+minimum periods, register to register (a virtual clock's "(io)": its port paths with the
+SDC's I/O delays), with propagated clocks and the SPEF, at tt
 (ours tt 1.20 V 25 C, the kit's typ) and ss (ours ss 1.08 V 125 C, the kit's slow).
 Std-cell area is ORFS's (no fill; on SAPIX it includes the tap cells, which the kit's rows
 do not need); instances include ORFS's port buffers on both sides. Power is ORFS's final
@@ -21,9 +22,9 @@ wants 100 um; pnr_block), so longer wires. Area and the clock ck's period are ai
 | pnr_block | std-cell area (um2) | 7049.6 | 2338.8 | 3.014 |
 | pnr_block | std-cell instances | 251 | 190 |  |
 | pnr_block | min period ck, tt (ns) | 1.095 | 0.754 | 1.453 |
-| pnr_block | min period vclk, tt (ns) | 1.433 | 1.388 | 1.032 |
+| pnr_block | min period vclk(io), tt (ns) | 1.433 | 1.388 | 1.032 |
 | pnr_block | worst setup / hold slack, tt (ns) | 0.567 / 0.452 | 0.612 / 0.205 |  |
 | pnr_block | min period ck, ss (ns) | 1.708 | 1.206 | 1.416 |
-| pnr_block | min period vclk, ss (ns) | 1.783 | 1.706 | 1.045 |
+| pnr_block | min period vclk(io), ss (ns) | 1.783 | 1.706 | 1.045 |
 | pnr_block | worst setup / hold slack, ss (ns) | 0.217 / 0.711 | 0.294 / 0.323 |  |
 | pnr_block | power, tt (uW) | 273.9 | 461.0 | 0.594 |
