@@ -28,7 +28,7 @@ ROWPEX = $(foreach c,$(ROW),cells/row/$(c):$(B)/row/$(c)/pex.spice)
 
 .PHONY: all tools cells rowlib pnr column test clean release
 .SECONDARY:
-all: tools cells linklib rowlib symbols docs/link-budget.md pnr column docs/blocks.md plots
+all: tools cells linklib rowlib symbols docs/link-budget.md pnr column docs/orfs-blocks.md plots
 	@tclsh flow/timed.tcl --report
 
 tools:
@@ -128,14 +128,14 @@ orfs: $(foreach c,$(ROW),$(B)/row/$(c)/built) lib/lef/sapix_row.lef lib/liberty/
 	$(T) bash flow/orfs/run.sh $(DESIGN) $(ORFS_PLATFORM)
 
 # the blocks through ORFS on SAPIX and on the kit's platform, side by side (flow/orfs/blocks.tcl):
-# docs/blocks.md (pnr_block, part of make) and docs/blocks-column.md (the demonstrator column's
-# core, sapix_column: two runs of 10 to 40 minutes, so only on request: make docs/blocks-column.md)
+# docs/orfs-blocks.md (pnr_block, part of make) and docs/orfs-blocks-column.md (the demonstrator column's
+# core, sapix_column: two runs of 10 to 40 minutes, so only on request: make docs/orfs-blocks-column.md)
 ORFS_DEPS := $(foreach c,$(ROW),$(B)/row/$(c)/built) lib/lef/sapix_row.lef lib/liberty/sapix_tt.lib lib/liberty/sapix_ss.lib \
              lib/verilog/sapix.v flow/orfs/*.sh flow/orfs/*.tcl flow/orfs/platform/sapix/* flow/pnr/def2gds.py flow/pnr/v2cdl.tcl
-docs/blocks.md: $(ORFS_DEPS) flow/orfs/designs/pnr_block.mk tests/cases/pnr_block.v flow/pnr/pnr_block.sdc
+docs/orfs-blocks.md: $(ORFS_DEPS) flow/orfs/designs/pnr_block.mk tests/cases/pnr_block.v flow/pnr/pnr_block.sdc
 	for p in sapix ihp-sg13g2; do $(T) bash flow/orfs/run.sh pnr_block $$p || exit 1; done
 	tclsh flow/orfs/blocks.tcl $@ pnr_block:$(B)/orfs/pnr_block/sapix:$(B)/orfs/pnr_block/ihp-sg13g2
-docs/blocks-column.md: $(ORFS_DEPS) flow/orfs/designs/sapix_column.mk demo/column/rtl/column.v demo/column/pnr/column.sdc
+docs/orfs-blocks-column.md: $(ORFS_DEPS) flow/orfs/designs/sapix_column.mk demo/column/rtl/column.v demo/column/pnr/column.sdc
 	for p in sapix ihp-sg13g2; do $(T) bash flow/orfs/run.sh sapix_column $$p || exit 1; done
 	tclsh flow/orfs/blocks.tcl $@ sapix_column:$(B)/orfs/sapix_column/sapix:$(B)/orfs/sapix_column/ihp-sg13g2
 

@@ -269,7 +269,7 @@ if {[dict exists $r orfs_kit]} {
     result $ok "orfs pnr_block on the kit's ihp-sg13g2 platform (routed, STA at typ and slow met)" [lindex [split $out \n] end]
     if {[passed $r orfs_sapix] && $ok} {
         # the block's figures beside the kit's; the ratios are aims (tests/aims.tsv)
-        check "orfs block figures beside the kit's written, ratios measured (flow/orfs/blocks.tcl)" tclsh flow/orfs/blocks.tcl $B/blocks.md pnr_block:$B/orfs/pnr_block/sapix:$B/orfs/pnr_block/ihp-sg13g2
+        check "orfs block figures beside the kit's written, ratios measured (flow/orfs/blocks.tcl)" tclsh flow/orfs/blocks.tcl $B/orfs-blocks.md pnr_block:$B/orfs/pnr_block/sapix:$B/orfs/pnr_block/ihp-sg13g2
     }
 }
 
