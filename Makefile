@@ -26,7 +26,7 @@ B     := build
 ROW   := $(foreach d,$(wildcard cells/row/*),$(if $(wildcard $(d)/$(notdir $(d)).tcl),$(notdir $(d))))
 ROWPEX = $(foreach c,$(ROW),cells/row/$(c):$(B)/row/$(c)/pex.spice)
 
-.PHONY: all tools cells rowlib pnr column test clean release
+.PHONY: all tools cells rowlib pnr column test clean release bench
 .SECONDARY:
 all: tools cells rowlib symbols docs/link-budget.md pnr column plots
 	@tclsh flow/timed.tcl --report
@@ -109,6 +109,20 @@ pnr: $(B)/pnr/pnr_block/done
 $(B)/pnr/pnr_block/done: rowlib flow/pnr/* tests/cases/pnr_block.v
 	$(T) bash flow/pnr/run.sh pnr_block
 	@touch $@
+
+# the issue-15 block set (tests/cases/blk_*.v) on our rows and on the kit's cells: the same
+# Yosys script onto both Liberty files, each block placed and routed by flow/pnr on both
+# (ours signed off: zero route violations, kit DRC, LVS, STA), area and register-to-register
+# period ratios into docs/blocks.md and the routed rows of tests/aims.tsv (build/bench/not-met.txt).
+# Not part of make test (about 15 min of one core for the ten routed runs); make test runs the
+# synthesis and STA figures and checks the synthesised table of docs/blocks.md.
+.PHONY: bench
+bench: docs/blocks.md
+# (the committed lib/ is read as it is: run make first when a cell changed)
+docs/blocks.md: $(foreach c,$(ROW),$(B)/row/$(c)/built) flow/blocks.tcl flow/pnr/* tests/cases/blk_*.v
+	@mkdir -p $(B)/bench; rm -f $(B)/bench/measures.txt
+	SAPIX_MEASURES=$(abspath $(B)/bench/measures.txt) $(T) tclsh flow/blocks.tcl --route $@ $(B)/bench
+	tclsh flow/aims.tcl --scope "make bench" tests/aims.tsv $(B)/bench/measures.txt $(B)/bench/not-met.txt
 
 # the demonstrator column placed and routed with the link blocks as hard macros, signed off,
 # simulated post-route and into UOD1's extracted netlist; writes docs/demonstrator.md (and the

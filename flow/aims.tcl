@@ -1,18 +1,22 @@
 #!/usr/bin/env tclsh
 # The list of figures not yet met: compare a run's measures with the aims (tests/aims.tsv).
-#   tclsh flow/aims.tcl [--release] AIMS.tsv MEASURES.txt OUT.txt
+#   tclsh flow/aims.tcl [--release] [--scope STEP] AIMS.tsv MEASURES.txt OUT.txt
 # Prints (and writes to OUT.txt) every measure that misses its aim (figure, aim, measured
 # value, corner) and every aim that this run did not measure, as rows of one table.
 # Exit status: 1 when a measure names no aim (a typo or an aim dropped from the table, which
 # would hide a figure), when an aim that make test measures (its "where" starts with
-# "make test:") has no measure in the run, or, with --release, when the list holds a row;
+# "make test:", or "STEP:" with --scope STEP, e.g. --scope "make bench") has no measure in
+# the run, or, with --release, when the list holds a row; with --scope only that step's
+# unmeasured aims are listed;
 # 2 when a file is unreadable or malformed; else 0.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tcl/aims.tcl
 
 set release 0
 if {[lindex $argv 0] eq "--release"} { set release 1; set argv [lrange $argv 1 end] }
-if {[llength $argv] != 3} { puts stderr "usage: tclsh flow/aims.tcl \[--release\] AIMS.tsv MEASURES.txt OUT.txt"; exit 2 }
+set scope "make test"; set scoped 0
+if {[lindex $argv 0] eq "--scope"} { set scope [lindex $argv 1]; set scoped 1; set argv [lrange $argv 2 end] }
+if {[llength $argv] != 3} { puts stderr "usage: tclsh flow/aims.tcl \[--release\] \[--scope STEP\] AIMS.tsv MEASURES.txt OUT.txt"; exit 2 }
 lassign $argv aimsf measf outf
 if {[catch {set aims [aims::read $aimsf]; set meas [aims::measures $measf]} err]} { puts stderr $err; exit 2 }
 
@@ -30,8 +34,9 @@ foreach m $meas {
 }
 foreach a $aims {
     if {![dict exists $used [dict get $a id]]} {
+        if {$scoped && ![string match "$scope:*" [dict get $a where]]} continue
         lappend rows [list [dict get $a id] [dict get $a figure] "[dict get $a op] [dict get $a aim] [dict get $a unit]" "not measured" "-" [dict get $a where]]
-        if {[string match "make test:*" [dict get $a where]]} { lappend unmeasured [dict get $a id] }
+        if {[string match "$scope:*" [dict get $a where]]} { lappend unmeasured [dict get $a id] }
     }
 }
 set o [open $outf w]
@@ -48,6 +53,6 @@ foreach x $orphans { puts $o "  MEASURE WITH NO AIM: $x" }
 close $o
 set fh [open $outf]; puts -nonewline [read $fh]; close $fh
 if {[llength $orphans]} { puts "FAIL: [llength $orphans] measure(s) name no aim in $aimsf"; exit 1 }
-if {[llength $unmeasured]} { puts "FAIL: make test measured no value for: [join $unmeasured {, }]"; exit 1 }
+if {[llength $unmeasured]} { puts "FAIL: $scope measured no value for: [join $unmeasured {, }]"; exit 1 }
 if {$release && [llength $rows]} { puts "no release while the list holds a row"; exit 1 }
 exit 0

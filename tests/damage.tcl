@@ -51,6 +51,29 @@ if {[regexp -line {^measure(add|drop|set|allmet)\M} $txt]} {
     if {[llength $missed]} { puts "missed by: $missed" }
     exit [expr {[llength $missed] == 0 && [llength $caught] > 0 ? 0 : 1}]
 }
+if {[regexp -line {^docdrop\s+(\S+)\s+(.+)$} $txt -> doc re]} {
+    # a copy of a committed generated document with every line matching RE dropped; the
+    # check that compares the document with its regenerated copy must fail (`blocks`:
+    # flow/blocks.tcl --check, the synthesised table of docs/blocks.md)
+    regexp -line {^expect\s+(.*)$} $txt -> expect
+    set D $B/damage/$cn
+    file mkdir $D
+    set fh [open $doc]; set l [split [read $fh] \n]; close $fh
+    set outl [lsearch -all -inline -not -regexp $l $re]
+    if {[llength $outl] == [llength $l]} { puts "damage $cn: no line of $doc matches $re"; exit 2 }
+    set fh [open $D/[file tail $doc] w]; puts -nonewline $fh [join $outl \n]; close $fh
+    set caught {} ; set missed {}
+    foreach chk $expect {
+        switch -- $chk {
+            blocks  { set r [sh env SAPIX_JOBS=1 tclsh flow/blocks.tcl --check $D/[file tail $doc] $D/regen.md $D/blocks] }
+            default { set r [list 0 "unknown check $chk" 2] }
+        }
+        if {[lindex $r 2] == 1} { lappend caught $chk } else { lappend missed "$chk ([lindex [split [lindex $r 1] \n] end])" }
+    }
+    puts "damage $cn caught by: $caught"
+    if {[llength $missed]} { puts "missed by: $missed" }
+    exit [expr {[llength $missed] == 0 && [llength $caught] > 0 ? 0 : 1}]
+}
 regexp -line {^block\s+(\S+)} $txt -> c
 regexp -line {^expect\s+(.*)$} $txt -> expect
 set D $B/damage/$cn

@@ -126,6 +126,9 @@ if {[llength $rows]} {
     lappend jobs [list "supply noise simulated for every row cell" [list env SAPIX_NOISE_DIR=$B/noise tclsh flow/noise.tcl $B/supply-noise.md {*}$specs]]
     lappend jobs [list kitinv [list env SAPIX_CHAR_DIR=$B/char_kit tclsh flow/char.tcl tt $B/lib/kit_inv_tt.lib tests/cases/sg13g2_inv_1:tests/fixtures/sg13g2_inv_1/sg13g2_inv_1.spice]]
 }
+# the issue-15 block set synthesised onto our Liberty and the kit's, OpenSTA periods (flow/blocks.tcl;
+# the routed comparison is make bench)
+lappend jobs [list blocks [list env SAPIX_JOBS=1 tclsh flow/blocks.tcl --check docs/blocks.md $B/blocks.md $B/blocks]]
 lappend jobs [list demo [list sh demo/column/run.sh]]
 # the Verilog models' timing checks (a short clock pulse, a setup violation) and an OpenSTA
 # SDF annotated in Icarus (flow/vtiming.tcl)
@@ -205,6 +208,13 @@ if {[dict exists $r pnr]} {
     if {[file exists $syn]} { set fh [open $syn]; set ndff [regexp -all {\msapix_dfrq_1\M} [read $fh]]; close $fh }
     result [expr {$ndff >= 4}] "yosys dfflibmap maps the block's register onto sapix_dfrq_1 ($ndff instances)"
 }
+
+puts "-- blocks"
+# the block set: both syntheses and their OpenSTA periods ran, ratios measured (tests/aims.tsv
+# block_area_syn/*, block_period_syn/*), docs/blocks.md's synthesised table equal to this run's
+lassign [dict get $r blocks] ok out
+puts [join [lsearch -all -inline -regexp [split $out \n] {^(FAIL|blocks:)}] \n]
+result $ok "blocks synthesised onto our Liberty and the kit's, periods and ratios measured, docs/blocks.md synthesised table == regenerated" [lindex [split $out \n] end]
 
 puts "-- verilog"
 lassign [dict get $r vtiming] ok out

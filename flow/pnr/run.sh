@@ -96,9 +96,10 @@ fi
 
 stage sta
 for corner in tt ss; do
-  LIB="$REPO/lib/liberty/sapix_$corner.lib ${STA_LIBS//@CORNER@/$corner}" NETLIST=$OUT/$DESIGN.v DESIGN=$DESIGN SDC=$SDC \
+  SPEF=""; [ -f "$OUT/$DESIGN.spef" ] && SPEF=$OUT/$DESIGN.spef
+  LIB="$REPO/lib/liberty/sapix_$corner.lib ${STA_LIBS//@CORNER@/$corner}" NETLIST=$OUT/$DESIGN.v DESIGN=$DESIGN SDC=$SDC SPEF=$SPEF \
     sta -no_init -no_splash -exit "$HERE/sta.tcl" > "$OUT/sta_$corner.rpt" 2>&1
-  echo "STA $corner: $(grep -E '^worst slack' "$OUT/sta_$corner.rpt" | tr '\n' ' ')"
+  echo "STA $corner: $(grep -E '^worst slack|^reg2reg' "$OUT/sta_$corner.rpt" | tr '\n' ' ')"
   # the block must meet its SDC at both corners (setup and hold)
   for s in $(sed -n 's/^worst slack \(max\|min\) \(.*\)$/\2/p' "$OUT/sta_$corner.rpt"); do
     awk -v s="$s" 'BEGIN { exit !(s >= 0) }' || { echo "STA $corner: negative slack $s"; rc=1; }

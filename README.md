@@ -83,6 +83,32 @@ corners, every measured figure) and tags `vx.y`. No release has been cut: the li
 Makefile), times every step (`flow/timed.tcl`, `build/make-times.txt`) and ends with the stage
 table and its wall time; from an empty `build/` on 2 cores that wall time is the aim `time_make`.
 
+## RTL blocks against the kit (issue 15; `flow/blocks.tcl`, `docs/blocks.md`)
+Five blocks written here (`tests/cases/blk_*.v`: a 16-bit up/down counter with enable,
+asynchronous clear and an asynchronously set wrap register; a byte-wide 32-bit LFSR scrambler
+whose state has no reset; a 16-bit ALU between registers; a byte-wide CRC-32 preset by the
+reset; an 8x8 shift-register FIFO) are synthesised by the same Yosys script
+(`flow/pnr/synth.tcl`, its tie and buffer cells given by env) onto our `sapix_tt.lib` and
+onto the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, and timed by OpenSTA (`flow/pnr/sta.tcl`,
+one SDC `flow/pnr/blocks.sdc`, ideal clock): standard-cell area (Yosys `stat -liberty`) and
+the register-to-register period (the clock period less the worst register-to-register setup
+slack; OpenSTA 3.1's `report_clock_min_period` prints 0 without port paths) at tt and ss.
+- **make test** runs this synthesis-and-STA comparison (a few seconds), measures
+  `block_area_syn/<block>` and `block_period_syn/<block>` (aims 1.33x and 1.10x the kit's) and
+  checks that the synthesised table of the committed `docs/blocks.md` equals the regenerated
+  one (planted fault `blocks_doc_row_dropped`).
+- **make bench** (not in make test: ten routed runs, about 15 min of one core) also places
+  and routes every block on both libraries with flow/pnr: ours through `flow/pnr/run.sh` with
+  `flow/pnr/blocks.cfg` (zero route violations, kit DRC, LVS, STA met at tt and ss, the mux2
+  LVS fault where the block has a mux2), the kit's cells through the same `pnr.tcl` with its
+  LEF, `CoreSite`, no tap cell and its fillers (env `CELL_LEF`, `CELL_LIB`, `SITE`, `TAPCELL`,
+  `FILLERS`, `TIECELLS`, `TRACK_X_OFFSET`, `RAIL_W`); the period then uses the global
+  routes' parasitics (`PNR_SPEF=1`: `estimate_parasitics -global_routing`, the tech LEF's
+  layer R and C, for both libraries; OpenRCX needs a pattern file the kit does not ship). It
+  writes `docs/blocks.md` and measures `block_area/<block>`, `block_period/<block>`; the
+  figures not met are listed in `build/bench/not-met.txt` (`flow/aims.tcl --scope "make bench"`).
+  These routed rows show as "not measured" in make test's list.
+
 ## Using the library in xschem, Icarus and from the datasheets
 - **xschem**: every row cell and link block has a symbol beside its schematic
   (`cells/row/<cell>/<cell>.sym`, `cells/link/<block>/<block>.sym`, written from the
