@@ -65,3 +65,24 @@ sapix_xnor2_1   sg13g2_xnor2_1   0.906  1.037  0.909  B: 311/343
 sapix_xor2_1    sg13g2_xor2_1    0.992  1.048  1.009  B: 351/354
 sapix_xor2_2    sg13g2_xor2_1    0.991  1.723  1.008  B: 351/354
 ```
+
+## What these cells would give the block set (forecast, not a measure of the library)
+
+The five blocks of `docs/blocks.md` synthesised by the same script onto `sapix_tt.lib` plus
+the pre-layout Liberty of these cells (size.tcl's `ours.lib`: area = the kit cell's width on
+our 5.04 um row, timing pre-layout), OpenSTA register-to-register period at tt, against the
+kit's figures of `docs/blocks.md` (run on 2026-12-16):
+
+| block | area ours+drafts / kit (um2) | ratio | period (ns) | kit (ns) | ratio |
+|---|---|---|---|---|---|
+| blk_counter | 5412 / 3521 | 1.54 | 2.643 | 2.482 | 1.06 |
+| blk_lfsr | 5085 / 3206 | 1.59 | 0.880 | 0.745 | 1.18 |
+| blk_alu | 8528 / 5223 | 1.63 | 2.876 | 2.811 | 1.02 |
+| blk_crc | 5175 / 3396 | 1.52 | 1.720 | 1.680 | 1.02 |
+| blk_fifo | 10110 / 6387 | 1.58 | 4.306 | 2.783 | 1.55 |
+
+(today, without them: area 2.0-5.3x, period 1.3-2.0x). What is left after these cells: the
+flip-flop (sapix_dfrq_1 82 um2 against the kit's dfrbpq_1 about 49 um2, and a tie cell for
+every flop without reset: the sequential builder's cells) and mux2_1 (the FIFO's and the
+LFSR's paths). abc used sapix_clkbuf_2 as its plain buffer; once drawn, the clock cells
+should be kept from abc (Liberty `dont_use`, CTS names them explicitly).
