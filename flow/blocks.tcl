@@ -45,7 +45,7 @@ proc r2r {rpt} {
     if {[regexp -line {^reg2reg period_min ([0-9.]+)} $rpt -> p]} { return $p }
     return ""
 }
-proc ratio {a b} { expr {($a eq "" || $b eq "" || $b == 0) ? "" : $a / $b} }
+proc ratio {a b} { expr {($a eq "" || $b eq "" || $b == 0) ? "" : double($a) / $b} }
 proc f {x {fmt %.2f}} { if {$x eq ""} { return - }; return [format $fmt $x] }
 
 # ---- synthesis and STA, every block onto both libraries ----------------------------------
@@ -101,6 +101,8 @@ if {$route} {
             openroad -no_init -exit -log $d/openroad.log flow/pnr/pnr.tcl]]
     }
     set res [pool $jobs]
+    # each routed run's output beside its results
+    dict for {k v} $res { set fh [open $W/pnr/$k.out w]; puts $fh [lindex $v 1]; close $fh }
     set jobs {}
     foreach b $blocks {
         # ours: run.sh's own checks (zero route violations, kit DRC, LVS, STA met at tt and ss)
