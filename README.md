@@ -152,6 +152,7 @@ slack; OpenSTA 3.1's `report_clock_min_period` prints 0 without port paths) at t
 | `cells/row/<cell>/` | one folder per row cell: `<cell>.sch`, `<cell>.tcl` (layout source calling `tcl/row.tcl`), `<cell>.char` (function and arcs for the characteriser and the Verilog writer) |
 | `cells/*/<cell>/<cell>.sym` | xschem symbols written from the schematics' pins (`flow/symbol.tcl`) |
 | `cells/row/gates/` | xschem gate symbols (sapix_g_inv/nand2/nand3, transistor level; pin A = the NMOS next to VSS, so a schematic states each stack's order) that the sequential cells' schematics are drawn with |
+| `drafts/row15/` | issue-15 cells not yet drawn (no layout, so not row cells): schematics, `.char`, `gen.tcl` and the pre-layout sizing bench `size.tcl` against the kit's netlists; see its README |
 | `demo/column/` | issue-7 demonstrator: 8-pixel counter column RTL, Icarus testbench, Yosys script, `run.sh` (RTL + gate sims, planted faults); `pnr/` the column placed and routed with the link blocks as hard macros (`pnr/run.sh`: DRC, LVS, STA periods, post-route sim, analog readout into UOD1, `docs/demonstrator.md`); both run by `make test` |
 | `tcl/row.tcl` | the row template (rings, rails, well, tap rows) and the cell builders (MOS pairs from Magic's lv generators, stages, ties, empty cells) |
 | `tcl/rowgates.tcl` | gate building blocks (NAND2, NAND3, inverter) and `rg::cell`, which places a gate list and wires it with Metal1 jumpers and four Metal2 tracks |
