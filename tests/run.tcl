@@ -137,6 +137,9 @@ if {[llength $rows]} {
         lappend jobs [list kitchar_$corner [list env SAPIX_CHAR_DIR=$B/char_kit tclsh flow/char.tcl $corner $B/lib/kit_$corner.lib {*}$kitspecs]]
     }
 }
+# the issue-15 block set synthesised onto our Liberty and the kit's, OpenSTA periods (flow/blocks.tcl;
+# the routed comparison is make bench)
+lappend jobs [list blocks [list env SAPIX_JOBS=1 tclsh flow/blocks.tcl --check docs/blocks.md $B/blocks.md $B/blocks]]
 lappend jobs [list demo [list sh demo/column/run.sh]]
 # the Verilog models' timing checks (a short clock pulse, a setup violation) and an OpenSTA
 # SDF annotated in Icarus (flow/vtiming.tcl)
@@ -272,6 +275,12 @@ if {[dict exists $r orfs_kit]} {
         check "orfs block figures beside the kit's written, ratios measured (flow/orfs/blocks.tcl)" tclsh flow/orfs/blocks.tcl $B/orfs-blocks.md pnr_block:$B/orfs/pnr_block/sapix:$B/orfs/pnr_block/ihp-sg13g2
     }
 }
+puts "-- blocks"
+# the block set: both syntheses and their OpenSTA periods ran, ratios measured (tests/aims.tsv
+# block_area_syn/*, block_period_syn/*), docs/blocks.md's synthesised table equal to this run's
+lassign [dict get $r blocks] ok out
+puts [join [lsearch -all -inline -regexp [split $out \n] {^(FAIL|blocks:)}] \n]
+result $ok "blocks synthesised onto our Liberty and the kit's, periods and ratios measured, docs/blocks.md synthesised table == regenerated" [lindex [split $out \n] end]
 
 puts "-- verilog"
 lassign [dict get $r vtiming] ok out
