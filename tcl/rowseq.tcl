@@ -401,7 +401,7 @@ proc rs::xor2 {c0 mode {n1 {}} {p1 {}}} {
 proc rs::nor2co {x yn yp} {
     set c0 [expr {[dict get $x xb] + 0.39}]
     set n [rs::chain NCO n $c0 0.42 2]
-    set p [rs::chain PCO p $c0 0.50 2]
+    set p [rs::chain PCO p $c0 0.84 2]
     rs::col $n 1 0; rs::col $p 0 5.04
     rs::col $p 1 [expr {[dict get $p m1] - 0.0}]
     foreach f {0 1} { rs::inner $n $f; rs::inner $p $f; gv [fx $n $f] [fx $p $f] $yn $yp 0.26 }

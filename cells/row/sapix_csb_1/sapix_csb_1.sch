@@ -95,12 +95,12 @@ C {lab_pin.sym} 980 400 0 0 {name=l69 sig_type=std_logic lab=CIn}
 C {lab_pin.sym} 1020 370 0 1 {name=l70 sig_type=std_logic lab=CO}
 C {lab_pin.sym} 1020 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 400 0 1 {name=l72 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPCA l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPCA l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l73 sig_type=std_logic lab=Qn}
 C {lab_pin.sym} 20 630 0 1 {name=l74 sig_type=std_logic lab=x7}
 C {lab_pin.sym} 20 570 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPCB l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPCB l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l77 sig_type=std_logic lab=CIn}
 C {lab_pin.sym} 220 630 0 1 {name=l78 sig_type=std_logic lab=CO}
 C {lab_pin.sym} 220 570 0 1 {name=l79 sig_type=std_logic lab=x7}

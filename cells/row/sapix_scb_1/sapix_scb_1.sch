@@ -65,12 +65,12 @@ C {lab_pin.sym} 980 200 0 0 {name=l45 sig_type=std_logic lab=CIn}
 C {lab_pin.sym} 1020 170 0 1 {name=l46 sig_type=std_logic lab=CO}
 C {lab_pin.sym} 1020 230 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=l48 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPCA l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPCA l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=Qn}
 C {lab_pin.sym} 20 430 0 1 {name=l50 sig_type=std_logic lab=x7}
 C {lab_pin.sym} 20 370 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 400 0 1 {name=l52 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPCB l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPCB l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l53 sig_type=std_logic lab=CIn}
 C {lab_pin.sym} 220 430 0 1 {name=l54 sig_type=std_logic lab=CO}
 C {lab_pin.sym} 220 370 0 1 {name=l55 sig_type=std_logic lab=x7}
