@@ -54,6 +54,11 @@ lib/lef/%.lef: $(B)/link/%/built
 docs/datasheets/%.md: $(B)/link/%/bench/results.txt flow/datasheet.tcl $(B)/datasheets/%/layout.png
 	$(T) tclsh flow/datasheet.tcl $* $(B)/link/$* $@ $(B)/datasheets/$*
 
+# the input chain lsup -> uod1 at speed (flow/chain.tcl), reported in UOD1's datasheet
+$(B)/chain/results.txt: $(B)/link/lsup/pex.spice $(B)/link/uod1/pex.spice flow/chain.tcl tcl/drvbench.tcl
+	$(T) tclsh flow/chain.tcl $(B)/link/lsup/pex.spice $(B)/link/uod1/pex.spice $(B)/chain
+docs/datasheets/uod1.md: $(B)/chain/results.txt
+
 # datasheet pictures (build folder only): layout PNG and schematic SVG of every cell
 $(foreach c,$(LINK),$(B)/datasheets/$(c)/layout.png): $(B)/datasheets/%/layout.png: $(B)/link/%/built flow/pictures.tcl flow/pnr/render.py
 	$(T) tclsh flow/pictures.tcl cells/link/$* $(B)/link/$*/$*.gds $(B)/datasheets/$*

@@ -191,19 +191,25 @@ V1/V2 moved less than 10 mV over temperature. Ours: see the currents above (time
 }
 uod1 {
 lassign [lindex [sel $lines load] 0] - rt - cp - rate
-puts $o "# uod1: UOD1 switched-tail output driver (SAPIX link block)
+puts $o "# uod1: UOD1 output driver, the paper's UOD1 re-sized for SG13G2 (SAPIX link block)
 
 A single-ended current-mode driver whose tail is switched off while the output is high, so it
-draws tail current only half of the time (the paper's UOD1 idea). Re-designed for VDD = 2.5 V
-and BVceo = 1.4 V (cells/link/NOTES-issue3.md): the output npn13G2 Q3 (Nx = 10) is a common-base
-stage with its base at VB = VT - Ik Rk (Rk rppd, Ik from Mk) instead of the paper's VBE
-multiplier (z VBE does not fit under VDD = 2.5 V); the tail is an sg13_hv_nmos switch MNs (40 x
-8 um fingers, gate IP at CMOS level) in series with a constant-gate tail MNt (150 x 8 um,
-mirrored 30:1 from Mr, Iref through the rppd Rref from VDD); Ridle (rppd 0.5 x 20 um) keeps an
-idle current in Q3 when the tail is off so that its emitter stays near VB - VBE and its VCE
-stays below BVceo. IP high: tail on, OUT low. Macro $w x $h um (LEF `lib/lef/uod1.lef`); pins IP,
-VT, VDD, OUT, VSS. Load (stated): OUT $rt ohm to VT (50 ohm line terminated at both ends) and a
-$cp fF pad capacitance to VSS.
+draws tail current only while it pulls the line low (the paper's UOD1). As in the paper, the
+tail is the output npn13G2 Q3 (Nx = 10) with its emitter resistor Rs (rppd 60 x 1.5 um) to VSS,
+switched through its base VC: with IP high VC is clamped at z VBE by the VBE multiplier Q1
+(npn13G2 Nx = 1) with Ra1 (collector-base) and Rb1 (base-emitter), z = 1 + Ra1/Rb1 = 1.35 as
+drawn, so the tail current is (z VBE1 - VBE3)/Rs; with IP low VC is held at VSS and the tail
+current is zero (the paper's eq. 7 bound on z is not needed: VC does not stop at z VBE - VS).
+VC's DC feed is an sg13_hv_pmos Mpf from VDD (gate IPN, the inverted input, from the hv inverter
+Mp1/Mn1); the edge comes from IP through the MOS capacitor Mcx (the paper's Cx); Mn2 is a weak
+keeper that holds VC low. An sg13_hv_nmos cascode Mc (84 x 20 um fingers) between OUT and Q3's
+collector X keeps Q3's VCE below BVceo at VT up to 3.0 V (docs/link-budget.md): its gate VG is
+the replica diode Mrep (20 x 8 um) on VREP, a second multiplier (Q2, Ra2, Rb2, zr = 1.28 as
+drawn, fed from VT through Rz), so X sits near VREP + VGS(Mrep) - VGS(Mc) with the tail off;
+Rg feeds VG from VDD, Mcg decouples it and Mcn (from IP) cancels the kick that X's step couples
+into it; Rkeep holds a keep-alive current in Mc. IP (CMOS levels, VDD) high: tail on, OUT low.
+Macro $w x $h um (LEF `lib/lef/uod1.lef`); pins IP, VT, VDD, OUT, VSS. Load (stated): OUT $rt ohm
+to VT (50 ohm line terminated at both ends) and a $cp fF pad capacitance to VSS.
 
 All figures were measured by `cells/link/uod1/bench.tcl` (`tcl/drvbench.tcl`) on the netlist
 extracted by klayout-pex (2.5D, $ncap coupling capacitors; the fingers of each MOS merged into
@@ -218,32 +224,59 @@ VS = 0.76 V of docs/link-budget.md is the nominal aim) and an open PRBS7 eye. Re
 build: **[expr {[lindex [lindex [sel $lines fails] 0] 0] == 0 ? "passed" : "FAILED"}]**.
 "
 drvsheet $o $lines
+set chf $bdir/../../chain/results.txt
+if {[file exists $chf]} {
+    set fh [open $chf]; set ch [split [read $fh] \n]; close $fh
+    puts $o "
+## The input chain at speed: lsup into UOD1 from the 1.2 V core (flow/chain.tcl)
+Both blocks from their extracted netlists; A = a PRBS7 stream at core levels (ideal 1.2 V source,
+25 ps edges), lsup's Y into IP, OUT 25 ohm to VT = 2.5 V + 0.3 pF, 25 C. Errors over two PRBS7
+periods (the first 8 bits skipped), OUT sampled once a bit at the phase and latency with the
+widest margin, threshold = mean of OUT. Fmax as above (70 % of the low-frequency swing), for
+the real chain beside the ideal-input figure of this datasheet. Aims: zero errors at 5 Gb/s (tt)
+and 2.5 Gb/s (ss); tests/aims.tsv.
+
+| corner | rate (Gb/s) | bit errors | bits | smallest margin (V) | latency (bits) | chain Fmax (GHz) | ideal-input Fmax, VT 2.5 V (GHz) |
+|---|---|---|---|---|---|---|---|"
+    foreach c {tt ss} {
+        lassign [lindex [sel $ch chain $c] 0] rate err nb mg lat
+        puts $o "| $c | $rate | $err | $nb | $mg | $lat | [lindex [sel $ch fmax $c] 0 0] | [lindex [sel $lines fmax $c 2.5] 0 0] |"
+    }
+}
 set cf $bdir/../cml/bench/results.txt
 if {[file exists $cf]} {
     set fh [open $cf]; set cl [split [read $fh] \n]; close $fh
     puts $o "
-## UOD1 beside the plain CML driver (same load, same bench; docs/datasheets/cml.md)
-Reported as measured, without a pass mark. Aim of the issue: UOD1 on-chip power at most half
-of the CML driver's at equal swing. CML swing is single-ended per output (it drives two lines).
+## UOD1 beside the plain CML driver, like for like (same load, same bench; docs/datasheets/cml.md)
+On-chip power (supply minus the terminations' share, mean of the two DC input states) at equal
+swing: the CML driver's power is scaled to UOD1's measured swing (both tails, and so both powers,
+are proportional to the swing). *Per line*: UOD1 drives one line, the CML driver two, so a
+differential pair takes two UOD1 (ratio = P_uod1 / (P_cml / 2)); *single-ended line*: one UOD1
+against one CML driver serving that line, whose tail flows whichever output is used (ratio =
+P_uod1 / P_cml). The aims (tests/aims.tsv, both at most 0.5) are measured from these figures by
+flow/measures.tcl. Reported as measured.
 
-| corner | T (C) | VT (V) | UOD1 swing (V) | CML swing (V) | UOD1 on-chip (mW) | CML on-chip (mW) | ratio | UOD1 supply (mW) | CML supply (mW) |
+| corner | T (C) | VT (V) | UOD1 swing (V) | CML swing (V) | UOD1 on-chip (mW) | CML on-chip (mW) | CML at UOD1's swing (mW) | per line | single-ended line |
 |---|---|---|---|---|---|---|---|---|---|"
     foreach r [sel $lines dc] {
         lassign $r c t vt - - sw - - - pc ps
         if {$t != 25} continue
         foreach q [sel $cl dc $c $t $vt] { lassign $q - - csw - - - cpc cps }
-        puts $o "| $c | $t | $vt | $sw | $csw | $pc | $cpc | [format %.2f [expr {$pc / $cpc}]] | $ps | $cps |"
+        set eq [expr {$cpc * $sw / $csw}]
+        puts $o "| $c | $t | $vt | $sw | $csw | $pc | $cpc | [format %.1f $eq] | [format %.2f [expr {$pc / ($eq / 2.0)}]] | [format %.2f [expr {$pc / $eq}]] |"
     }
     puts $o "
 Supply current while switching (PRBS7, 25 C, VT = 2.5 V): peak-to-peak and max dI/dt (10 ps
-window) of I(VT) and I(VDD):
+window) of I(VT) and I(VDD), both ways: one UOD1 (a single-ended line) and a differential pair of
+two UOD1 on complementary streams (their currents summed), beside one CML driver:
 
-| corner | rail | UOD1 p-p (mA) | CML p-p (mA) | UOD1 dI/dt (mA/ns) | CML dI/dt (mA/ns) |
-|---|---|---|---|---|---|"
+| corner | rail | UOD1 p-p (mA) | UOD1 pair p-p (mA) | CML p-p (mA) | UOD1 dI/dt (mA/ns) | UOD1 pair dI/dt (mA/ns) | CML dI/dt (mA/ns) |
+|---|---|---|---|---|---|---|---|"
     foreach c {tt ss} { foreach rail {VT VDD} {
         lassign [lindex [sel $lines istep $c $rail] 0] pp di
+        lassign [lindex [sel $lines istep2 $c $rail] 0] p2 d2
         lassign [lindex [sel $cl istep $c $rail] 0] cpp cdi
-        puts $o "| $c | $rail | $pp | $cpp | $di | $cdi |"
+        puts $o "| $c | $rail | $pp | $p2 | $cpp | $di | $d2 | $cdi |"
     } }
 }
 puts $o "
@@ -258,7 +291,7 @@ puts $o "# uib: universal input buffer (SAPIX link block)
 After the paper's UIB: an npn13G2 emitter-coupled pair Q1/Q2 (Nx = 4, bases INP/INN) on an
 sg13_hv_nmos tail Mt (mirrored from Mr, Iref through the rppd Rref from VDD); four switched
 sg13_hv_pmos load switches (8 x 8 um, L 0.4 um), M1/M4 from VT to the load top T (gate V1) and
-M2/M3 from VDD to the node A (gate V2); rppd loads RLn/RLp (1 x 1.65 um) from T to the collectors
+M2/M3 from VDD to the node A (gate V2); rppd loads RLn/RLp (1 x 1.4 um; 1.65 um until issue 13, see cells/link/NOTES-issue13.md) from T to the collectors
 CN/CP. A VT-referenced load top keeps the npn13G2 within BVceo on either rail: from A a current
 source Mcs (hv PMOS, mirror of the diode Mpd fed by the NB-mirrored Mnb) feeds T with about
 1.75 times the tail current (W ratios), and an hv NMOS pair Msa (gate and drain T) / Msb (gate VT, drain
@@ -344,7 +377,7 @@ lassign [lindex [sel $lines load] 0] cl
 puts $o "# lsup: level up-shifter 1.2 V -> 2.5 V (SAPIX link block)
 
 Lifts a core-level (VDD = 1.2 V) CMOS signal A to a VDDA (2.5 V) CMOS output Y that can drive
-UOD1's input IP (a 320 um wide hv NMOS gate). Y = A. An lv inverter on VDD (MI0N 6 um / MI0P
+UOD1's input IP (its hv predriver inverter and edge capacitor, about 0.5 pF). Y = A. An lv inverter on VDD (MI0N 6 um / MI0P
 12 um, L 0.13 um) makes AB; the hv NMOS pull-downs MN1 (gate A) and MN2 (gate AB), 30 um each
 (6 x 5 um fingers, L 0.45 um), flip the cross-coupled hv PMOS pair MP1/MP2 (4 um, L 0.4 um) on
 VDDA; the latch node XB drives a three-stage hv buffer MB1 (4/4 um) -> MB2 (10/20 um) -> MB3

@@ -91,13 +91,16 @@ proc drv::runpar {dir decks} {
     sp::spiceinit $dir
     set ::env(PDK) ihp-sg13g2
     set cmd ""
-    foreach d $decks { append cmd "ngspice -b $d > [file rootname $d].log 2>&1 & " }
+    # stdout (the echoed results) and stderr (notes, warnings) in files of their own: written to
+    # one file, a note on stderr was seen to land in the middle of an echoed line
+    foreach d $decks { append cmd "ngspice -b $d > [file rootname $d].log 2> [file rootname $d].err & " }
     append cmd "wait"
     set cwd [pwd] ; cd $dir
     catch {exec sh -c $cmd}
     cd $cwd
     foreach d $decks {
         set fh [open $dir/[file rootname $d].log]; set log [read $fh]; close $fh
+        set fh [open $dir/[file rootname $d].err]; append log \n [read $fh]; close $fh
         if {[regexp -line {^Error.*|.*fatal.*|.*Could not find.*|.*simulation\(s\) aborted.*} $log m]} { error "ngspice $d: $m" }
     }
 }
@@ -121,6 +124,7 @@ proc drv::deck {block nl corner dir rate} {
     set f [open $dir/${block}_$corner.sp w]
     puts $f "* SAPIX $block driver bench ($corner)"
     puts $f [sp::libs $corner]
+    puts $f $::drv::options
     puts $f [dict get $nl text]
     puts $f "VDD VDD 0 $VDD\nVSS VSS 0 0\nVT VT 0 2.5"
     puts $f [drv::inputs "DC 0 PULSE(0 $VDD 0 $TEDGE $TEDGE 1n 2n)" "DC $VDD PULSE($VDD 0 0 $TEDGE $TEDGE 1n 2n)"]
@@ -137,6 +141,7 @@ proc drv::deck {block nl corner dir rate} {
                 if {$::drv::diff} { puts $f "alter VIPB dc = $b" }
                 puts $f "op\nlet ivdd = -i(VDD)\nlet ivt = -i(VT)\nlet vn = v($neg)\nlet vp = v($pos)"
                 puts $f "echo DC $t $vt $st \$&vn \$&vp \$&ivdd \$&ivt"
+                foreach n $::drv::probes { puts $f "let pr = v($n)\necho NODE $t $vt $st $n \$&pr" }
             }
         }
     }
@@ -170,6 +175,7 @@ proc drv::deck {block nl corner dir rate} {
     set f [open $dir/${block}_${corner}_prbs.sp w]
     puts $f "* SAPIX $block driver PRBS7 ($corner)"
     puts $f [sp::libs $corner]
+    puts $f $::drv::options
     puts $f [dict get $nl text]
     set ui [expr {1.0 / $rate}]
     set bits [drv::prbs7]
@@ -188,7 +194,18 @@ proc drv::deck {block nl corner dir rate} {
     puts $f "wrdata ${block}_${corner}_vce.dat [join $vecs { }]"
     puts $f "quit\n.endc\n.end"
     close $f
-    return [list ${block}_$corner.sp ${block}_${corner}_prbs.sp]
+    if {$::drv::diff} { return [list ${block}_$corner.sp ${block}_${corner}_prbs.sp] }
+    # a single-ended driver: the same stream inverted (the other driver of a differential pair
+    # of two), for the pair's supply current
+    set f [open $dir/${block}_${corner}_prbsn.sp w]
+    puts $f "* SAPIX $block driver PRBS7 inverted ($corner)\n[sp::libs $corner]\n$::drv::options\n[dict get $nl text]"
+    puts $f "VDD VDD 0 $VDD\nVSS VSS 0 0\nVT VT 0 2.5"
+    puts $f [drv::inputs [drv::pwl $nb $ui $TEDGE $VDD 0] ""]
+    puts $f [drv::load]
+    puts $f ".control\nset noaskquit\nset temp=25\ntran 2p [format %.4g $stop] 0 2p"
+    puts $f "let ivdd = -i(VDD)\nlet ivt = -i(VT)\nlinearize ivdd ivt\nwrdata ${block}_${corner}_prbsn.dat ivdd ivt\nquit\n.endc\n.end"
+    close $f
+    return [list ${block}_$corner.sp ${block}_${corner}_prbs.sp ${block}_${corner}_prbsn.sp]
 }
 proc drv::nodes {} {
     set n {}
@@ -266,10 +283,40 @@ proc drv::merge {text} {
     return [join $keep \n]
 }
 
-# LIMITS: dict swmin swmax (single-ended swing, V), rate (PRBS bit rate)
+# The load-control block's extracted netlist, found above OUTDIR (<build>/link/loadctl/{pex,
+# loadctl_pex}.spice, as make and make test write it), flattened with its internal nets and
+# devices renamed so that it can sit beside another block's flattened netlist: a list of lines
+# (ports VDD VT V1 V2 VSS keep their names).
+proc drv::loadctl {out} {
+    set lcnet ""
+    set up [file normalize $out]
+    for {set i 0} {$i < 5 && $lcnet eq ""} {incr i} {
+        set up [file dirname $up]
+        foreach c [list $up/loadctl $up/link/loadctl] { foreach n {pex.spice loadctl_pex.spice} {
+            if {$lcnet eq "" && [file exists $c/$n]} { set lcnet $c/$n }
+        } }
+    }
+    if {$lcnet eq ""} { error "no extracted loadctl netlist found above $out" }
+    set lc [sp::flatten $lcnet loadctl]
+    set txt {}
+    foreach l [split [dict get $lc text] \n] {
+        regsub -all {\mn_} $l {lc_n_} l
+        # flow/pex.tcl's canonical internal nets n1, n2, ..
+        regsub -all {\mn([0-9]+)\M} $l {lc_n\1} l
+        regsub {^([A-Za-z])} $l {\1LC} l
+        lappend txt $l
+    }
+    return $txt
+}
+
+# LIMITS: dict swmin swmax (single-ended swing, V), rate (PRBS bit rate); optional options
+# (simulator options for this block's decks, e.g. a tighter charge tolerance)
 proc drv::run {block netlist out limits} {
     variable VDD ; variable VTS ; variable TEMPS ; variable FREQS ; variable RTERM
     file mkdir $out
+    set ::drv::options [expr {[dict exists $limits options] ? ".option [dict get $limits options]" : ""}]
+    # optional probes: internal nets (labelled in the layout) whose DC voltages are reported
+    set ::drv::probes [expr {[dict exists $limits probes] ? [dict get $limits probes] : {}}]
     set nl [sp::flatten $netlist $block]
     set ::drv::diff [expr {[lsearch [dict get $nl ports] OUTP] >= 0}]
     if {$::drv::diff} { set ::drv::outs {OUTP OUTN} ; set ::drv::neg OUTN ; set ::drv::pos OUTP } else { set ::drv::outs {OUT} ; set ::drv::neg OUT ; set ::drv::pos OUT }
@@ -288,9 +335,10 @@ proc drv::run {block netlist out limits} {
     puts $fh "load rterm $RTERM cpad [expr {$::drv::CPAD * 1e15}] rate [expr {$rate / 1e9}]"
     foreach corner {tt ss} {
         set lf [open $out/${block}_$corner.log]; set log [read $lf]; close $lf
-        array unset D ; array unset T ; array unset S
+        array unset D ; array unset T ; array unset S ; set NODES {}
         foreach l [split $log \n] {
             if {[regexp {^DC (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $l -> t vt st vn vp ivdd ivt]} { set D($t,$vt,$st) [list $vn $vp $ivdd $ivt] }
+            if {[regexp {^NODE (\S+) (\S+) (\S+) (\S+) (\S+)} $l -> t vt st n v]} { lappend NODES "node $corner $t $vt $st $n [sp::fmt $v 4]" }
             if {[regexp {^TR (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $l -> vt fr mx mn s1 s2]} { set T($vt,$fr) [expr {$mx - $mn}]; set S($vt,$fr) [expr {abs($s1 - $s2)}] }
         }
         foreach t $TEMPS { foreach vt $VTS {
@@ -320,6 +368,7 @@ proc drv::run {block netlist out limits} {
             }
         } }
         puts $fh "polarity $corner [sp::fmt $polmin($corner) 3]"
+        foreach l $NODES { puts $fh $l }
         foreach vt $VTS {
             set f0 [lindex $FREQS 0]
             if {![info exists T($vt,$f0)]} { error "$corner VT=$vt: no transient (see $out/${block}_$corner.log)" }
@@ -370,6 +419,17 @@ proc drv::run {block netlist out limits} {
         foreach col {2 3} rail {VDD VT} {
             lassign [drv::didt $rows $col 10e-12 $tskip] pp m avg
             puts $fh "istep $corner $rail [sp::fmt $pp 2 1e3] [sp::fmt $m 2 1e-6] [sp::fmt $avg 2 1e3]"
+        }
+        if {!$::drv::diff} {
+            # a differential pair of two such drivers (complementary streams): supply currents summed
+            set nrows [sp::table $out/${block}_${corner}_prbsn.dat]
+            if {[llength $nrows] != [llength $rows]} { error "$corner: inverted PRBS run has [llength $nrows] points, not [llength $rows]" }
+            set prow {}
+            foreach r $rows q $nrows { lappend prow [list [lindex $r 0] 0 [expr {[lindex $r 2] + [lindex $q 1]}] [expr {[lindex $r 3] + [lindex $q 2]}]] }
+            foreach col {2 3} rail {VDD VT} {
+                lassign [drv::didt $prow $col 10e-12 $tskip] pp m avg
+                puts $fh "istep2 $corner $rail [sp::fmt $pp 2 1e3] [sp::fmt $m 2 1e-6] [sp::fmt $avg 2 1e3]"
+            }
         }
         set vrows [sp::table $out/${block}_${corner}_vce.dat]
         set i 1

@@ -141,6 +141,11 @@ foreach c $cells {
         lappend plain [list "budget [nm $c] (VCE <= BVceo, device regions)" [list tclsh flow/budget.tcl check $B/budget/[nm $c] [dir $c]/[nm $c]_pex.spice:[nm $c]]]
     }
 }
+# the link's input chain at speed (issue 13): lsup into UOD1, both extracted, from a 1.2 V
+# PRBS7 stream; its bit errors and Fmax are aims (flow/chain.tcl), the run must finish
+if {[file exists $B/link/lsup/lsup.gds] && [file exists $B/link/uod1/uod1.gds]} {
+    lappend plain [list "input chain lsup -> uod1 at speed (extracted, tt+ss)" [list tclsh flow/chain.tcl $B/link/lsup/lsup_pex.spice $B/link/uod1/uod1_pex.spice $B/chain]]
+}
 foreach c $rows {
     lappend plain [list "logic $c vs Verilog model (extracted, tt+ss)" [list tclsh flow/logic.tcl cells/$c [dir $c]/[nm $c]_pex.spice lib/verilog/sapix.v [dir $c]/logic]]
 }

@@ -94,3 +94,14 @@ N 370 90 370 130 {lab=VSS}
 C {lab_pin.sym} 370 130 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 -220 0 0 {name=l17 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 360 -220 0 0 {name=l18 sig_type=std_logic lab=XB}
+T {MDA/MDB: half-size dummy switches (drain and source on XA/XB, gates on the opposite input) cancel the charge the switches' gate edges kick into XA/XB (issue 13: npn13G2 VCE in a PRBS7 stream)} -480 -405 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -100 0 0 {name=MDA l=0.45u w=16u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 1 {name=l19 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 680 -100 0 0 {name=l20 sig_type=std_logic lab=IPB}
+C {lab_pin.sym} 720 -70 0 1 {name=l21 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 720 -100 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 0 {name=MDB l=0.45u w=16u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l23 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 880 -100 0 0 {name=l24 sig_type=std_logic lab=IP}
+C {lab_pin.sym} 920 -70 0 1 {name=l25 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 920 -100 0 1 {name=l26 sig_type=std_logic lab=VSS}

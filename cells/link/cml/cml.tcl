@@ -3,6 +3,8 @@
 #   MNA/MNB switch pair, 40 x 8 um each, above MNt; sources = T, drains = XA/XB
 #   QA/QB npn13G2 Nx=10 (kit PCell) above the switches: E = XA/XB, C = OUTN/OUTP, B = VB
 #   RiA/RiB rppd 0.5 x 20 um idle resistors XA/XB -> VSS, beside the switches
+#   MDA/MDB half-size dummy switches (10 x 16 um) between the switches, drain and source on
+#     XA/XB, gates on IPB/IP (Metal4): they cancel the charge the switch gates kick into XA/XB
 #   bias column on the left: Mr (diode, NB), Mk (VB sink), Rref (VDD -> NB), Rk (VT -> VB)
 # Metal2 horizontal bars and straps, Metal3 vertical drops (VSS, IP, IPB, NB), Metal4 for VB.
 sx::begin cml
@@ -13,6 +15,8 @@ proc bar {layer x1 y1 x2 y2} { sx::rect $layer $x1 $y1 $x2 $y2 }
 set mt [sx::mos MNT sg13_hv_nmos 0 0 w 8 l 0.45 nf 150]
 set ma [sx::mos MNA sg13_hv_nmos -30 16 w 8 l 0.45 nf 40]
 set mb [sx::mos MNB sg13_hv_nmos 30 16 w 8 l 0.45 nf 40]
+set mda [sx::mos MDA sg13_hv_nmos -6 15.1 w 16 l 0.45 nf 10]
+set mdb [sx::mos MDB sg13_hv_nmos 6 15.1 w 16 l 0.45 nf 10]
 set mr [sx::mos MR sg13_hv_nmos -75 0 w 8 l 0.45 nf 5]
 set mk [sx::mos MK sg13_hv_nmos -75 14 w 8 l 0.45 nf 5]
 set qy 25.0 ; set qxa -38.3 ; set qxb 21.7
@@ -144,6 +148,32 @@ sx::wire metal2 0.3 -82.0 $yVDD -73.0 $yVDD
 set ybot -8.6
 sx::wire metal3 0.3 $gax $gay $gax $ybot
 sx::wire metal3 0.3 $gbx $gby $gbx $ybot
+
+# ---------------- dummy switches: drain and source bars joined by a Metal2 strap outside the
+# device and led to the switch drain bar (XA/XB); ring to VSS; gates to the opposite input
+foreach m [list $mda $mdb] side {-1 1} {
+    set c [dict get $m cols]
+    set dy [expr {[dict get $m gy] + 0.7}] ; set sy [expr {[dict get $m ybot] - 0.65}]
+    lassign [sx::hookup $m $dy $sy 0] gx gy rx ry
+    set xs [expr {$side < 0 ? [lindex $c 0] - 0.9 : [lindex $c end] + 0.9}]
+    set xe [expr {$side < 0 ? [lindex $c 0] : [lindex $c end]}]
+    set xo [expr {$side < 0 ? [lindex $c 1] : [lindex $c end-1]}]
+    sx::wire metal2 0.3 $xe $dy $xs $dy $xs $sy $xo $sy
+    # to the switch drain bar (its end column at -13.4 / 13.4)
+    set xj [expr {$side * 12.9}] ; set xm [expr {$side * 13.4}]
+    sx::wire metal2 0.3 $xs $dy $xj $dy $xj $yX $xm $yX
+    drop $rx $ry
+    set dg($side) [list $gx $gy]
+}
+# MDA's gate -> IPB (MNB's gate riser), Metal4 at y 22.5; MDB's gate -> IP, Metal4 at y 21.8
+foreach side {-1 1} y4 {22.5 21.8} gxo [list $gbx $gax] gyo [list $gby $gay] {
+    lassign $dg($side) gx gy
+    sx::wire metal3 0.3 $gx $gy $gx $y4
+    sx::via 3 $gx $y4
+    sx::wire metal4 0.3 $gx $y4 $gxo $y4
+    sx::via 3 $gxo $y4
+    sx::wire metal3 0.3 $gxo $gyo $gxo $y4
+}
 
 # ---------------- pins
 sx::pin VSS metal2 -82.0 -3.7 -81.0 -2.7 inout ground

@@ -64,23 +64,7 @@ lappend txt "VAT VT VT_P 0" "VAD VDD VDD_P 0" "VUD VDD VDD_U 0"
 # ngspice failing to find an operating point (seen: "Transient op failed", an exit 2)
 lappend txt "RNWLEAK NW VSS 10G"
 # the load control: its extracted netlist, internal nets and devices renamed
-set lcnet ""
-set up [file normalize $out]
-for {set i 0} {$i < 5 && $lcnet eq ""} {incr i} {
-    set up [file dirname $up]
-    foreach c [list $up/loadctl $up/link/loadctl] { foreach n {pex.spice loadctl_pex.spice} {
-        if {$lcnet eq "" && [file exists $c/$n]} { set lcnet $c/$n }
-    } }
-}
-if {$lcnet eq ""} { error "no extracted loadctl netlist found above $out" }
-set lc [sp::flatten $lcnet loadctl]
-foreach l [split [dict get $lc text] \n] {
-    regsub -all {\mn_} $l {lc_n_} l
-    # flow/pex.tcl's canonical internal nets n1, n2, ..
-    regsub -all {\mn([0-9]+)\M} $l {lc_n\1} l
-    regsub {^([A-Za-z])} $l {\1LC} l
-    lappend txt $l
-}
+lappend txt {*}[drv::loadctl $out]
 dict set nl text [drv::merge [join $txt \n]]
 if {![regexp -line {\mNW\M} [dict get $nl text]]} { error "no net NW in $netlist (the well label)" }
 set npns {}

@@ -42,7 +42,7 @@ N -20 -270 -20 -240 {lab=A}
 C {lab_pin.sym} -20 -240 0 1 {name=l46 sig_type=std_logic lab=A}
 N -100 -240 -100 -190 {lab=T}
 C {lab_pin.sym} -100 -240 3 1 {name=l11 sig_type=std_logic lab=T}
-C {sg13g2_pr/rppd.sym} -100 -160 0 0 {name=RLn w=1e-06 l=1.65e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=496.4}
+C {sg13g2_pr/rppd.sym} -100 -160 0 0 {name=RLn w=1e-06 l=1.4e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=431.4}
 N -100 -130 -100 -60 {lab=CN}
 C {lab_pin.sym} -100 -80 0 0 {name=l12 sig_type=std_logic lab=CN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 -300 0 0 {name=M3 l=0.4u w=8u ng=2 m=8 model=sg13_hv_pmos spiceprefix=X}
@@ -65,7 +65,7 @@ N 260 -240 340 -240 {lab=T}
 N 340 -240 340 -270 {lab=T}
 N 260 -240 260 -190 {lab=T}
 C {lab_pin.sym} 260 -240 3 1 {name=l19 sig_type=std_logic lab=T}
-C {sg13g2_pr/rppd.sym} 260 -160 0 0 {name=RLp w=1e-06 l=1.65e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=496.4}
+C {sg13g2_pr/rppd.sym} 260 -160 0 0 {name=RLp w=1e-06 l=1.4e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=431.4}
 N 260 -130 260 -60 {lab=CP}
 C {lab_pin.sym} 260 -80 0 1 {name=l20 sig_type=std_logic lab=CP}
 C {sg13g2_pr/npn13G2.sym} -120 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4

@@ -3,7 +3,7 @@
 #     M3 (VDD -> A, V2) (sg13_hv_pmos 8 x 8 um), well select M5 (VDD -> NW, gate V2), M6 (VT -> NW,
 #     gate V1), load-top regulator Mpd (A, diode PB) and Mcs (A -> T, gate PB);
 #     every PMOS ring (ntap) and the M5/M6 drains on the well net NW (Metal2 track, labelled)
-#   RLn/RLp rppd 1 x 1.65 um from the load top T to the collectors CN/CP
+#   RLn/RLp rppd 1 x 1.4 um from the load top T to the collectors CN/CP
 #   regulator NMOS: Mnb (PB sink, mirror), Msa (T -> SA, gate T), Msb (VDD -> SA, gate VT), Mts tail
 #   Q1/Q2 npn13G2 Nx=4 (kit PCell), bases INP/INN, emitters E on the tail Mt
 #   Mt/Mr tail mirror (Iref through Rref from VDD), followers Mfn/Mfp with sinks Msn/Msp
@@ -37,8 +37,8 @@ set mnb [sx::mos MNB sg13_hv_nmos 80 4 w 4 l 1 nf 2]
 set qy 14.0
 sx::dev Q1 sapix_dev_q4 0 $qy
 sx::dev Q2 sapix_dev_q4 22 $qy
-sx::dev RLN sapix_dev_rl 5.0 20.07
-sx::dev RLP sapix_dev_rl 27.0 20.07
+sx::dev RLN sapix_dev_rl 5.0 20.32
+sx::dev RLP sapix_dev_rl 27.0 20.32
 sx::dev RREF sapix_dev_rr -10.25 -1.7
 
 # ---------------- hook-up
@@ -133,7 +133,7 @@ sx::via 2 $xsbg $ysbg
 sx::wire metal3 0.3 $xsbg $ysbg $xsbg $yVT
 sx::via 2 $xsbg $yVT
 # CN / CP: resistor bottoms down to the collectors (Metal1), Metal2 tracks to the followers
-foreach x {5.5 27.5} { sx::rect metal1 [expr {$x-0.3}] [expr {$qy+1.1}] [expr {$x+0.3}] 19.9 }
+foreach x {5.5 27.5} { sx::rect metal1 [expr {$x-0.3}] [expr {$qy+1.1}] [expr {$x+0.3}] 20.0 }
 sx::via 1 5.5 $yCN
 sx::wire metal2 0.3 5.5 $yCN $gx(fn) $yCN
 sx::via 2 $gx(fn) $yCN

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Liberty views of the link macros for OpenSTA (no timing arcs: they are analog blocks; the
 # column's timing ends at the flip-flop that drives UOD1). The one figure that matters to
-# the column's timing, the input capacitance of UOD1's IP pin (a 320 um wide hv NMOS switch
-# gate) seen by the sapix_buf_8 in front of it, is measured here on UOD1's extracted netlist:
+# the column's timing, the input capacitance of UOD1's IP pin (its hv predriver inverter and
+# the edge capacitor Mcx) seen by the sapix_buf_8 in front of it, is measured here on UOD1's extracted netlist:
 # IP ramped 0 -> VDDC (1.2 V, the row cells' level) in 1 ns, C = charge from the source / VDDC,
 # at the corner's models, VDD 2.5 V, VT 2.5 V, the stated load (25 ohm to VT, 0.3 pF).
 # The level shifter lsup drives IP: its bench's stated load (CLOAD in cells/link/lsup/bench.tcl)

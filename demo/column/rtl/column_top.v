@@ -2,8 +2,8 @@
 // (rtl/column.v) with the released link blocks as hard macros (LEF lib/lef/<b>.lef):
 //   lsup     the level up-shifter: A = the column's retimed SOUT through one sapix_buf_8
 //            (1.2 V levels), Y = the same stream at VDDA (2.5 V) levels into UOD1's IP
-//   uod1     the serial output driver: IP from lsup's Y (the IP gate is a 320 um wide hv
-//            NMOS switch), OUT to the line
+//   uod1     the serial output driver: IP from lsup's Y (IP drives UOD1's hv predriver
+//            inverter and its edge capacitor Mcx, about 0.5 pF), OUT to the line
 //   vref     Vref generator (VT, VREF, VSS)
 //   loadctl  load-control pair (VT, VDD = VDDA, V1, V2; for the UIB, which is not released)
 // Supplies: VDD/VSS (core, 1.2 V) of the row cells come from the power grid; the link

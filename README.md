@@ -5,7 +5,7 @@ transceiver in `../shared/reference/`) and a 5.04 um row library for a hybrid-pi
 read-out column. Every layout is generated from source here; nothing is copied from the kit.
 
 - Link blocks, signed off: `vref` (Vref generator), `loadctl` (load-control pair), `cml` (plain
-  CML driver), `uod1` (UOD1 switched-tail driver), `uib` (universal input buffer; re-designed in
+  CML driver), `uod1` (the paper's UOD1: z VBE multiplier-biased, base-switched tail; issue 13), `uib` (universal input buffer; re-designed in
   session 3 with a VT-referenced load top so that it passes the BVceo budget check, see
   `cells/link/NOTES-issue3.md`), `lsup` (level up-shifter 1.2 V -> 2.5 V, below).
 - Row library, signed off: 23 cells (below) on the 5.04 um / 0.48 um-site template
@@ -15,8 +15,14 @@ read-out column. Every layout is generated from source here; nothing is copied f
 ## Link drivers and receiver (issue 3)
 - `cml`: hv NMOS switch pair on a constant mirrored tail (about 30 mA) under an npn13G2 Nx=10
   common-base pair; outputs OUTP/OUTN into 25 ohm to VT each (+ 0.3 pF pad).
-- `uod1`: single-ended; the same output stage with the tail switched (MNs in series with the
-  mirrored tail), so no tail current while OUT is high.
+- `uod1` (issue 13): the paper's UOD1 re-sized for SG13G2. The tail is the output npn13G2 Q3
+  (Nx=10) with its emitter resistor Rs, switched through its base VC: IP high, VC is clamped at
+  z VBE by the VBE multiplier Q1/Ra1/Rb1 (z = 1 + Ra1/Rb1 = 1.35 drawn), fed from VDD by an hv PMOS
+  (gate = IP inverted by an hv inverter) with the edge through the MOS capacitor Mcx (the paper's
+  Cx); IP low, VC is held at VSS (zero tail current). An hv NMOS cascode Mc between OUT and Q3's
+  collector (gate from a replica Mrep on a second multiplier VREP) keeps Q3's VCE under BVceo
+  for VT up to 3.0 V; the derivation, checked against the extracted block, is in
+  `docs/link-budget.md`. IP is a CMOS-level input (VDD) as before, about 0.5 pF.
 - `uib`: npn13G2 pair, four switched hv PMOS loads (V1/V2 from `loadctl`), well select M5/M6
   driven by V1/V2 (the well follows max(VT, VDD) with no PMOS-threshold sag), a load-top
   regulator (mirrored PMOS source from the VDD-side loads, hv NMOS pair against VT) that holds

@@ -3,9 +3,11 @@
 Every number below comes from an ngspice run the repository makes: npn13G2 VBE from the kit
 model (`flow/budget_doc.tcl`), block figures from the extracted-netlist benches of the built
 blocks (`cells/link/*/bench.tcl`). The check `flow/budget.tcl check` (run by `make test`)
-re-simulates every built link block over the VT range below at tt and ss, -40/25/125 C, and
-fails if any npn13G2 has VCE above BVceo or saturates (VBC > 0.4 V), or if any hv MOS sees
-more than 3.3 V.
+re-simulates every built link block over the VT range below (swept up, then down) at tt and ss,
+-40/25/125 C, the UIB with the load-control block's extracted netlist in the loop, and fails if any
+npn13G2 has VCE above BVceo or saturates (VBC > 0.4 V), or if any hv MOS sees more than 3.3 V;
+for a block with a data input it also runs a PRBS7 stream and fails if any npn13G2's VCE
+exceeds 1.6 V (stating the time above BVceo).
 
 ## Supplies and device families
 | supply | value | touches |
@@ -36,15 +38,10 @@ stack is sized so that no npn13G2 exceeds it.
 - **Vref generator**: Q1 has VCE = 1.5 VBE. Its measured maximum over the range, tt and ss,
   -40..125 C, is **1.285 V** (extracted netlist), below BVceo.
 - **Load control**: MOS only; its VT-side PMOS sees at most VT = 3.0 V.
-- **UOD1** (issue 3): with the output low, Q3 sees VCE = VT - VS - (z - 1) VBE; with z = 1.5 this stays
-  below BVceo for VT <= BVceo + VS + 0.5 VBE = 2.64 V. With the tail off its emitter
-  falls and VCE approaches VT: above about BVceo the driver needs a cascode or an idle emitter bias.
-  That was the open design point for issue 3. As built (session 2, `cells/link/NOTES-issue3.md`):
-  Q3 is a common-base stage with its base at VT - Ik Rk and the tail is switched in series
-  (MNs) with an idle emitter resistor, and the plain CML driver is built the same way. Their DC
-  VCE passes the budget check; at the switching edges the extracted benches measured transient
-  VCE peaks of 1.594 V (CML) and 1.767 V (UOD1) at tt, above BVceo
-  for tens of ps (reported in their datasheets, not checked).
+- **UOD1** (issue 13): the paper's output stage, Q3 biased by a VBE multiplier with factor z and
+  switched through its base, re-sized below (*UOD1: the z VBE stack under VDD = 2.5 V*). Q3's
+  collector sits under an sg13_hv_nmos cascode, which takes VT - X (up to 3.0 V - X) so that Q3
+  itself never sees more than BVceo.
 - **UIB as built**: the collectors hang from a load top T that a mirrored current source
   (from VDD through the V2-selected loads) and an hv NMOS pair comparing T with VT hold near VT,
   so the off transistor sees VCE = T - VREF + VBE wherever VDD is: the extracted bench measured
@@ -57,11 +54,49 @@ stack is sized so that no npn13G2 exceeds it.
   2 (VT - VREF) = 0.778 V; we state **VS = 0.76 V**.
 - Termination: a 50 ohm line terminated at both ends to VT, i.e. **25 ohm** seen by the
   driver (the paper's double termination).
-- Tail current = VS / R = 0.76 V / 25 ohm = **30.4 mA**
-  (the paper: 32 mA x 25 ohm = 0.8 V).
-- Q3 (UOD1) at 3.5 mA per emitter (kit Icmax) needs **Nx >= 9**; at 3 mA per emitter VBE =
-  0.961 V (tt, 25 C), so the UOD1 multiplier factor must satisfy
-  1 < z <= 1 + VS / VBE = 1.79 (paper eq. 7).
+- Tail current aimed at = VS / R = 0.76 V / 25 ohm = **30.4 mA**
+  (the paper: 32 mA x 25 ohm = 0.8 V); the built UOD1's tail is measured below.
+- Q3 (UOD1) at 3.5 mA per emitter (kit Icmax) needs **Nx >= 9**; it has Nx = 10.
+
+## UOD1: the z VBE stack under VDD = 2.5 V (measured on the extracted block)
+Figures from `cells/link/uod1/bench.tcl` on the extracted netlist: DC node voltages (VC, B1, QE = Q3's
+emitter, QX = Q3's collector X, labelled in the layout) over VT 2.0/2.5/3.0 V, -40/25/125 C, tt and ss; the range is given as
+min .. max over all of them. Tail on = IP high.
+
+- **Why the paper's arrangement does not fit.** In the paper VC is driven by an emitter follower
+  whose base sits at (1 + z) VBE above VSS when the tail is on, below a predriver that needs its own
+  headroom under VDD. With z = 1.37 (below) and VBE at 3 mA and -40 C (ss) =
+  1.035 V, (1 + z) VBE = 2.45 V: nothing is left of VDD = 2.5 V for the
+  predriver (the paper had 3.3 V). Raising VDD is not open (the hv MOS are 3.3 V devices and VT
+  reaches 3.0 V), so the multiplier arrangement changes instead.
+- **As built.** VC is Q3's base itself, clamped by the multiplier Q1/Ra1/Rb1 (Q1's collector on
+  VC, emitter on VSS): with the tail on, VC = z VBE1 + Ib Ra1, fed from VDD by the hv PMOS Mpf;
+  with the tail off an hv NMOS holds VC at VSS, so the tail current is exactly zero and the paper's
+  eq. 7 bound (z <= 1 + VS/VBE, for a VC that only falls by VS) does not apply. The stack under VDD
+  is Mpf's VDS over z VBE1: VC (on) = 1.088 .. 1.291 V, so Mpf keeps at least
+  1.21 V.
+- **z measured** = VC / VBE1 (VBE1 = B1, Q1's base): 1.369 .. 1.371 (tt 25 C VT 2.5 V: 1.370;
+  drawn Ra1/Rb1 = 3.36/9.6 um of the same rppd width, 1 + ratio = 1.35; Q1's base current
+  through Ra1 adds the rest). VBE1 = 0.794 .. 0.943 V.
+- **Tail current** It = (z VBE1 - VBE3)/Rs: VBE3 (= VC - E) = 0.879 .. 1.040 V; measured as the swing over
+  25 ohm: It = 23.2 .. 34.4 mA (aim 30.4 mA; tt 25 C VT 2.5 V:
+  31.5 mA). It falls with temperature: z VBE1 - VBE3 is a difference of
+  falling VBEs.
+- **Q3's collector X** must stay low enough when the tail is off (VCE = X - E <= BVceo = 1.4 V)
+  and high enough when it is on (VBC = VC - X <= 0.4 V): X (on) = 0.849 .. 1.005 V, X (off) =
+  1.204 .. 1.313 V. Without the cascode X (off) would be VT, up to 3.0 V. The cascode Mc (gate
+  VG = VREP + VGS of the replica Mrep) moves X by its VGS change from the keep-alive current to
+  the tail: X (off) - X (on) = 0.297 .. 0.365 V. Measured: Q3 VBC (on) = 0.180 .. 0.359 V (limit 0.4 V),
+  Q3 VCE (off) = 1.204 .. 1.313 V (limit 1.4 V), Mc VDS (off) = VT - X = 0.729 .. 1.752 V (limit 3.3 V).
+- **The window for z** that these leave: z VBE1 - VSAT <= X (on) and X (off) <= BVceo give
+  z <= (BVceo - (X(off) - X(on)) + VSAT) / VBE1 = (1.40 - 0.365 + 0.4) / 0.943
+  = 1.52 at the worst measured point; z > VBE3 / VBE1 for any tail at all, and the
+  swing band (0.50 V at ss, 125 C) sets the lower end in practice.
+- **In a PRBS7 stream** Q3 and Q1 see short VCE peaks above the DC values (X rises through Mc when
+  the tail turns off; VC overshoots through Mcx): largest measured by the bench at 25 C,
+  VT 2.5 V: 1.472 V. `flow/budget.tcl check` runs the stream at VT 2.0 and 3.0 V,
+  -40/25/125 C, tt and ss, and fails above 1.6 V (the kit's BVceo target), stating the time
+  spent above 1.4 V.
 
 ## DC bands the blocks are tested against (from the swing)
 - Vref: VT - VREF within VS/2 +- 60 mV = 320.0 .. 440.0 mV over the whole range

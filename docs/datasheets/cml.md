@@ -11,7 +11,7 @@ Load (stated): each output 25.0 ohm to VT (50 ohm line terminated at both ends) 
 300.0 fF pad capacitance to VSS.
 
 All figures were measured by `cells/link/cml/bench.tcl` (`tcl/drvbench.tcl`) on the netlist
-extracted by klayout-pex (2.5D, 46 coupling capacitors; the fingers of each MOS merged into
+extracted by klayout-pex (2.5D, 52 coupling capacitors; the fingers of each MOS merged into
 one device with m = fingers); tt = mos_tt, hbt_typ, res_typ; ss = mos_ss, hbt_wcs, res_wcs.
 
 ## Test (run by make test)
@@ -54,29 +54,29 @@ The low-frequency peak-to-peak includes the switching kick (see *amplitude* belo
 
 | corner | VT (V) | LF swing (V) | LF peak-to-peak (V) | Fmax (GHz) |
 |---|---|---|---|---|
-| tt | 2.0 | 0.644 | 1.030 | >25 |
-| tt | 2.5 | 0.708 | 0.985 | >25 |
-| tt | 3.0 | 0.727 | 0.927 | >25 |
-| ss | 2.0 | 0.564 | 0.958 | >25 |
-| ss | 2.5 | 0.618 | 0.899 | >25 |
-| ss | 3.0 | 0.632 | 0.835 | >25 |
+| tt | 2.0 | 0.645 | 0.795 | >25 |
+| tt | 2.5 | 0.709 | 0.795 | >25 |
+| tt | 3.0 | 0.727 | 0.783 | >25 |
+| ss | 2.0 | 0.566 | 0.697 | >25 |
+| ss | 2.5 | 0.618 | 0.695 | >25 |
+| ss | 3.0 | 0.632 | 0.684 | >25 |
 
 Output peak-to-peak (V) against frequency (GHz):
 
 | corner | VT (V) | 0.50 | 4.00 | 8.00 | 12.00 | 16.00 | 20.00 | 25.00 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.0 | 1.030 | 1.035 | 1.015 | 0.991 | 0.966 | 0.930 | 0.881 |
-| tt | 2.5 | 0.985 | 1.001 | 0.993 | 0.964 | 0.928 | 0.876 | 0.817 |
-| tt | 3.0 | 0.927 | 0.949 | 0.966 | 0.946 | 0.899 | 0.837 | 0.777 |
-| ss | 2.0 | 0.958 | 0.964 | 0.940 | 0.906 | 0.876 | 0.847 | 0.796 |
-| ss | 2.5 | 0.899 | 0.915 | 0.902 | 0.865 | 0.822 | 0.779 | 0.716 |
-| ss | 3.0 | 0.835 | 0.853 | 0.869 | 0.841 | 0.785 | 0.738 | 0.677 |
+| tt | 2.0 | 0.795 | 0.795 | 0.773 | 0.758 | 0.742 | 0.714 | 0.666 |
+| tt | 2.5 | 0.795 | 0.815 | 0.818 | 0.806 | 0.773 | 0.729 | 0.667 |
+| tt | 3.0 | 0.783 | 0.805 | 0.837 | 0.834 | 0.785 | 0.725 | 0.649 |
+| ss | 2.0 | 0.697 | 0.699 | 0.680 | 0.667 | 0.655 | 0.629 | 0.584 |
+| ss | 2.5 | 0.695 | 0.714 | 0.721 | 0.710 | 0.677 | 0.633 | 0.573 |
+| ss | 3.0 | 0.684 | 0.704 | 0.736 | 0.730 | 0.683 | 0.627 | 0.554 |
 
 ## Delay (25 C, VT = 2.5 V, 0.5 GHz input): IP at VDD/2 to OUTN mid-swing
 | corner | tpHL (ps) | tpLH (ps) |
 |---|---|---|
-| tt | 28.9 | 15.1 |
-| ss | 31.5 | 15.6 |
+| tt | 17.4 | 10.8 |
+| ss | 18.6 | 11.1 |
 
 ## PRBS7 eye (25 C, VT = 2.5 V, 5.0 Gb/s, input edges 25 ps; OUTP - OUTN)
 Measured by the tclsh parser in `tcl/drvbench.tcl` (drv::eye) on the waveform sampled every
@@ -85,26 +85,26 @@ height = lowest 1 minus highest 0 within +-5 % UI of the eye centre.
 
 | corner | eye height (V, differential) | eye width (ps) | width / UI |
 |---|---|---|---|
-| tt | 1.422 | 199.5 | 0.997 |
-| ss | 1.241 | 199.1 | 0.996 |
+| tt | 1.421 | 198.6 | 0.993 |
+| ss | 1.241 | 198.7 | 0.993 |
 
 ## Supply-current step while switching (the PRBS7 run)
 Peak-to-peak of each supply current and its largest change over a 10 ps window.
 
 | corner | rail | mean (mA) | peak-to-peak (mA) | max dI/dt (mA/ns) |
 |---|---|---|---|---|
-| tt | VDD | 0.99 | 0.05 | 3.20 |
-| tt | VT | 29.66 | 25.45 | 1543.73 |
-| ss | VDD | 0.87 | 0.04 | 2.84 |
-| ss | VT | 25.92 | 24.72 | 1350.84 |
+| tt | VDD | 0.99 | 0.05 | 3.35 |
+| tt | VT | 29.67 | 17.29 | 1298.34 |
+| ss | VDD | 0.87 | 0.05 | 2.97 |
+| ss | VT | 25.93 | 16.11 | 1146.66 |
 
 ## npn13G2 transient peaks in the PRBS7 run (the DC limits are checked by flow/budget.tcl)
 | corner | device | VCE max (V) | VBC max (V) |
 |---|---|---|---|
-| tt | X1/C=OUTN | 1.394 | 0.560 |
-| tt | X2/C=OUTP | 1.594 | 0.561 |
-| ss | X1/C=OUTN | 1.390 | 0.513 |
-| ss | X2/C=OUTP | 1.586 | 0.521 |
+| tt | X1/C=OUTN | 1.432 | 0.247 |
+| tt | X2/C=OUTP | 1.411 | 0.284 |
+| ss | X1/C=OUTN | 1.419 | 0.158 |
+| ss | X2/C=OUTP | 1.396 | 0.179 |
 
 ## Beside the paper (Elrabaa et al., 0.8 um BiCMOS, 5 V; context only)
 The paper's plain CML driver took 125 mW at 5 V (its UOD1 75 mW) for a 0.8 V swing into the

@@ -1,7 +1,7 @@
 # lsup: level up-shifter 1.2 V -> 2.5 V (SAPIX link block)
 
 Lifts a core-level (VDD = 1.2 V) CMOS signal A to a VDDA (2.5 V) CMOS output Y that can drive
-UOD1's input IP (a 320 um wide hv NMOS gate). Y = A. An lv inverter on VDD (MI0N 6 um / MI0P
+UOD1's input IP (its hv predriver inverter and edge capacitor, about 0.5 pF). Y = A. An lv inverter on VDD (MI0N 6 um / MI0P
 12 um, L 0.13 um) makes AB; the hv NMOS pull-downs MN1 (gate A) and MN2 (gate AB), 30 um each
 (6 x 5 um fingers, L 0.45 um), flip the cross-coupled hv PMOS pair MP1/MP2 (4 um, L 0.4 um) on
 VDDA; the latch node XB drives a three-stage hv buffer MB1 (4/4 um) -> MB2 (10/20 um) -> MB3
