@@ -107,6 +107,26 @@ the multiplier ratio R/(R/2) = 2 within 3 % (measured through the extracted resi
 ammeters, free of Q1's base current), I(VT) <= 250 uA, Q1 VCE <= BVceo 1.4 V and not saturated,
 for VT 2.0..3.0 V, -40/25/125 C, tt and ss. Result of this build: **[expr {[lindex [lindex [sel $lines fails] 0] 0] == 0 ? "passed" : "FAILED"}]**.
 
+## Ablation: what each compensating device contributes (issue 13; reported, no pass mark)
+The same extracted netlist with Mp1 removed, with the diode Qd shorted, and with both. Spread =
+max - min of VT - VREF over VT 2.0..3.0 V at 25 C; drift = max - min of VREF over -40..125 C.
+Aims (tests/aims.tsv): spread and drift within 20 mV (the paper's 51 mV drift to beat).
+
+| netlist | corner | VT - VREF spread (mV) | drift VT 2.0 V (mV) | drift VT 2.5 V (mV) | drift VT 3.0 V (mV) |
+|---|---|---|---|---|---|"
+foreach c {tt ss} {
+    set o2 [lmap r [sel $lines offset $c 25] {lindex $r 1}]
+    puts -nonewline $o "| as built | $c | [format %.1f [expr {[tcl::mathfunc::max {*}$o2] - [tcl::mathfunc::min {*}$o2]}]] |"
+    foreach vt {2.0 2.5 3.0} { puts -nonewline $o " [lindex [sel $lines drift $c $vt] 0 0] |" }
+    puts $o ""
+}
+foreach v {nomp nodiode neither} name {{without Mp1} {diode Qd shorted} {without both}} {
+    foreach c {tt ss} {
+        set r [lindex [sel $lines ablation $v $c] 0]
+        if {$r ne ""} { puts $o "| $name | $c | [join $r { | }] |" }
+    }
+}
+puts $o "
 ## VT - VREF (mV) against VT
 "
 set vts {}

@@ -91,6 +91,42 @@ foreach corner {tt ss} {
     }
 }
 
+# ---- ablation (reported, no pass mark; issue 13): what each compensating device contributes.
+# The same extracted netlist with Mp1 (the only sg13_hv_pmos) removed, with the diode Qd (the
+# npn13G2 whose base is its collector) shorted by a 0 V source, and with both: VT - VREF
+# spread over VT 2.0..3.0 V at 25 C and the drift over -40..125 C at VT 2.0/2.5/3.0 V.
+set qdline "" ; set mpline ""
+foreach l [split [dict get $nl text] \n] {
+    set t [split $l]
+    if {[string match -nocase x* $l] && [lsearch -exact $t sg13_hv_pmos] > 0} { set mpline $l }
+    if {[string match -nocase x* $l] && [string match -nocase *npn13G2* $l] && [lindex $t 1] eq [lindex $t 2]} { set qdline $l }
+}
+if {$mpline eq "" || $qdline eq ""} { error "ablation: Mp1 or the diode Qd not found in $netlist" }
+set abl {}
+foreach {v drop} {nomp {mp} nodiode {qd} neither {mp qd}} {
+    set txt {}
+    foreach l [split [dict get $nl text] \n] {
+        if {$l eq $mpline && "mp" in $drop} continue
+        if {$l eq $qdline && "qd" in $drop} { set t [split $l]; lappend txt "VQDSHORT [lindex $t 1] [lindex $t 3] 0"; continue }
+        lappend txt $l
+    }
+    foreach corner {tt ss} {
+        set f [open $out/abl_${v}_$corner.sp w]
+        puts $f "* SAPIX vref ablation $v ($corner)\n[sp::libs $corner]\n[join $txt \n]\nVT VT 0 2.5\nVSS VSS 0 0\n.control\nset temp=25\ndc VT 2.0 3.0 0.1\nwrdata abl_${v}_${corner}_vt.dat v(VREF)"
+        foreach vt {2.0 2.5 3.0} { puts $f "alter VT $vt\ndc temp -40 125 5\nwrdata abl_${v}_${corner}_$vt.dat v(VREF)" }
+        puts $f "quit\n.endc\n.end"
+        close $f
+        sp::run $out abl_${v}_$corner.sp
+        set d {} ; foreach r [sp::table $out/abl_${v}_${corner}_vt.dat] { lappend d [expr {[lindex $r 0] - [lindex $r 1]}] }
+        set line "ablation $v $corner [sp::fmt [expr {[sp::max $d] - [sp::min $d]}] 1 1000]"
+        foreach vt {2.0 2.5 3.0} {
+            set vv [sp::col [sp::table $out/abl_${v}_${corner}_$vt.dat] 1]
+            append line " [sp::fmt [expr {[sp::max $vv] - [sp::min $vv]}] 1 1000]"
+        }
+        lappend abl $line
+    }
+}
+
 # ---- results file (read by the datasheet writer and the budget)
 set fh [open $out/results.txt w]
 foreach corner {tt ss} {
@@ -103,6 +139,7 @@ foreach corner {tt ss} {
     if {[dict exists $R ratio,$corner]} { puts $fh "ratio $corner [format %.4f [sp::min [dict get $R ratio,$corner]]] [format %.4f [sp::max [dict get $R ratio,$corner]]]" }
     puts $fh "vce_max $corner [sp::fmt [sp::max [dict get $R vce,$corner]] 3]"
 }
+foreach l $abl { puts $fh $l }
 puts $fh "fails [llength $fails]"
 close $fh
 if {[llength $fails]} {

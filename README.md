@@ -53,6 +53,10 @@ read-out column. Every layout is generated from source here; nothing is copied f
   edges and the maximum toggle rate are reported in `docs/datasheets/lsup.md` (about 1-1.6
   Gb/s: UOD1's 5 Gb/s target is not reached). The budget check sweeps VDDA (no VT pin).
 - Planted fault `tests/cases/lsup_inverter_output_cut.damage` (LVS + bench).
+- The input chain lsup -> UOD1 at speed (issue 13, `flow/chain.tcl`, run by make test; both extracted,
+  from a 1.2 V PRBS7 stream): bit errors and Fmax are aims (`chain_errors`, `chain_fmax_ghz`); measured
+  Fmax about 0.5 GHz against about 6.4 GHz for UOD1 with an ideal input: lsup limits the chain.
+- Issue 13 state and figures: `cells/link/NOTES-issue13.md`.
 - In the demonstrator column between the SOUT buffer and UOD1's IP (`demo/column`).
 
 ## Set-up (a fresh `chip` machine)
@@ -157,7 +161,9 @@ spacing faults are shown caught by it as well as by the single-cell run); kit KL
 log; klayout-pex extraction (2.5D, CC) with the expected ports; the block's DC test on the
 extracted netlist at typical (mos_tt, hbt_typ, res_typ) and slow (mos_ss, hbt_wcs, res_wcs)
 corners; the link-budget check, one verdict per link block (no npn13G2 above BVceo 1.4 V or saturated, hv MOS within 3.3 V,
-VT 2.0..3.0 V, -40/25/125 C); LEF pins on the layout's labelled shapes; committed LEF equal
+VT 2.0..3.0 V swept up and down, -40/25/125 C, the UIB with the extracted load control in the loop; and, for a
+block with a data input, a PRBS7 stream at VT 2.0/3.0 V in which no npn13G2 may exceed 1.6 V, the time above 1.4 V
+stated; issue 13); LEF pins on the layout's labelled shapes; committed LEF equal
 to the regenerated one. Row cells in addition: the extracted netlist against the Verilog model over every input
 vector at tt and ss (tie cells likewise; fill/tap: rails separate, |I(VDD)| <= 1 nA);
 closed ptap/ntap rings; kit DRC on an abutment array (every cell beside every other, both

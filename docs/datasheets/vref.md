@@ -18,6 +18,22 @@ the multiplier ratio R/(R/2) = 2 within 3 % (measured through the extracted resi
 ammeters, free of Q1's base current), I(VT) <= 250 uA, Q1 VCE <= BVceo 1.4 V and not saturated,
 for VT 2.0..3.0 V, -40/25/125 C, tt and ss. Result of this build: **passed**.
 
+## Ablation: what each compensating device contributes (issue 13; reported, no pass mark)
+The same extracted netlist with Mp1 removed, with the diode Qd shorted, and with both. Spread =
+max - min of VT - VREF over VT 2.0..3.0 V at 25 C; drift = max - min of VREF over -40..125 C.
+Aims (tests/aims.tsv): spread and drift within 20 mV (the paper's 51 mV drift to beat).
+
+| netlist | corner | VT - VREF spread (mV) | drift VT 2.0 V (mV) | drift VT 2.5 V (mV) | drift VT 3.0 V (mV) |
+|---|---|---|---|---|---|
+| as built | tt | 55.5 | 21.9 | 61.4 | 62.7 |
+| as built | ss | 60.3 | 22.5 | 56.9 | 56.6 |
+| without Mp1 | tt | 42.3 | 36.6 | 66.4 | 63.9 |
+| without Mp1 | ss | 47.2 | 32.5 | 61.6 | 57.2 |
+| diode Qd shorted | tt | 17.4 | 69.0 | 64.3 | 59.6 |
+| diode Qd shorted | ss | 21.0 | 63.9 | 57.3 | 50.5 |
+| without both | tt | 18.7 | 69.1 | 64.1 | 59.2 |
+| without both | ss | 22.9 | 63.7 | 56.6 | 49.5 |
+
 ## VT - VREF (mV) against VT
 
 | VT (V) | tt -40 C | tt 25 C | tt 125 C | ss -40 C | ss 25 C | ss 125 C |
