@@ -211,8 +211,14 @@ tag QX metal2 [expr {$qx + 9}] [expr {$csy - 0.5}]
 tag QE metal2 [expr {$qx + 0.5}] [expr {$yE + 1.0}]
 
 # ---------------- pins
-foreach n {VDD VT IP} c {power signal signal} d {inout inout input} {
+foreach n {VDD VT} c {power signal} d {inout inout} {
     sx::pin $n metal2 $xL [expr {$TY($n) - 0.15}] [expr {$xL + 0.6}] [expr {$TY($n) + 0.15}] $d $c
 }
+# IP: a Metal3 drop from its track to the macro's bottom edge (between Mn1's ring and gate
+# risers), the pin there (the column's router reaches it from below, as the old UOD1's IP)
+set xip -0.6 ; set ybot [expr {$yV - 0.5}]
+sx::via 2 $xip $TY(IP)
+sx::wire metal3 0.3 $xip $TY(IP) $xip $ybot
+sx::pin IP metal3 [expr {$xip - 0.15}] $ybot [expr {$xip + 0.15}] [expr {$ybot + 0.6}] input signal
 sx::pin VSS metal2 $xv1 [expr {$yV - 0.5}] [expr {$xv1 + 1.0}] [expr {$yV + 0.5}] inout ground
 sx::pin OUT metal2 $c1 [expr {$cdy - 0.15}] $c2 [expr {$cdy + 1.0}] output signal
