@@ -94,7 +94,7 @@ min .. max over all of them. Tail on = IP high.
   swing band (0.50 V at ss, 125 C) sets the lower end in practice.
 - **In a PRBS7 stream** Q3 and Q1 see short VCE peaks above the DC values (X rises through Mc when
   the tail turns off; VC overshoots through Mcx): largest measured by the bench at 25 C,
-  VT 2.5 V: 1.472 V. `flow/budget.tcl check` runs the stream at VT 2.0 and 3.0 V,
+  VT 2.5 V: 1.470 V. `flow/budget.tcl check` runs the stream at VT 2.0 and 3.0 V,
   -40/25/125 C, tt and ss, and fails above 1.6 V (the kit's BVceo target), stating the time
   spent above 1.4 V.
 

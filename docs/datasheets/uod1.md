@@ -15,7 +15,7 @@ the replica diode Mrep (20 x 8 um) on VREP, a second multiplier (Q2, Ra2, Rb2, z
 drawn, fed from VT through Rz), so X sits near VREP + VGS(Mrep) - VGS(Mc) with the tail off;
 Rg feeds VG from VDD, Mcg decouples it and Mcn (from IP) cancels the kick that X's step couples
 into it; Rkeep holds a keep-alive current in Mc. IP (CMOS levels, VDD) high: tail on, OUT low.
-Macro 182.570 x 38.460 um (LEF `lib/lef/uod1.lef`); pins IP, VT, VDD, OUT, VSS. Load (stated): OUT 25.0 ohm
+Macro 182.570 x 38.610 um (LEF `lib/lef/uod1.lef`); pins IP, VT, VDD, OUT, VSS. Load (stated): OUT 25.0 ohm
 to VT (50 ohm line terminated at both ends) and a 300.0 fF pad capacitance to VSS.
 
 All figures were measured by `cells/link/uod1/bench.tcl` (`tcl/drvbench.tcl`) on the netlist
@@ -64,21 +64,21 @@ The low-frequency peak-to-peak includes the switching kick (see *amplitude* belo
 |---|---|---|---|---|
 | tt | 2.0 | 0.776 | 0.827 | 6.30 |
 | tt | 2.5 | 0.778 | 0.829 | 6.45 |
-| tt | 3.0 | 0.779 | 0.830 | 6.57 |
+| tt | 3.0 | 0.779 | 0.830 | 6.58 |
 | ss | 2.0 | 0.677 | 0.728 | 6.12 |
 | ss | 2.5 | 0.678 | 0.729 | 6.26 |
-| ss | 3.0 | 0.679 | 0.729 | 6.37 |
+| ss | 3.0 | 0.679 | 0.730 | 6.36 |
 
 Output peak-to-peak (V) against frequency (GHz):
 
 | corner | VT (V) | 0.50 | 4.00 | 8.00 | 12.00 | 16.00 | 20.00 | 25.00 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.0 | 0.827 | 0.691 | 0.433 | 0.283 | 0.206 | 0.156 | 0.135 |
+| tt | 2.0 | 0.827 | 0.691 | 0.433 | 0.283 | 0.205 | 0.156 | 0.135 |
 | tt | 2.5 | 0.829 | 0.699 | 0.447 | 0.291 | 0.210 | 0.157 | 0.136 |
-| tt | 3.0 | 0.830 | 0.704 | 0.458 | 0.298 | 0.214 | 0.159 | 0.136 |
+| tt | 3.0 | 0.830 | 0.703 | 0.458 | 0.298 | 0.213 | 0.159 | 0.136 |
 | ss | 2.0 | 0.728 | 0.586 | 0.374 | 0.241 | 0.161 | 0.126 | 0.119 |
 | ss | 2.5 | 0.729 | 0.591 | 0.385 | 0.246 | 0.164 | 0.127 | 0.119 |
-| ss | 3.0 | 0.729 | 0.595 | 0.393 | 0.251 | 0.165 | 0.129 | 0.119 |
+| ss | 3.0 | 0.730 | 0.594 | 0.393 | 0.251 | 0.165 | 0.129 | 0.119 |
 
 ## Delay (25 C, VT = 2.5 V, 0.5 GHz input): IP at VDD/2 to OUTN mid-swing
 | corner | tpHL (ps) | tpLH (ps) |
@@ -94,23 +94,23 @@ height = lowest 1 minus highest 0 within +-5 % UI of the eye centre.
 | corner | eye height (V, differential) | eye width (ps) | width / UI |
 |---|---|---|---|
 | tt | 0.621 | 179.6 | 0.898 |
-| ss | 0.463 | 174.1 | 0.871 |
+| ss | 0.462 | 174.1 | 0.871 |
 
 ## Supply-current step while switching (the PRBS7 run)
 Peak-to-peak of each supply current and its largest change over a 10 ps window.
 
 | corner | rail | mean (mA) | peak-to-peak (mA) | max dI/dt (mA/ns) |
 |---|---|---|---|---|
-| tt | VDD | 1.95 | 23.71 | 1094.82 |
-| tt | VT | 16.65 | 33.74 | 490.84 |
-| ss | VDD | 1.66 | 21.63 | 1038.41 |
-| ss | VT | 14.41 | 29.75 | 414.38 |
+| tt | VDD | 1.95 | 23.71 | 1095.95 |
+| tt | VT | 16.65 | 33.75 | 491.35 |
+| ss | VDD | 1.66 | 21.69 | 1044.02 |
+| ss | VT | 14.42 | 29.74 | 414.38 |
 
 ## npn13G2 transient peaks in the PRBS7 run (the DC limits are checked by flow/budget.tcl)
 | corner | device | VCE max (V) | VBC max (V) |
 |---|---|---|---|
-| tt | X88/C=QX | 1.472 | 0.473 |
-| tt | X89/C=VC | 1.372 | 0.257 |
+| tt | X88/C=QX | 1.470 | 0.473 |
+| tt | X89/C=VC | 1.372 | 0.252 |
 | tt | X123/C=VREP | 1.269 | -0.195 |
 | ss | X88/C=QX | 1.432 | 0.445 |
 | ss | X89/C=VC | 1.367 | 0.225 |
@@ -153,10 +153,10 @@ two UOD1 on complementary streams (their currents summed), beside one CML driver
 
 | corner | rail | UOD1 p-p (mA) | UOD1 pair p-p (mA) | CML p-p (mA) | UOD1 dI/dt (mA/ns) | UOD1 pair dI/dt (mA/ns) | CML dI/dt (mA/ns) |
 |---|---|---|---|---|---|---|---|
-| tt | VT | 33.74 | 8.07 | 17.29 | 490.84 | 420.17 | 1298.34 |
-| tt | VDD | 23.71 | 10.55 | 0.05 | 1094.82 | 682.84 | 3.35 |
-| ss | VT | 29.75 | 7.64 | 16.11 | 414.38 | 360.19 | 1146.66 |
-| ss | VDD | 21.63 | 9.70 | 0.05 | 1038.41 | 539.89 | 2.97 |
+| tt | VT | 33.75 | 8.08 | 17.29 | 491.35 | 420.27 | 1298.34 |
+| tt | VDD | 23.71 | 10.55 | 0.05 | 1095.95 | 681.03 | 3.35 |
+| ss | VT | 29.74 | 7.64 | 16.11 | 414.38 | 359.81 | 1146.66 |
+| ss | VDD | 21.69 | 9.74 | 0.05 | 1044.02 | 545.46 | 2.97 |
 
 ## Beside the paper (Elrabaa et al., 0.8 um BiCMOS, 5 V; context only)
 The paper's UOD1 took 75 mW against 125 mW for its CML driver at 5 V, and its swing was still
