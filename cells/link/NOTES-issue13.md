@@ -34,6 +34,12 @@ hbt_typ, res_typ; ss = mos_ss, hbt_wcs, res_wcs). The datasheets (`docs/datashee
 - IP is still a CMOS-level (VDD) input: the column's pins and levels are unchanged. Its
   capacitance (demo/column/pnr/macrolib.tcl, 0 -> 1.2 V ramp) is 0.53 pF (tt) / 0.52 pF (ss),
   within lsup's stated 0.55 pF.
+- Pins IP, VT, VDD, OUT, VSS as before; IP is now a Metal3 drop to the macro's bottom edge (a
+  small Metal2 pin at the left edge gave the column's router no access point, DRT-0073). The
+  column flow (demo/column/pnr/run.sh, run by hand on this UOD1 with the CI's rows): 0 route
+  violations, DRC clean, LVS match, STA tt 5.57 ns / ss 8.89 ns, post-route sim 16/16, readout
+  96/96 bits at UOD1 OUT, swing 0.787 V (VOH 2.485, VOL 1.699 V), fault column_uod1_ip_open
+  caught (68 of 96 bits wrong); readout power I(VT) 10.17 mA, I(VDD 2.5 V) 1.131 mA.
 - The old driver is not kept as a variant: the CML driver (same old output stage, two branches)
   stays as the comparison.
 - Bench: the UOD1 decks run with chgtol 1e-15 (with the default, ngspice stopped with "timestep
