@@ -51,7 +51,7 @@ MACRO cml
   PIN IP
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 144.000000 ;
+    ANTENNAGATEAREA 216.000000 ;
     PORT
       LAYER Metal3 ;
         RECT -45.920 -8.750 -45.620 20.120 ;
@@ -60,7 +60,7 @@ MACRO cml
   PIN IPB
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 144.000000 ;
+    ANTENNAGATEAREA 216.000000 ;
     PORT
       LAYER Metal3 ;
         RECT 14.080 -8.750 14.380 20.120 ;
@@ -89,7 +89,7 @@ MACRO cml
         RECT -45.410 -3.350 13.870 20.330 ;
         RECT 14.590 -3.350 55.900 20.330 ;
       LAYER Metal4 ;
-        RECT -76.150 23.710 16.650 24.010 ;
+        RECT -76.150 21.650 16.650 24.010 ;
   END
 END cml
 END LIBRARY

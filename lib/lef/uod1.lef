@@ -4,72 +4,74 @@ VERSION 5.7 ;
 MACRO uod1
   CLASS BLOCK ;
   FOREIGN uod1 ;
-  ORIGIN 82.150 8.750 ;
-  SIZE 145.370 BY 50.710 ;
-  PIN OUT
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 5.550000 ;
-    PORT
-      LAYER Metal2 ;
-        RECT -39.200 29.300 -20.800 30.300 ;
-    END
-  END OUT
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER Metal2 ;
-        RECT -82.000 -3.700 -77.675 -2.700 ;
-    END
-  END VSS
-  PIN VT
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
-        RECT -82.150 25.610 -76.100 25.910 ;
-    END
-  END VT
+  ORIGIN 1.740 8.930 ;
+  SIZE 182.570 BY 38.610 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT -82.150 27.410 -73.100 27.710 ;
+        RECT -1.150 8.650 45.350 8.950 ;
     END
   END VDD
+  PIN VT
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT -1.150 9.450 42.950 9.750 ;
+    END
+  END VT
   PIN IP
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 144.000000 ;
+    ANTENNAGATEAREA 132.399994 ;
+    ANTENNADIFFAREA 3.400000 ;
     PORT
       LAYER Metal3 ;
-        RECT -45.920 -8.750 -45.620 20.120 ;
+        RECT -0.750 -8.930 -0.450 10.300 ;
     END
   END IP
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal2 ;
+        RECT 103.000 -8.780 104.000 -7.780 ;
+    END
+  END VSS
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 325.199982 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 110.140 24.870 179.860 26.020 ;
+    END
+  END OUT
   OBS
       LAYER GatPoly ;
-        RECT -77.735 -4.740 62.910 41.910 ;
+        RECT -1.350 -8.430 180.520 29.630 ;
       LAYER Metal1 ;
-        RECT -77.725 -4.700 62.840 41.910 ;
+        RECT -1.340 -8.430 180.450 29.630 ;
       LAYER Metal2 ;
-        RECT -77.725 30.510 62.400 41.960 ;
-        RECT -77.725 29.090 -39.410 30.510 ;
-        RECT -20.590 29.090 62.400 30.510 ;
-        RECT -77.725 27.920 62.400 29.090 ;
-        RECT -72.890 27.200 62.400 27.920 ;
-        RECT -77.725 26.120 62.400 27.200 ;
-        RECT -75.890 25.400 62.400 26.120 ;
-        RECT -77.725 -2.490 62.400 25.400 ;
-        RECT -77.465 -3.910 62.400 -2.490 ;
-        RECT -77.725 -4.990 62.400 -3.910 ;
+        RECT -1.740 26.230 180.010 29.680 ;
+        RECT -1.740 24.660 109.930 26.230 ;
+        RECT -1.740 9.960 180.010 24.660 ;
+        RECT -1.740 9.240 -1.360 9.960 ;
+        RECT 43.160 9.240 180.010 9.960 ;
+        RECT -1.740 9.160 180.010 9.240 ;
+        RECT -1.740 8.440 -1.360 9.160 ;
+        RECT 45.560 8.440 180.010 9.160 ;
+        RECT -1.740 -7.570 180.010 8.440 ;
+        RECT -1.740 -8.780 102.790 -7.570 ;
+        RECT 104.210 -8.780 180.010 -7.570 ;
       LAYER Metal3 ;
-        RECT -77.725 20.330 -40.650 41.910 ;
-        RECT -77.725 -3.350 -46.130 20.330 ;
-        RECT -45.410 -3.350 -40.650 20.330 ;
+        RECT -1.740 10.510 128.200 29.630 ;
+        RECT -1.740 -8.430 -0.960 10.510 ;
+        RECT -0.240 -8.430 128.200 10.510 ;
       LAYER Metal4 ;
-        RECT -76.150 23.710 -43.350 24.010 ;
+        RECT 104.350 -3.090 128.150 24.470 ;
   END
 END uod1
 END LIBRARY
