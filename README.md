@@ -346,12 +346,16 @@ asynchronous clear; `flow/logic.tcl` drives the extracted netlist and the model 
   and from the layout alone; LVS against the schematic is the kit deck's job (kpex's own LVS
   step does not combine MOS fingers).
 - xschem is 3.4.7 (asked: 3.4); ngspice 45; KLayout 0.30.8; Magic 8.3.629.
-- **Row taps**: the rings are contacted p+/n+ diffusion that the kit LVS treats as tap
-  connections (ptap/ntap), as in the kit's own standard cells. Its ptap1/ntap1 *devices* need a
-  SUBCUT marker and a text label and make the well a net of its own, apart from VDD, which a
-  routed block's LVS cannot take; we do not use them. Fill and tap cells have no devices, so
-  the kit runner (which purges empty circuits) has nothing to compare: `flow/lvs.tcl` then
-  checks that the layout has no devices and that VDD and VSS are separate nets.
+- **Row taps** (template v2, issue 12): the ntap ring is the kit's ntap1 (VDD-VNW; a `well`
+  text on the NWell and a `VNW` name text) and the ptap rail row its ptap1 (VSS-VPW; the
+  Substrate marker and a `sub!` text), so the kit LVS compares both with the schematic, A and
+  P exactly (each schematic's tap instances compute them from the cell width `wc`). The rest of
+  the p+ ring is plain substrate contact; VPW has a Metal1 pad at each cell edge because no kit
+  text layer can name the substrate. Magic cannot write these texts: `flow/gdstext.py` adds
+  them to the GDS. In a routed block the abutting rings merge, so the block's tap devices are
+  extracted at block level: `flow/pnr/wells.py` writes one net per NWell region, the substrate
+  net and the block's ntap1/ptap1 for its CDL. Fill and tap cells carry only their two tap
+  devices, which the kit LVS compares like any cell's.
 - **Characteriser**: our own (`flow/char.tcl`, tclsh + ngspice), NLDM 7x7 on the kit's axes,
   50 % delay, 20-80 % slew. The input waveform is the normalised edge of a real driver (a
   fanout-4 chain of plain lv MOS inverters simulated once per corner), stretched so that its
