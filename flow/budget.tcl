@@ -16,7 +16,8 @@
 #       at VT 2.0 and 3.0 V, -40/25/125 C, tt and ss, the same loads (+ CPAD on driver outputs):
 #       the largest VCE of every npn13G2 must stay at or below BVTR = 1.6 V (the kit's BVceo
 #       target; DC keeps to the 1.4 V minimum) and the time spent above 1.4 V is stated. These
-#       decks run with tighter tolerances than ngspice's defaults (chgtol 1e-15, reltol 1e-4):
+#       decks run with a tighter charge tolerance than ngspice's default (chgtol 1e-15) and
+#       gear integration:
 #       with the defaults some streams stopped with "timestep too small" at an input edge.
 #       Level shifters (port VDDA, no VT: lsup): VDD is the core supply at its upper
 #       tolerance VCORE = 1.32 V, VDDA is swept over its tolerance 2.25..2.75 V instead of VT;
@@ -103,7 +104,7 @@ proc prbs_block {out netlist sub corner} {
     set ui [expr {1.0 / $RATE}] ; set bits [drv::prbs7] ; set stop [expr {0.2e-9 + 127 * $ui}]
     set nb {} ; foreach b $bits { lappend nb [expr {1 - $b}] }
     set f [open $out/${sub}_${corner}_prbs.sp w]
-    puts $f "* budget check $sub ($corner): PRBS7\n[sp::libs $corner]\n.option chgtol=1e-15 reltol=1e-4\n$text"
+    puts $f "* budget check $sub ($corner): PRBS7\n[sp::libs $corner]\n.option chgtol=1e-15 method=gear\n$text"
     puts $f "VDD VDD 0 $VDD\nVSS VSS 0 0\nVT VT 0 2.0"
     foreach p $ports {
         switch -- $p {
