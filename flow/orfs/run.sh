@@ -56,7 +56,9 @@ stage "orfs ($PLATFORM, $NUM_CORES cores)"
 RES=$OUT/results/$PLATFORM/$DESIGN/base
 LOGS=$OUT/logs/$PLATFORM/$DESIGN/base
 # up to ORFS's final report (routed DEF, netlist, SPEF, metrics); the GDS is merged below
-( cd "$OUT" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$CONFIG" PLATFORM="$PLATFORM" WORK_HOME="$OUT" NUM_CORES="$NUM_CORES" \
+# ORFS's make runs serially, as ORFS intends: a -j inherited from our own make (MAKEFLAGS)
+# races its side products (make: "No rule to make target .../2_1_floorplan.sdc")
+( cd "$OUT" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$CONFIG" PLATFORM="$PLATFORM" WORK_HOME="$OUT" NUM_CORES="$NUM_CORES" \
     "$LOGS/6_report.log" "$RES/6_final.sdc" > "$OUT/orfs.log" 2>&1 ) || { tail -20 "$OUT/orfs.log"; echo "ORFS $DESIGN $PLATFORM: flow failed"; exit 1; }
 grep -E '^[0-9]_[0-9a-z_]+ +[0-9]+ ' "$OUT/orfs.log" | awk '{ printf "%s %ss  ", $1, $2 } END { print "" }' || true
 ndrt=$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' "$LOGS/5_2_route.log" | tail -1)

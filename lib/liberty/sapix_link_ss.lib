@@ -45,16 +45,16 @@ library (sapix_link_ss) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0156");
+          values ("0.0111");
         }
         cell_fall (scalar) {
-          values ("0.0315");
+          values ("0.0186");
         }
         rise_transition (scalar) {
-          values ("0.012646");
+          values ("0.0141577");
         }
         fall_transition (scalar) {
-          values ("0.0129269");
+          values ("0.00994424");
         }
       }
     }
@@ -66,11 +66,11 @@ library (sapix_link_ss) {
     }
     pin (IP) {
       direction : input;
-      capacitance : 0.475752;
+      capacitance : 0.696432;
     }
     pin (IPB) {
       direction : input;
-      capacitance : 0.49542;
+      capacitance : 0.681044;
     }
   }
   cell (loadctl) {
@@ -157,16 +157,16 @@ library (sapix_link_ss) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0659");
+          values ("0.0634");
         }
         cell_fall (scalar) {
-          values ("0.0659");
+          values ("0.0634");
         }
         rise_transition (scalar) {
-          values ("0.0889407");
+          values ("0.0877937");
         }
         fall_transition (scalar) {
-          values ("0.0964456");
+          values ("0.0957241");
         }
       }
     }
@@ -177,16 +177,16 @@ library (sapix_link_ss) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0659");
+          values ("0.0634");
         }
         cell_fall (scalar) {
-          values ("0.0659");
+          values ("0.0634");
         }
         rise_transition (scalar) {
-          values ("0.0889407");
+          values ("0.0877937");
         }
         fall_transition (scalar) {
-          values ("0.0964456");
+          values ("0.0957241");
         }
       }
     }
@@ -207,17 +207,24 @@ library (sapix_link_ss) {
     }
   }
   cell (uod1) {
-    area : 7371.71;
+    area : 7049.03;
     dont_touch : true;
     dont_use : true;
     /* arcs: IP 0 -> 2.5 V edges of 25 ps, 25 C, VDD 2.5 V, VT 2.5 V, OUT 25.0 ohm to VT + 300.0 fF; transitions: 20-80 % of OUT's swing in the bench's lowest-frequency run */
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "V2P50";
+    }
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : "V0P00";
     }
-    pg_pin (VDD) {
-      pg_type : primary_power;
-      voltage_name : "V2P50";
+    pin (VT) {
+      direction : inout;
+    }
+    pin (IP) {
+      direction : input;
+      capacitance : 0.421844;
     }
     pin (OUT) {
       direction : output;
@@ -226,25 +233,18 @@ library (sapix_link_ss) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0181");
+          values ("0.0382");
         }
         cell_fall (scalar) {
-          values ("0.0408");
+          values ("0.0537");
         }
         rise_transition (scalar) {
-          values ("0.0172666");
+          values ("0.0767851");
         }
         fall_transition (scalar) {
-          values ("0.0306756");
+          values ("0.0978397");
         }
       }
-    }
-    pin (VT) {
-      direction : inout;
-    }
-    pin (IP) {
-      direction : input;
-      capacitance : 0.495248;
     }
   }
   cell (vref) {

@@ -45,16 +45,16 @@ library (sapix_link_tt) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0151");
+          values ("0.0108");
         }
         cell_fall (scalar) {
-          values ("0.0289");
+          values ("0.0174");
         }
         rise_transition (scalar) {
-          values ("0.0125533");
+          values ("0.0135221");
         }
         fall_transition (scalar) {
-          values ("0.0128814");
+          values ("0.0103406");
         }
       }
     }
@@ -66,11 +66,11 @@ library (sapix_link_tt) {
     }
     pin (IP) {
       direction : input;
-      capacitance : 0.4979;
+      capacitance : 0.729728;
     }
     pin (IPB) {
       direction : input;
-      capacitance : 0.515356;
+      capacitance : 0.711032;
     }
   }
   cell (loadctl) {
@@ -157,16 +157,16 @@ library (sapix_link_tt) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0577");
+          values ("0.0555");
         }
         cell_fall (scalar) {
-          values ("0.0577");
+          values ("0.0555");
         }
         rise_transition (scalar) {
-          values ("0.0807459");
+          values ("0.079678");
         }
         fall_transition (scalar) {
-          values ("0.0880154");
+          values ("0.0873885");
         }
       }
     }
@@ -177,16 +177,16 @@ library (sapix_link_tt) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0577");
+          values ("0.0555");
         }
         cell_fall (scalar) {
-          values ("0.0577");
+          values ("0.0555");
         }
         rise_transition (scalar) {
-          values ("0.0807459");
+          values ("0.079678");
         }
         fall_transition (scalar) {
-          values ("0.0880154");
+          values ("0.0873885");
         }
       }
     }
@@ -207,17 +207,24 @@ library (sapix_link_tt) {
     }
   }
   cell (uod1) {
-    area : 7371.71;
+    area : 7049.03;
     dont_touch : true;
     dont_use : true;
     /* arcs: IP 0 -> 2.5 V edges of 25 ps, 25 C, VDD 2.5 V, VT 2.5 V, OUT 25.0 ohm to VT + 300.0 fF; transitions: 20-80 % of OUT's swing in the bench's lowest-frequency run */
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "V2P50";
+    }
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : "V0P00";
     }
-    pg_pin (VDD) {
-      pg_type : primary_power;
-      voltage_name : "V2P50";
+    pin (VT) {
+      direction : inout;
+    }
+    pin (IP) {
+      direction : input;
+      capacitance : 0.440856;
     }
     pin (OUT) {
       direction : output;
@@ -226,25 +233,18 @@ library (sapix_link_tt) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.0176");
+          values ("0.0363");
         }
         cell_fall (scalar) {
-          values ("0.0385");
+          values ("0.0483");
         }
         rise_transition (scalar) {
-          values ("0.0166099");
+          values ("0.0599474");
         }
         fall_transition (scalar) {
-          values ("0.0289152");
+          values ("0.0671361");
         }
       }
-    }
-    pin (VT) {
-      direction : inout;
-    }
-    pin (IP) {
-      direction : input;
-      capacitance : 0.51522;
     }
   }
   cell (vref) {

@@ -85,11 +85,11 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.694553, 0.58448);
-    (RN => Q) = (0.451657, 0.451657);
-    (CLK => CO) = (1.78762, 0.850115);
-    (RN => CO) = (0.75459, 0.75459);
-    (CI => CO) = (1.59401, 0.706966);
+    (CLK => Q) = (0.694533, 0.584472);
+    (RN => Q) = (0.451647, 0.451647);
+    (CLK => CO) = (1.23296, 0.862402);
+    (RN => CO) = (0.766917, 0.766917);
+    (CI => CO) = (1.03779, 0.718069);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.3555, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.2461, 0.0000, notifier);
@@ -97,7 +97,7 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
     $width (negedge CLK &&& tchk_en, 0.2946, 0, notifier);
     $recrem (posedge RN, posedge CLK, 0.0547, 0.0000, notifier);
     $width (negedge RN, 0.2830, 0, notifier);
-    $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.2812, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.2852, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge SH &&& tchk_en, 0.2578, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, posedge SI &&& tchk_en, 0.2617, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1758, 0.0000, notifier);
@@ -130,7 +130,7 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2946) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0547) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge RN) if ($realtime - tchk_n_RN < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.2812) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.2852) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SH < 0.2578) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SH)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SI < 0.2617) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SI)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1758) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
@@ -426,11 +426,11 @@ module sapix_scb_1 (Q, CO, CI, CLK, RN);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.694926, 0.584526);
-    (RN => Q) = (0.451678, 0.451678);
-    (CLK => CO) = (1.76699, 0.849377);
-    (RN => CO) = (0.7534, 0.7534);
-    (CI => CO) = (1.56764, 0.655448);
+    (CLK => Q) = (0.694904, 0.584518);
+    (RN => Q) = (0.451667, 0.451667);
+    (CLK => CO) = (1.21393, 0.861575);
+    (RN => CO) = (0.765629, 0.765629);
+    (CI => CO) = (1.01319, 0.666357);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.2578, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.1758, 0.0000, notifier);

@@ -23,17 +23,17 @@ Layout picture: `build/pnr/sapix_column_top/sapix_column_top.png` (rendered by t
 
 | item | value |
 |---|---|
-| die | 296.16 x 244.08 um = 72287 um2 |
-| core (rows) | 286.56 x 166.32 um = 47661 um2 |
-| row cells (logic, without tap/fill) | 18959 um2 |
-| taps | 905 um2 |
-| link macros | 10317 um2 |
-| core utilisation (logic + taps / core) | 41.7 % |
+| die | 333.60 x 161.52 um = 53883 um2 |
+| core (rows) | 324.00 x 95.76 um = 31026 um2 |
+| row cells (logic, without tap/fill) | 11861 um2 |
+| taps | 581 um2 |
+| link macros | 9995 um2 |
+| core utilisation (logic + taps / core) | 40.1 % |
 
 Macro strip below the core: lsup, uod1, vref, loadctl side by side, each with a 10 um supply
 channel on its left; VT, VDDA (the link blocks' 2.5 V VDD, lsup's VDDA), VSS and VDD (core,
 for lsup's input inverter) as Metal5 buses between the strip and the core; VSS bus joined to
-14 VSS straps and VDD bus to 14 VDD straps of the core grid; VT and VDDA top-level pins on
+16 VSS straps and VDD bus to 16 VDD straps of the core grid; VT and VDDA top-level pins on
 the die's left edge.
 
 ## Cells (routed netlist)
@@ -46,12 +46,12 @@ the die's left edge.
 | sapix_buf_8 | 10 |
 | sapix_csb_1 | 96 |
 | sapix_dfrq_1 | 11 |
-| sapix_fill_1 | 149 |
-| sapix_fill_2 | 166 |
-| sapix_fill_4 | 2603 |
+| sapix_fill_1 | 95 |
+| sapix_fill_2 | 126 |
+| sapix_fill_4 | 1665 |
 | sapix_hlatr_1 | 8 |
 | sapix_inv_1 | 9 |
-| sapix_tap | 187 |
+| sapix_tap | 120 |
 | sapix_tielo | 1 |
 | uod1 | 1 |
 | vref | 1 |
@@ -62,17 +62,17 @@ One clock counts and shifts (one bit per period): shift rate = 1 / period. EN/SH
 half a period after the edge (as in the testbench); HIT is asynchronous and RN a static reset
 (no path from either; RN's release is not timed).
 UOD1's IP pin capacitance (measured on its extracted netlist, ramp 0 -> 1.2 V; checked to be
-within lsup's stated load): tt 0.5062 pF, ss 0.4846 pF. The macros have no timing
+within lsup's stated load): tt 0.5331 pF, ss 0.5187 pF. The macros have no timing
 arcs: the timed paths end at the flip-flop that drives SOUT; the buffer, lsup and UOD1 are
 timed by the analog readout below (lsup's delay and toggle rate: docs/datasheets/lsup.md).
 
 | corner | shortest period met (ns) | clock / shift rate (MHz) | setup slack (ns) | hold slack (ns) | worst setup path |
 |---|---|---|---|---|---|
-| tt | 5.57 | 179.5 | 0.014 | 0.382 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
-| ss | 8.86 | 112.9 | 0.001 | 0.597 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
+| tt | 6.25 | 160.0 | 0.012 | 0.403 | u_col.u_sh -> SOUT |
+| ss | 9.91 | 100.9 | 0.011 | 0.591 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
 
-At the SDC's 10 ns: tt worst slack max 4.444 worst slack min 0.382; ss worst slack max 1.141 worst slack min 0.597.
-A readout of the 96 bits takes 96 periods: 851 ns at the ss period.
+At the SDC's 10 ns: tt worst slack max 3.762 worst slack min 0.403 reg2reg period_min 6.2385 clock clk; ss worst slack max 0.101 worst slack min 0.591 reg2reg period_min 9.8991 clock clk.
+A readout of the 96 bits takes 96 periods: 951 ns at the ss period.
 
 ## Analog readout at UOD1's output (ngspice, lsup and UOD1 extracted, tt, 25 C)
 
@@ -83,11 +83,11 @@ sampled at the testbench's sample times
 (`demo/column/pnr/readout.tcl`):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 60.0 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 68.2 s)
 READOUT digital: SOUT stream = expected (96 bits)
 READOUT bits ok: 96 of 96 bits at UOD1 OUT equal the expected serial bits
-READOUT swing ok: VOH 2.497 V, VOL 1.790 V, swing 0.707 V (stated 0.50..0.90 V), worst-case opening 0.707 V
-READOUT power: I(VT) 9.39 mA, I(VDD 2.5 V) 0.997 mA, I(buffer at 1.2 V) 0.5 uA (means over the window; 2.5 V: UOD1 and lsup's VDDA; 1.2 V: the buffer and lsup's VDD)
+READOUT swing ok: VOH 2.485 V, VOL 1.699 V, swing 0.787 V (stated 0.50..0.90 V), worst-case opening 0.787 V
+READOUT power: I(VT) 10.16 mA, I(VDD 2.5 V) 1.131 mA, I(buffer at 1.2 V) 0.5 uA (means over the window; 2.5 V: UOD1 and lsup's VDDA; 1.2 V: the buffer and lsup's VDD)
 READOUT PASS
 ```
 
@@ -95,28 +95,28 @@ Planted fault `tests/cases/column_uod1_ip_open.sed` (UOD1's input cut from SOUT 
 netlist):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 63.8 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 53.3 s)
 READOUT digital: SOUT stream = expected (96 bits)
-READOUT bits BAD: 68 of 96 wrong at UOD1 OUT: bit 1: want 0, OUT 2.497 V; bit 2: want 0, OUT 2.497 V; bit 3: want 0, OUT 2.497 V; bit 4: want 0, OUT 2.497 V
-READOUT swing BAD: VOH 2.497 V, VOL 2.497 V, swing 0.000 V (stated 0.50..0.90 V), worst-case opening 0.000 V
-READOUT power: I(VT) 1.23 mA, I(VDD 2.5 V) 0.992 mA, I(buffer at 1.2 V) 0.0 uA (means over the window; 2.5 V: UOD1 and lsup's VDDA; 1.2 V: the buffer and lsup's VDD)
+READOUT bits BAD: 68 of 96 wrong at UOD1 OUT: bit 1: want 0, OUT 2.485 V; bit 2: want 0, OUT 2.485 V; bit 3: want 0, OUT 2.485 V; bit 4: want 0, OUT 2.485 V
+READOUT swing BAD: VOH 2.485 V, VOL 2.485 V, swing 0.000 V (stated 0.50..0.90 V), worst-case opening 0.000 V
+READOUT power: I(VT) 1.13 mA, I(VDD 2.5 V) 0.665 mA, I(buffer at 1.2 V) 0.0 uA (means over the window; 2.5 V: UOD1 and lsup's VDDA; 1.2 V: the buffer and lsup's VDD)
 READOUT FAIL
 ```
 
 ## Power
 
-From the analog readout (means over the readout window, tt): UOD1 I(VT) 9.39 mA at 2.5 V,
-I(VDD) 0.997 mA at 2.5 V = 26.0 mW from the 2.5 V supplies (the line termination's
+From the analog readout (means over the readout window, tt): UOD1 I(VT) 10.16 mA at 2.5 V,
+I(VDD) 1.131 mA at 2.5 V = 28.2 mW from the 2.5 V supplies (the line termination's
 share included; lsup's VDDA current is in I(VDD)); the IP buffer and lsup's input inverter
 0.5 uA at 1.2 V. The core logic's power was not
 estimated: OpenSTA's report_power crashed (segmentation fault) on this design and library.
 
 ## A 64-pixel column (projection from the measured 8-pixel figures)
 
-- Logic scales with the pixels: about 2370 um2 of row cells per pixel here, so
-  64 pixels need about 151674 um2 of row cells; at this utilisation a core of about
-  363918 um2; the link macros (10317 um2) stay one set.
-- The shift chain grows to 768 bits: a readout takes 768 periods, 6.8 us at the
+- Logic scales with the pixels: about 1483 um2 of row cells per pixel here, so
+  64 pixels need about 94891 um2 of row cells; at this utilisation a core of about
+  236627 um2; the link macros (9995 um2) stay one set.
+- The shift chain grows to 768 bits: a readout takes 768 periods, 7.6 us at the
   ss period found here, if the clock tree keeps the same skew: 64 per-pixel sapix_buf_8 on
   one root sapix_buf_8 would load the root eight times more; a two-level tree or CTS is needed.
 - SH and RN fan out to 768 counter cells: they need buffer trees (here one net each).
@@ -129,4 +129,4 @@ estimated: OpenSTA's report_power crashed (segmentation fault) on this design an
 - VT/VDDA/VSS to the macros and UOD1's OUT (line current) are drawn with fixed widths
   (Metal4 lines 1.2 um, Metal5 buses 2 um; OUT by the signal router): no current-density check.
 
-Run time (this run): place, route, DRC, LVS, STA 535 s; whole column flow 729 s.
+Run time (this run): place, route, DRC, LVS, STA 186 s; whole column flow 366 s.

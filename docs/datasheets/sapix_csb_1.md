@@ -46,23 +46,23 @@ Rendered by `make` into `build/datasheets/sapix_csb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CO | output | - | - | - | - |
-| CI | input | 19.54 | 18.64 | 19.92 | - |
-| CLK | input | 9.62 | 8.99 | 9.94 | 2.80 |
-| RN | input | 4.77 | 4.63 | 4.98 | - |
-| SH | input | 4.70 | 4.52 | 4.86 | - |
-| SI | input | 1.19 | 1.22 | 1.16 | - |
+| CI | input | 19.57 | 18.65 | 19.91 | - |
+| CLK | input | 9.57 | 8.99 | 9.90 | 2.80 |
+| RN | input | 4.78 | 4.64 | 4.99 | - |
+| SH | input | 4.67 | 4.52 | 4.84 | - |
+| SI | input | 1.18 | 1.22 | 1.15 | - |
 
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 722.7 | 421.0 | 725.2 | 261.9 | - | - |
-| 174.0 | 39.00 | ss | 1107.2 | 642.8 | 1138.6 | 439.2 | - | - |
-| 174.0 | 39.00 | ff | 477.3 | 294.1 | 458.7 | 173.6 | - | - |
-| 640.8 | 108.00 | tt | 1762.3 | 884.4 | 1932.9 | 617.6 | - | - |
-| 640.8 | 108.00 | ss | 2713.4 | 1345.8 | 3032.6 | 1030.7 | - | - |
-| 640.8 | 108.00 | ff | 1133.4 | 613.8 | 1221.7 | 420.0 | - | - |
+| 174.0 | 39.00 | tt | 516.4 | 431.9 | 447.7 | 264.4 | - | - |
+| 174.0 | 39.00 | ss | 773.6 | 659.5 | 697.4 | 443.2 | - | - |
+| 174.0 | 39.00 | ff | 350.9 | 301.6 | 286.1 | 175.0 | - | - |
+| 640.8 | 108.00 | tt | 1210.3 | 899.4 | 1175.3 | 619.9 | - | - |
+| 640.8 | 108.00 | ss | 1820.8 | 1365.7 | 1826.0 | 1035.1 | - | - |
+| 640.8 | 108.00 | ff | 794.8 | 625.2 | 748.7 | 421.0 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 13.73 / 12.39, ss 11.17 / 10.01, ff 17.91 / 16.22; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 14.70 / 13.23, ss 12.23 / 10.70, ff 19.12 / 17.23; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -72,14 +72,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 913.5 | 574.3 | 725.0 | 230.4 | - | - |
-| 174.0 | 39.00 | ss | 1429.9 | 891.9 | 1138.2 | 386.4 | - | - |
-| 174.0 | 39.00 | ff | 600.8 | 382.0 | 458.4 | 156.0 | - | - |
-| 640.8 | 108.00 | tt | 1915.3 | 931.4 | 1932.8 | 606.6 | - | - |
-| 640.8 | 108.00 | ss | 2979.2 | 1481.0 | 3032.5 | 1018.5 | - | - |
-| 640.8 | 108.00 | ff | 1234.7 | 616.6 | 1221.5 | 410.6 | - | - |
+| 174.0 | 39.00 | tt | 707.4 | 586.4 | 446.2 | 235.2 | - | - |
+| 174.0 | 39.00 | ss | 1097.0 | 911.1 | 694.6 | 394.3 | - | - |
+| 174.0 | 39.00 | ff | 474.0 | 390.0 | 284.8 | 159.3 | - | - |
+| 640.8 | 108.00 | tt | 1361.2 | 943.9 | 1175.0 | 611.3 | - | - |
+| 640.8 | 108.00 | ss | 2085.0 | 1500.6 | 1825.9 | 1026.4 | - | - |
+| 640.8 | 108.00 | ff | 893.4 | 624.8 | 747.9 | 413.8 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 39.86 / 33.82, ss 28.25 / 26.13, ff 56.47 / 46.08; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 41.66 / 34.69, ss 32.40 / 26.80, ff 58.23 / 46.96; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -89,14 +89,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 437.6 | 428.2 | 279.5 | 176.6 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 662.6 | 643.2 | 428.3 | 282.6 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 306.8 | 288.4 | 186.0 | 120.6 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 827.6 | 663.1 | 637.4 | 352.6 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1227.2 | 1020.1 | 979.4 | 577.4 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 569.2 | 443.7 | 415.3 | 242.6 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 437.6 | 428.2 | 278.5 | 176.4 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 662.6 | 643.2 | 427.3 | 282.3 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 306.8 | 288.4 | 185.4 | 120.4 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 827.6 | 663.1 | 637.6 | 352.4 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1227.2 | 1020.1 | 979.5 | 576.9 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 569.2 | 443.7 | 415.4 | 242.4 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 40.41 / 34.08, ss 31.49 / 26.20, ff 55.56 / 45.90; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 42.08 / 34.68, ss 32.67 / 26.84, ff 57.40 / 46.54; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -106,14 +106,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 477.4 | - | 230.2 | - | - |
-| 174.0 | 39.00 | ss | - | 731.0 | - | 386.3 | - | - |
-| 174.0 | 39.00 | ff | - | 329.9 | - | 156.0 | - | - |
-| 640.8 | 108.00 | tt | - | 892.8 | - | 606.3 | - | - |
-| 640.8 | 108.00 | ss | - | 1392.6 | - | 1018.6 | - | - |
-| 640.8 | 108.00 | ff | - | 599.9 | - | 410.4 | - | - |
+| 174.0 | 39.00 | tt | - | 489.6 | - | 235.2 | - | - |
+| 174.0 | 39.00 | ss | - | 750.1 | - | 394.3 | - | - |
+| 174.0 | 39.00 | ff | - | 338.0 | - | 159.2 | - | - |
+| 640.8 | 108.00 | tt | - | 904.8 | - | 611.3 | - | - |
+| 640.8 | 108.00 | ss | - | 1412.1 | - | 1026.4 | - | - |
+| 640.8 | 108.00 | ff | - | 607.6 | - | 413.9 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 33.94, ss - / 26.99, ff - / 45.58; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.73, ss - / 27.70, ff - / 46.62; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -123,14 +123,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 307.7 | - | 140.5 | - | - |
-| 174.0 | 39.00 | ss | - | 447.3 | - | 228.2 | - | - |
-| 174.0 | 39.00 | ff | - | 221.2 | - | 98.1 | - | - |
-| 640.8 | 108.00 | tt | - | 598.1 | - | 334.1 | - | - |
-| 640.8 | 108.00 | ss | - | 886.8 | - | 547.7 | - | - |
-| 640.8 | 108.00 | ff | - | 410.6 | - | 232.5 | - | - |
+| 174.0 | 39.00 | tt | - | 307.7 | - | 140.4 | - | - |
+| 174.0 | 39.00 | ss | - | 447.3 | - | 228.0 | - | - |
+| 174.0 | 39.00 | ff | - | 221.2 | - | 97.9 | - | - |
+| 640.8 | 108.00 | tt | - | 598.1 | - | 333.8 | - | - |
+| 640.8 | 108.00 | ss | - | 886.8 | - | 547.2 | - | - |
+| 640.8 | 108.00 | ff | - | 410.6 | - | 232.3 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.30, ss - / 27.09, ff - / 45.02; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.83, ss - / 27.59, ff - / 46.32; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -144,8 +144,8 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | CI | CLK | hold_rising | -351.6 | -242.2 | -496.1 | -312.5 | -253.9 | -199.2 | - | - |
 | RN | CLK | recovery_rising | 54.7 | - | 74.2 | - | 43.0 | - | - | - |
 | RN | CLK | removal_rising | -50.8 | - | -70.3 | - | -39.1 | - | - | - |
-| SH | CLK | setup_rising | 281.2 | 257.8 | 402.3 | 339.8 | 199.2 | 199.2 | - | - |
-| SH | CLK | hold_rising | -277.3 | -253.9 | -398.4 | -335.9 | -195.3 | -195.3 | - | - |
+| SH | CLK | setup_rising | 285.2 | 257.8 | 402.3 | 339.8 | 199.2 | 199.2 | - | - |
+| SH | CLK | hold_rising | -281.2 | -253.9 | -398.4 | -335.9 | -195.3 | -195.3 | - | - |
 | SI | CLK | setup_rising | 261.7 | 175.8 | 351.6 | 199.2 | 199.2 | 152.3 | - | - |
 | SI | CLK | hold_rising | -257.8 | -171.9 | -347.7 | -195.3 | -195.3 | -148.4 | - | - |
 
@@ -157,13 +157,13 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 422.5 | 567.0 |
-| ss | 2347.0 | 2633.7 |
-| ff | 900.0 | 1160.7 |
+| tt | 435.4 | 567.0 |
+| ss | 2497.1 | 2633.7 |
+| ff | 780.5 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 283.7 | 18.105 | 11.72 | 56.27 |
+| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 284.0 | 18.104 | 11.96 | 57.40 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

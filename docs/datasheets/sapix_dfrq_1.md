@@ -31,9 +31,9 @@ Rendered by `make` into `build/datasheets/sapix_dfrq_1/` (build folder, not comm
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| CLK | input | 9.33 | 9.00 | 9.68 | 2.80 |
-| D | input | 6.34 | 6.27 | 6.45 | 1.55 |
-| RN | input | 5.15 | 4.96 | 5.36 | - |
+| CLK | input | 9.34 | 8.99 | 9.68 | 2.80 |
+| D | input | 6.34 | 6.28 | 6.46 | 1.55 |
+| RN | input | 5.16 | 4.98 | 5.38 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -85,9 +85,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 324.8 | 567.0 |
-| ss | 1563.0 | 2633.7 |
-| ff | 473.9 | 1160.7 |
+| tt | 285.2 | 567.0 |
+| ss | 1530.2 | 2633.7 |
+| ff | 479.3 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -1,6 +1,6 @@
 # sapix_hlatr_1
 
-SAPIX row cell, 5.04 um template. Function: Q = IQ. State IQ, IQN (latch): clear = !RN, preset = HIT
+SAPIX row cell, 5.04 um template. Function: Q = IQ. State IQ, IQN (latch): clear = !RN, enable = HIT, data_in = 1
 Area 21.77 um2 (4.32 x 5.04 um, 9 sites). Views in `cells/row/sapix_hlatr_1/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
 Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 0.38 um2, 1.8 % of the cell.
@@ -30,8 +30,8 @@ Rendered by `make` into `build/datasheets/sapix_hlatr_1/` (build folder, not com
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| HIT | input | 2.01 | 1.91 | 2.10 | - |
-| RN | input | 2.08 | 1.99 | 2.18 | - |
+| HIT | input | 2.00 | 1.91 | 2.09 | - |
+| RN | input | 2.08 | 2.00 | 2.18 | - |
 
 ## HIT -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -70,9 +70,9 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 94.8 | 397.2 |
-| ss | 491.0 | 1837.2 |
-| ff | 166.3 | 852.0 |
+| tt | 101.2 | 397.2 |
+| ss | 487.4 | 1837.2 |
+| ff | 178.1 | 852.0 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -33,10 +33,10 @@ Rendered by `make` into `build/datasheets/sapix_lfsr_1/` (build folder, not comm
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| A | input | 5.66 | 5.47 | 5.88 | - |
-| B | input | 13.35 | 13.19 | 13.58 | - |
-| CLK | input | 8.12 | 7.84 | 8.40 | 2.80 |
-| RN | input | 5.15 | 4.96 | 5.36 | - |
+| A | input | 5.66 | 5.46 | 5.88 | - |
+| B | input | 13.36 | 13.21 | 13.59 | - |
+| CLK | input | 8.13 | 7.83 | 8.41 | 2.80 |
+| RN | input | 5.16 | 4.98 | 5.37 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -90,9 +90,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 329.1 | 567.0 |
-| ss | 1915.6 | 2633.7 |
-| ff | 499.4 | 1160.7 |
+| tt | 316.7 | 567.0 |
+| ss | 1792.8 | 2633.7 |
+| ff | 505.4 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -32,8 +32,8 @@ Rendered by `make` into `build/datasheets/sapix_rcb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CON | output | - | - | - | - |
-| CLK | input | 9.54 | 9.18 | 9.85 | 2.80 |
-| RN | input | 4.79 | 4.60 | 4.97 | - |
+| CLK | input | 9.54 | 9.17 | 9.85 | 2.80 |
+| RN | input | 4.80 | 4.62 | 4.99 | - |
 
 ## CLK -> CON (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -117,9 +117,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 564.3 | 567.0 |
-| ss | 1884.3 | 2633.7 |
-| ff | 675.8 | 1160.7 |
+| tt | 358.0 | 567.0 |
+| ss | 1806.8 | 2633.7 |
+| ff | 661.2 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |

@@ -34,21 +34,21 @@ Rendered by `make` into `build/datasheets/sapix_scb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CO | output | - | - | - | - |
-| CI | input | 14.88 | 14.74 | 15.16 | - |
-| CLK | input | 9.64 | 9.22 | 9.95 | 2.80 |
-| RN | input | 4.79 | 4.63 | 4.98 | - |
+| CI | input | 14.90 | 14.75 | 15.13 | - |
+| CLK | input | 9.58 | 9.22 | 9.92 | 2.80 |
+| RN | input | 4.81 | 4.65 | 5.00 | - |
 
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 696.0 | 379.3 | 722.4 | 236.0 | - | - |
-| 174.0 | 39.00 | ss | 1066.5 | 576.2 | 1134.0 | 393.8 | - | - |
-| 174.0 | 39.00 | ff | 456.1 | 266.0 | 456.5 | 159.3 | - | - |
-| 640.8 | 108.00 | tt | 1705.2 | 809.1 | 1930.7 | 606.2 | - | - |
-| 640.8 | 108.00 | ss | 2647.3 | 1247.2 | 3029.0 | 1014.8 | - | - |
-| 640.8 | 108.00 | ff | 1084.9 | 554.5 | 1220.4 | 411.5 | - | - |
+| 174.0 | 39.00 | tt | 491.1 | 389.9 | 442.7 | 238.3 | - | - |
+| 174.0 | 39.00 | ss | 735.0 | 592.2 | 688.2 | 398.0 | - | - |
+| 174.0 | 39.00 | ff | 330.8 | 273.6 | 282.1 | 160.9 | - | - |
+| 640.8 | 108.00 | tt | 1155.7 | 825.3 | 1173.9 | 608.7 | - | - |
+| 640.8 | 108.00 | ss | 1757.8 | 1268.0 | 1823.6 | 1019.2 | - | - |
+| 640.8 | 108.00 | ff | 747.6 | 567.2 | 747.4 | 413.7 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 9.61 / 9.71, ss 7.80 / 7.74, ff 13.02 / 13.18; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 10.55 / 10.52, ss 8.75 / 8.40, ff 14.22 / 14.13; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -58,14 +58,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 892.8 | 573.5 | 722.4 | 230.4 | - | - |
-| 174.0 | 39.00 | ss | 1395.1 | 890.5 | 1134.0 | 386.3 | - | - |
-| 174.0 | 39.00 | ff | 586.5 | 381.4 | 456.5 | 156.0 | - | - |
-| 640.8 | 108.00 | tt | 1894.7 | 930.8 | 1930.6 | 606.0 | - | - |
-| 640.8 | 108.00 | ss | 2944.4 | 1480.0 | 3028.9 | 1017.5 | - | - |
-| 640.8 | 108.00 | ff | 1220.5 | 616.2 | 1219.8 | 410.3 | - | - |
+| 174.0 | 39.00 | tt | 688.3 | 585.5 | 442.6 | 235.2 | - | - |
+| 174.0 | 39.00 | ss | 1064.8 | 909.5 | 688.0 | 394.1 | - | - |
+| 174.0 | 39.00 | ff | 460.8 | 389.4 | 281.7 | 159.2 | - | - |
+| 640.8 | 108.00 | tt | 1342.3 | 943.1 | 1173.6 | 610.7 | - | - |
+| 640.8 | 108.00 | ss | 2052.8 | 1499.3 | 1823.3 | 1025.2 | - | - |
+| 640.8 | 108.00 | ff | 880.2 | 624.3 | 746.9 | 413.4 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 35.68 / 34.05, ss 24.98 / 26.32, ff 51.39 / 46.60; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 37.46 / 34.89, ss 29.02 / 26.98, ff 53.11 / 47.44; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -75,14 +75,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 437.9 | 428.3 | 282.0 | 177.4 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 663.0 | 643.1 | 431.6 | 283.7 | 530.9 | 489.9 |
-| 174.0 | 39.00 | ff | 307.0 | 288.4 | 187.7 | 121.3 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 827.9 | 663.3 | 638.0 | 353.4 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1227.8 | 1020.3 | 981.3 | 578.8 | 961.9 | 872.0 |
-| 640.8 | 108.00 | ff | 569.3 | 443.8 | 415.5 | 243.1 | 429.3 | 387.3 |
+| 174.0 | 39.00 | tt | 437.9 | 428.3 | 281.0 | 177.1 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 663.0 | 643.1 | 430.5 | 283.4 | 530.9 | 489.9 |
+| 174.0 | 39.00 | ff | 307.0 | 288.4 | 187.1 | 121.1 | 242.0 | 224.7 |
+| 640.8 | 108.00 | tt | 827.8 | 663.3 | 638.2 | 353.2 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1227.7 | 1020.3 | 981.5 | 578.4 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ff | 569.3 | 443.8 | 415.7 | 242.9 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 36.36 / 34.41, ss 28.19 / 26.44, ff 50.59 / 46.61; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 38.00 / 35.07, ss 29.37 / 27.09, ff 52.37 / 47.17; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -92,14 +92,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 476.2 | - | 230.3 | - | - |
-| 174.0 | 39.00 | ss | - | 728.9 | - | 386.2 | - | - |
-| 174.0 | 39.00 | ff | - | 329.1 | - | 156.0 | - | - |
-| 640.8 | 108.00 | tt | - | 892.0 | - | 605.8 | - | - |
-| 640.8 | 108.00 | ss | - | 1390.9 | - | 1017.6 | - | - |
-| 640.8 | 108.00 | ff | - | 599.3 | - | 409.9 | - | - |
+| 174.0 | 39.00 | tt | - | 488.2 | - | 235.2 | - | - |
+| 174.0 | 39.00 | ss | - | 747.9 | - | 394.1 | - | - |
+| 174.0 | 39.00 | ff | - | 337.1 | - | 159.2 | - | - |
+| 640.8 | 108.00 | tt | - | 903.8 | - | 610.6 | - | - |
+| 640.8 | 108.00 | ss | - | 1410.2 | - | 1025.2 | - | - |
+| 640.8 | 108.00 | ff | - | 607.0 | - | 413.5 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.24, ss - / 27.17, ff - / 45.84; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 35.01, ss - / 27.85, ff - / 46.84; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -109,14 +109,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## RN -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 307.7 | - | 141.2 | - | - |
-| 174.0 | 39.00 | ss | - | 447.2 | - | 229.2 | - | - |
-| 174.0 | 39.00 | ff | - | 221.2 | - | 98.8 | - | - |
-| 640.8 | 108.00 | tt | - | 598.1 | - | 335.1 | - | - |
-| 640.8 | 108.00 | ss | - | 886.8 | - | 549.3 | - | - |
-| 640.8 | 108.00 | ff | - | 410.7 | - | 233.1 | - | - |
+| 174.0 | 39.00 | tt | - | 307.7 | - | 141.0 | - | - |
+| 174.0 | 39.00 | ss | - | 447.2 | - | 228.9 | - | - |
+| 174.0 | 39.00 | ff | - | 221.2 | - | 98.6 | - | - |
+| 640.8 | 108.00 | tt | - | 598.1 | - | 334.9 | - | - |
+| 640.8 | 108.00 | ss | - | 886.8 | - | 548.9 | - | - |
+| 640.8 | 108.00 | ff | - | 410.7 | - | 233.0 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.72, ss - / 27.35, ff - / 45.41; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 35.24, ss - / 27.84, ff - / 46.66; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -139,13 +139,13 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 389.2 | 567.0 |
-| ss | 2153.0 | 2633.7 |
-| ff | 743.8 | 1160.7 |
+| tt | 411.2 | 567.0 |
+| ss | 2303.9 | 2633.7 |
+| ff | 721.0 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 277.5 | 17.938 | 11.69 | 56.13 |
+| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 277.3 | 17.967 | 11.93 | 57.25 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

@@ -31,8 +31,8 @@ Rendered by `make` into `build/datasheets/sapix_tfrq_1/` (build folder, not comm
 | pin | direction | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit cap tt (fF) |
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
-| CLK | input | 9.54 | 9.19 | 9.86 | 2.80 |
-| RN | input | 4.79 | 4.60 | 4.98 | - |
+| CLK | input | 9.54 | 9.18 | 9.85 | 2.80 |
+| RN | input | 4.80 | 4.62 | 4.99 | - |
 
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
@@ -82,9 +82,9 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Leakage (pW, mean over input states)
 | corner | ours | kit |
 |---|---|---|
-| tt | 355.3 | 567.0 |
-| ss | 1832.1 | 2633.7 |
-| ff | 660.4 | 1160.7 |
+| tt | 310.3 | 567.0 |
+| ss | 1573.9 | 2633.7 |
+| ff | 569.5 | 1160.7 |
 
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
