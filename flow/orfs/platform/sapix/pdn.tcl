@@ -1,10 +1,13 @@
 # SAPIX power grid: Metal1 follow-pins on the 0.48 um rails of the 5.04 um rows, Metal4
 # vertical and Metal5 horizontal straps (20.16 um pitch), pins on Metal5.
-# Body pins, where the cells have them (VNW: NWell tap, VPW: substrate tap), join the rails.
+# Body pins (template v2): VNW (the NWell, a pin without shapes) joins VDD. VPW (the substrate,
+# a Metal1 pad at each cell edge on plain p+) is left unconnected here: the pads are not on the
+# VSS grid (the substrate reaches VSS through the ptap1 rail rows), so tying them to VSS made
+# ORFS's final report fail its VSS connectivity check (PSM-0069, "Unconnected instance .../VPW").
+# The block's LVS netlist puts every VPW on the substrate net (flow/pnr/wells.py, v2cdl -wells).
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VDD} -pin_pattern {^VNW$}
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
-add_global_connection -net {VSS} -pin_pattern {^VPW$}
 global_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {core} -voltage_domains {CORE} -pins {Metal5}
