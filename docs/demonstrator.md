@@ -83,7 +83,7 @@ sampled at the testbench's sample times
 (`demo/column/pnr/readout.tcl`):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 68.2 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 61.1 s)
 READOUT digital: SOUT stream = expected (96 bits)
 READOUT bits ok: 96 of 96 bits at UOD1 OUT equal the expected serial bits
 READOUT swing ok: VOH 2.485 V, VOL 1.699 V, swing 0.787 V (stated 0.50..0.90 V), worst-case opening 0.787 V
@@ -95,7 +95,7 @@ Planted fault `tests/cases/column_uod1_ip_open.sed` (UOD1's input cut from SOUT 
 netlist):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 53.3 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 54.6 s)
 READOUT digital: SOUT stream = expected (96 bits)
 READOUT bits BAD: 68 of 96 wrong at UOD1 OUT: bit 1: want 0, OUT 2.485 V; bit 2: want 0, OUT 2.485 V; bit 3: want 0, OUT 2.485 V; bit 4: want 0, OUT 2.485 V
 READOUT swing BAD: VOH 2.485 V, VOL 2.485 V, swing 0.000 V (stated 0.50..0.90 V), worst-case opening 0.000 V
@@ -129,4 +129,4 @@ estimated: OpenSTA's report_power crashed (segmentation fault) on this design an
 - VT/VDDA/VSS to the macros and UOD1's OUT (line current) are drawn with fixed widths
   (Metal4 lines 1.2 um, Metal5 buses 2 um; OUT by the signal router): no current-density check.
 
-Run time (this run): place, route, DRC, LVS, STA 186 s; whole column flow 366 s.
+Run time (this run): place, route, DRC, LVS, STA 183 s; whole column flow 361 s.
