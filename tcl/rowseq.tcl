@@ -418,6 +418,10 @@ proc rs::nor2co {x yn yp} {
     row::pinspine CO $xco [dict get $n m1] [dict get $p m2] output
     foreach k {0 2} { set xx [rs::col $n $k 0.47]; rs::pad $xx 0.55 }
     rs::poly [cx $n 0] 0.485 [cx $n 2] 0.615
+    # and on Metal2 over the VSS column: the poly alone left the left end off CO's metal, so
+    # the LEF pin held a shape that only poly joined to the rest (flow/lefcheck.py)
+    foreach k {0 2} { via_at [cx $n $k] 0.75 }
+    sx::wire metal2 0.26 [cx $n 0] 0.75 [cx $n 2] 0.75
     return [list [row::sites [expr {max($xco + 0.41, [cx $n 2] + 0.57)}]] $xco]
 }
 
