@@ -85,14 +85,14 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.694533, 0.584472);
-    (RN => Q) = (0.451647, 0.451647);
-    (CLK => CO) = (1.23296, 0.862402);
-    (RN => CO) = (0.766917, 0.766917);
-    (CI => CO) = (1.03779, 0.718069);
+    (CLK => Q) = (0.694528, 0.584467);
+    (RN => Q) = (0.451645, 0.451645);
+    (CLK => CO) = (1.23687, 0.864197);
+    (RN => CO) = (0.768728, 0.768728);
+    (CI => CO) = (1.04179, 0.721282);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.3555, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.2461, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.2500, 0.0000, notifier);
     $width (posedge CLK &&& tchk_en, 0.1848, 0, notifier);
     $width (negedge CLK &&& tchk_en, 0.2946, 0, notifier);
     $recrem (posedge RN, posedge CLK, 0.0547, 0.0000, notifier);
@@ -125,7 +125,7 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   realtime tchk_p_SI = -1.0e9;
   always @(posedge SI) tchk_p_SI <= $realtime;
   always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.3555) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.2461) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.2500) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
   always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.1848) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2946) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
   always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0547) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
@@ -426,11 +426,11 @@ module sapix_scb_1 (Q, CO, CI, CLK, RN);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.694904, 0.584518);
-    (RN => Q) = (0.451667, 0.451667);
-    (CLK => CO) = (1.21393, 0.861575);
-    (RN => CO) = (0.765629, 0.765629);
-    (CI => CO) = (1.01319, 0.666357);
+    (CLK => Q) = (0.6949, 0.584514);
+    (RN => Q) = (0.451665, 0.451665);
+    (CLK => CO) = (1.21504, 0.862185);
+    (RN => CO) = (0.766243, 0.766243);
+    (CI => CO) = (1.01457, 0.667195);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
     $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.2578, 0.0000, notifier);
     $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.1758, 0.0000, notifier);

@@ -19,12 +19,12 @@ wants 100 um; pnr_block), so longer wires. Area and the clock ck's period are ai
 
 | block | figure | SAPIX | kit | SAPIX / kit |
 |---|---|---|---|---|
-| pnr_block | std-cell area (um2) | 4536.0 | 2338.8 | 1.939 |
-| pnr_block | std-cell instances | 233 | 190 |  |
-| pnr_block | min period ck, tt (ns) | 1.714 | 0.754 | 2.274 |
+| pnr_block | std-cell area (um2) | 4521.5 | 2338.8 | 1.933 |
+| pnr_block | std-cell instances | 232 | 190 |  |
+| pnr_block | min period ck, tt (ns) | 1.730 | 0.754 | 2.296 |
 | pnr_block | min period vclk(io), tt (ns) | 1.439 | 1.388 | 1.037 |
-| pnr_block | worst setup / hold slack, tt (ns) | 0.561 / 0.496 | 0.612 / 0.205 |  |
-| pnr_block | min period ck, ss (ns) | 2.679 | 1.206 | 2.220 |
+| pnr_block | worst setup / hold slack, tt (ns) | 0.561 / 0.494 | 0.612 / 0.205 |  |
+| pnr_block | min period ck, ss (ns) | 2.710 | 1.206 | 2.246 |
 | pnr_block | min period vclk(io), ss (ns) | 1.790 | 1.706 | 1.049 |
-| pnr_block | worst setup / hold slack, ss (ns) | 0.210 / 0.696 | 0.294 / 0.323 |  |
-| pnr_block | power, tt (uW) | 241.0 | 461.0 | 0.523 |
+| pnr_block | worst setup / hold slack, ss (ns) | 0.210 / 0.694 | 0.294 / 0.323 |  |
+| pnr_block | power, tt (uW) | 241.5 | 461.0 | 0.524 |

@@ -9,7 +9,7 @@ Method: one transient per cell, 250 MHz stimulus (4 ns period), 50 ps linear PWL
 | sapix_buf_2 | A 250 MHz | 352.2 | 12.645 | 7.56 | 36.29 |
 | sapix_buf_4 | A 250 MHz | 632.8 | 24.854 | 11.47 | 55.06 |
 | sapix_buf_8 | A 250 MHz | 770.1 | 25.301 | 18.03 | 86.52 |
-| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 284.0 | 18.104 | 11.96 | 57.40 |
+| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 284.0 | 18.101 | 12.01 | 57.63 |
 | sapix_dfrq_1 | CLK 250 MHz, D toggling, !RN 0.5 ns | 295.6 | 18.740 | 7.87 | 37.79 |
 | sapix_fill_1 | static | 0 | 1.8e-17 | 8.68e-13 | 4.16e-12 |
 | sapix_fill_2 | static | 0 | 2.17e-13 | -1.6e-17 | 4.43e-16 |
@@ -22,7 +22,7 @@ Method: one transient per cell, 250 MHz stimulus (4 ns period), 50 ps linear PWL
 | sapix_lfsr_1 | CLK 250 MHz, A toggling, B=0, !RN 0.5 ns | 332.9 | 22.951 | 8.59 | 41.21 |
 | sapix_mux2_1 | A0 250 MHz, A1=0, S=0 | 186.6 | 10.681 | 6.82 | 32.73 |
 | sapix_rcb_1 | CLK 250 MHz, !RN 0.5 ns | 294.9 | 18.702 | 11.34 | 54.41 |
-| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 277.3 | 17.967 | 11.93 | 57.25 |
+| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 277.3 | 17.969 | 11.95 | 57.35 |
 | sapix_tap | static | 0 | 2.17e-13 | -1.6e-17 | 4.43e-16 |
 | sapix_tfrq_1 | CLK 250 MHz, !RN 0.5 ns | 295.0 | 18.785 | 8.94 | 42.94 |
 | sapix_tiehi | static | 3e-12 | 8.83e-14 | 7.17e-06 | 3.44e-05 |

@@ -3,7 +3,7 @@
 SAPIX row cell, 5.04 um template. Function: Q = IQ; CO = IQ&CI. State IQ, IQN (ff): next_state = ((SH&SI)|(!SH&(IQ^CI))), clocked_on = CLK, clear = !RN
 Area 106.44 um2 (21.12 x 5.04 um, 44 sites). Views in `cells/row/sapix_csb_1/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
-Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 13.46 um2, 12.6 % of the cell.
+Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 13.82 um2, 13.0 % of the cell.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_dfrbp_1 from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
@@ -46,8 +46,8 @@ Rendered by `make` into `build/datasheets/sapix_csb_1/` (build folder, not commi
 |---|---|---|---|---|---|
 | Q | output | - | - | - | - |
 | CO | output | - | - | - | - |
-| CI | input | 19.57 | 18.65 | 19.91 | - |
-| CLK | input | 9.57 | 8.99 | 9.90 | 2.80 |
+| CI | input | 19.65 | 18.72 | 19.99 | - |
+| CLK | input | 9.57 | 8.98 | 9.90 | 2.80 |
 | RN | input | 4.78 | 4.64 | 4.99 | - |
 | SH | input | 4.67 | 4.52 | 4.84 | - |
 | SI | input | 1.18 | 1.22 | 1.15 | - |
@@ -55,14 +55,14 @@ Rendered by `make` into `build/datasheets/sapix_csb_1/` (build folder, not commi
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 516.4 | 431.9 | 447.7 | 264.4 | - | - |
-| 174.0 | 39.00 | ss | 773.6 | 659.5 | 697.4 | 443.2 | - | - |
-| 174.0 | 39.00 | ff | 350.9 | 301.6 | 286.1 | 175.0 | - | - |
-| 640.8 | 108.00 | tt | 1210.3 | 899.4 | 1175.3 | 619.9 | - | - |
-| 640.8 | 108.00 | ss | 1820.8 | 1365.7 | 1826.0 | 1035.1 | - | - |
-| 640.8 | 108.00 | ff | 794.8 | 625.2 | 748.7 | 421.0 | - | - |
+| 174.0 | 39.00 | tt | 520.4 | 435.0 | 450.2 | 266.5 | - | - |
+| 174.0 | 39.00 | ss | 779.9 | 664.6 | 701.4 | 446.6 | - | - |
+| 174.0 | 39.00 | ff | 353.4 | 303.6 | 287.9 | 176.3 | - | - |
+| 640.8 | 108.00 | tt | 1214.8 | 903.0 | 1178.0 | 622.1 | - | - |
+| 640.8 | 108.00 | ss | 1827.6 | 1371.3 | 1830.0 | 1038.5 | - | - |
+| 640.8 | 108.00 | ff | 797.9 | 627.7 | 750.4 | 422.1 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 14.70 / 13.23, ss 12.23 / 10.70, ff 19.12 / 17.23; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 15.18 / 13.52, ss 12.63 / 10.94, ff 19.69 / 17.57; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -72,14 +72,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 707.4 | 586.4 | 446.2 | 235.2 | - | - |
-| 174.0 | 39.00 | ss | 1097.0 | 911.1 | 694.6 | 394.3 | - | - |
-| 174.0 | 39.00 | ff | 474.0 | 390.0 | 284.8 | 159.3 | - | - |
-| 640.8 | 108.00 | tt | 1361.2 | 943.9 | 1175.0 | 611.3 | - | - |
-| 640.8 | 108.00 | ss | 2085.0 | 1500.6 | 1825.9 | 1026.4 | - | - |
-| 640.8 | 108.00 | ff | 893.4 | 624.8 | 747.9 | 413.8 | - | - |
+| 174.0 | 39.00 | tt | 711.2 | 588.2 | 448.7 | 236.5 | - | - |
+| 174.0 | 39.00 | ss | 1103.2 | 914.1 | 698.6 | 396.5 | - | - |
+| 174.0 | 39.00 | ff | 476.5 | 391.1 | 286.5 | 160.1 | - | - |
+| 640.8 | 108.00 | tt | 1365.1 | 945.7 | 1177.5 | 612.5 | - | - |
+| 640.8 | 108.00 | ss | 2091.2 | 1503.6 | 1829.8 | 1028.4 | - | - |
+| 640.8 | 108.00 | ff | 895.8 | 626.0 | 749.5 | 414.5 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 41.66 / 34.69, ss 32.40 / 26.80, ff 58.23 / 46.96; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 42.15 / 34.84, ss 32.79 / 26.92, ff 58.82 / 47.13; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -89,14 +89,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 437.6 | 428.2 | 278.5 | 176.4 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 662.6 | 643.2 | 427.3 | 282.3 | 530.9 | 489.9 |
+| 174.0 | 39.00 | tt | 437.6 | 428.2 | 278.4 | 176.3 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 662.6 | 643.1 | 427.3 | 282.3 | 530.9 | 489.9 |
 | 174.0 | 39.00 | ff | 306.8 | 288.4 | 185.4 | 120.4 | 242.0 | 224.7 |
-| 640.8 | 108.00 | tt | 827.6 | 663.1 | 637.6 | 352.4 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1227.2 | 1020.1 | 979.5 | 576.9 | 961.9 | 872.0 |
+| 640.8 | 108.00 | tt | 827.6 | 663.1 | 637.5 | 352.3 | 640.4 | 562.2 |
+| 640.8 | 108.00 | ss | 1227.2 | 1020.1 | 979.3 | 576.9 | 961.9 | 872.0 |
 | 640.8 | 108.00 | ff | 569.2 | 443.7 | 415.4 | 242.4 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 42.08 / 34.68, ss 32.67 / 26.84, ff 57.40 / 46.54; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 42.53 / 34.75, ss 33.04 / 26.92, ff 57.96 / 46.64; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -106,14 +106,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 489.6 | - | 235.2 | - | - |
-| 174.0 | 39.00 | ss | - | 750.1 | - | 394.3 | - | - |
-| 174.0 | 39.00 | ff | - | 338.0 | - | 159.2 | - | - |
-| 640.8 | 108.00 | tt | - | 904.8 | - | 611.3 | - | - |
-| 640.8 | 108.00 | ss | - | 1412.1 | - | 1026.4 | - | - |
-| 640.8 | 108.00 | ff | - | 607.6 | - | 413.9 | - | - |
+| 174.0 | 39.00 | tt | - | 491.4 | - | 236.4 | - | - |
+| 174.0 | 39.00 | ss | - | 753.2 | - | 396.4 | - | - |
+| 174.0 | 39.00 | ff | - | 339.1 | - | 160.1 | - | - |
+| 640.8 | 108.00 | tt | - | 906.6 | - | 612.5 | - | - |
+| 640.8 | 108.00 | ss | - | 1415.1 | - | 1028.5 | - | - |
+| 640.8 | 108.00 | ff | - | 608.8 | - | 414.8 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.73, ss - / 27.70, ff - / 46.62; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.88, ss - / 27.82, ff - / 46.80; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -124,13 +124,13 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
 | 174.0 | 39.00 | tt | - | 307.7 | - | 140.4 | - | - |
-| 174.0 | 39.00 | ss | - | 447.3 | - | 228.0 | - | - |
+| 174.0 | 39.00 | ss | - | 447.2 | - | 228.0 | - | - |
 | 174.0 | 39.00 | ff | - | 221.2 | - | 97.9 | - | - |
 | 640.8 | 108.00 | tt | - | 598.1 | - | 333.8 | - | - |
 | 640.8 | 108.00 | ss | - | 886.8 | - | 547.2 | - | - |
 | 640.8 | 108.00 | ff | - | 410.6 | - | 232.3 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.83, ss - / 27.59, ff - / 46.32; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 34.91, ss - / 27.67, ff - / 46.48; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -140,8 +140,8 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## Timing checks (ps; a table's middle point, else the scalar at slew 174 ps on both pins)
 | pin | related | check | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall | kit tt rise | kit tt fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CI | CLK | setup_rising | 355.5 | 246.1 | 511.7 | 316.4 | 257.8 | 203.1 | - | - |
-| CI | CLK | hold_rising | -351.6 | -242.2 | -496.1 | -312.5 | -253.9 | -199.2 | - | - |
+| CI | CLK | setup_rising | 355.5 | 250.0 | 515.6 | 316.4 | 257.8 | 203.1 | - | - |
+| CI | CLK | hold_rising | -351.6 | -246.1 | -496.1 | -312.5 | -253.9 | -199.2 | - | - |
 | RN | CLK | recovery_rising | 54.7 | - | 74.2 | - | 43.0 | - | - | - |
 | RN | CLK | removal_rising | -50.8 | - | -70.3 | - | -39.1 | - | - | - |
 | SH | CLK | setup_rising | 285.2 | 257.8 | 402.3 | 339.8 | 199.2 | 199.2 | - | - |
@@ -164,6 +164,6 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 284.0 | 18.104 | 11.96 | 57.40 |
+| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 284.0 | 18.101 | 12.01 | 57.63 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).

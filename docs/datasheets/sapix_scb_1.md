@@ -3,7 +3,7 @@
 SAPIX row cell, 5.04 um template. Function: Q = IQ; CO = IQ&CI. State IQ, IQN (ff): next_state = (IQ^CI), clocked_on = CLK, clear = !RN
 Area 87.09 um2 (17.28 x 5.04 um, 36 sites). Views in `cells/row/sapix_scb_1/`
 (schematic, xschem symbol, layout source, .char), `lib/lef/sapix_row.lef`, `lib/liberty/sapix_{tt,ss,ff}.lib`, `lib/verilog/sapix.v`.
-Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 9.74 um2, 11.2 % of the cell.
+Metal2 inside the cell (pin and obstruction shapes of `lib/lef/sapix_row.lef`, closed to a router): 10.10 um2, 11.6 % of the cell.
 All figures: our characteriser (flow/char.tcl) on the klayout-pex extracted netlist;
 tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Kit: sg13g2_dfrbp_1 from the
 kit's typ (1.20 V 25 C), slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty.
@@ -41,14 +41,14 @@ Rendered by `make` into `build/datasheets/sapix_scb_1/` (build folder, not commi
 ## CI -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 491.1 | 389.9 | 442.7 | 238.3 | - | - |
-| 174.0 | 39.00 | ss | 735.0 | 592.2 | 688.2 | 398.0 | - | - |
-| 174.0 | 39.00 | ff | 330.8 | 273.6 | 282.1 | 160.9 | - | - |
-| 640.8 | 108.00 | tt | 1155.7 | 825.3 | 1173.9 | 608.7 | - | - |
-| 640.8 | 108.00 | ss | 1757.8 | 1268.0 | 1823.6 | 1019.2 | - | - |
-| 640.8 | 108.00 | ff | 747.6 | 567.2 | 747.4 | 413.7 | - | - |
+| 174.0 | 39.00 | tt | 492.5 | 390.8 | 444.1 | 239.1 | - | - |
+| 174.0 | 39.00 | ss | 737.2 | 593.6 | 690.5 | 399.4 | - | - |
+| 174.0 | 39.00 | ff | 331.6 | 274.2 | 283.0 | 161.4 | - | - |
+| 640.8 | 108.00 | tt | 1157.1 | 826.1 | 1175.4 | 609.6 | - | - |
+| 640.8 | 108.00 | ss | 1760.0 | 1269.4 | 1825.8 | 1020.7 | - | - |
+| 640.8 | 108.00 | ff | 748.5 | 567.7 | 748.2 | 414.3 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 10.55 / 10.52, ss 8.75 / 8.40, ff 14.22 / 14.13; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 10.77 / 10.56, ss 8.93 / 8.43, ff 14.49 / 14.17; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -58,14 +58,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 688.3 | 585.5 | 442.6 | 235.2 | - | - |
-| 174.0 | 39.00 | ss | 1064.8 | 909.5 | 688.0 | 394.1 | - | - |
-| 174.0 | 39.00 | ff | 460.8 | 389.4 | 281.7 | 159.2 | - | - |
-| 640.8 | 108.00 | tt | 1342.3 | 943.1 | 1173.6 | 610.7 | - | - |
-| 640.8 | 108.00 | ss | 2052.8 | 1499.3 | 1823.3 | 1025.2 | - | - |
-| 640.8 | 108.00 | ff | 880.2 | 624.3 | 746.9 | 413.4 | - | - |
+| 174.0 | 39.00 | tt | 689.5 | 586.1 | 444.1 | 235.9 | - | - |
+| 174.0 | 39.00 | ss | 1066.6 | 910.5 | 690.3 | 395.4 | - | - |
+| 174.0 | 39.00 | ff | 461.5 | 389.8 | 282.7 | 159.7 | - | - |
+| 640.8 | 108.00 | tt | 1343.4 | 943.7 | 1175.0 | 611.4 | - | - |
+| 640.8 | 108.00 | ss | 2054.6 | 1500.3 | 1825.6 | 1026.5 | - | - |
+| 640.8 | 108.00 | ff | 881.0 | 624.7 | 747.9 | 413.8 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 37.46 / 34.89, ss 29.02 / 26.98, ff 53.11 / 47.44; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt 37.65 / 34.90, ss 29.18 / 26.99, ff 53.35 / 47.45; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -75,14 +75,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 ## CLK -> Q (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | 437.9 | 428.3 | 281.0 | 177.1 | 355.5 | 321.6 |
-| 174.0 | 39.00 | ss | 663.0 | 643.1 | 430.5 | 283.4 | 530.9 | 489.9 |
+| 174.0 | 39.00 | tt | 437.9 | 428.2 | 281.0 | 177.1 | 355.5 | 321.6 |
+| 174.0 | 39.00 | ss | 663.0 | 643.0 | 430.5 | 283.4 | 530.9 | 489.9 |
 | 174.0 | 39.00 | ff | 307.0 | 288.4 | 187.1 | 121.1 | 242.0 | 224.7 |
 | 640.8 | 108.00 | tt | 827.8 | 663.3 | 638.2 | 353.2 | 640.4 | 562.2 |
-| 640.8 | 108.00 | ss | 1227.7 | 1020.3 | 981.5 | 578.4 | 961.9 | 872.0 |
+| 640.8 | 108.00 | ss | 1227.7 | 1020.3 | 981.5 | 578.3 | 961.9 | 872.0 |
 | 640.8 | 108.00 | ff | 569.3 | 443.8 | 415.7 | 242.9 | 429.3 | 387.3 |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt 38.00 / 35.07, ss 29.37 / 27.09, ff 52.37 / 47.17; kit tt 108.46 / 109.75.
+Internal energy at the second point (fJ per transition; rise / fall): tt 38.19 / 35.06, ss 29.52 / 27.10, ff 52.61 / 47.18; kit tt 108.46 / 109.75.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 174.0 ps (lines with marks), the kit cell at 174.0 ps (plain lines):
 
@@ -92,14 +92,14 @@ Against load, tt, rendered by make into the build folder: ours at input slew 174
 ## RN -> CO (ps; slew 20-80 %, delay 50 %)
 | input slew (ps) | load (fF) | corner | rise delay | fall delay | rise tran | fall tran | kit rise | kit fall |
 |---|---|---|---|---|---|---|---|---|
-| 174.0 | 39.00 | tt | - | 488.2 | - | 235.2 | - | - |
-| 174.0 | 39.00 | ss | - | 747.9 | - | 394.1 | - | - |
-| 174.0 | 39.00 | ff | - | 337.1 | - | 159.2 | - | - |
-| 640.8 | 108.00 | tt | - | 903.8 | - | 610.6 | - | - |
-| 640.8 | 108.00 | ss | - | 1410.2 | - | 1025.2 | - | - |
-| 640.8 | 108.00 | ff | - | 607.0 | - | 413.5 | - | - |
+| 174.0 | 39.00 | tt | - | 488.8 | - | 235.9 | - | - |
+| 174.0 | 39.00 | ss | - | 749.0 | - | 395.4 | - | - |
+| 174.0 | 39.00 | ff | - | 337.5 | - | 159.6 | - | - |
+| 640.8 | 108.00 | tt | - | 904.5 | - | 611.4 | - | - |
+| 640.8 | 108.00 | ss | - | 1411.2 | - | 1026.5 | - | - |
+| 640.8 | 108.00 | ff | - | 607.4 | - | 414.0 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 35.01, ss - / 27.85, ff - / 46.84; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 35.02, ss - / 27.86, ff - / 46.86; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -116,7 +116,7 @@ Against load, tt, rendered by make into the build folder: ours at input slew 640
 | 640.8 | 108.00 | ss | - | 886.8 | - | 548.9 | - | - |
 | 640.8 | 108.00 | ff | - | 410.7 | - | 233.0 | - | - |
 
-Internal energy at the second point (fJ per transition; rise / fall): tt - / 35.24, ss - / 27.84, ff - / 46.66; kit tt - / -.
+Internal energy at the second point (fJ per transition; rise / fall): tt - / 35.25, ss - / 27.85, ff - / 46.69; kit tt - / -.
 
 Against load, tt, rendered by make into the build folder: ours at input slew 640.8 ps (lines with marks), no such arc in the kit cell:
 
@@ -146,6 +146,6 @@ Minimum pulse widths (ps, tt / ss / ff):
 ## Supply noise (tt, extracted netlist; method in docs/supply-noise.md)
 | cell | stimulus | I(VDD) p-p (uA) | peak dI/dt (mA/ns) | mean I(VDD) (uA) | energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 277.3 | 17.967 | 11.93 | 57.25 |
+| sapix_scb_1 | CLK 250 MHz, CI=1, !RN 0.5 ns | 277.3 | 17.969 | 11.95 | 57.35 |
 
 Kit area for the same function: 52.62 um2 (sg13g2_dfrbp_1, 3.78 um template without guard rings).
