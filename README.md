@@ -252,19 +252,20 @@ routed block's LVS is shown to mismatch on a netlist with a mux2's inputs swappe
 - Tracks on the 0.48 um pin grid (x offset 0.24, 0.42 um vertical pitch); taps `sapix_tap`
   every 25 um (no endcap cell); PDN: Metal1 follow-pins 0.48 um on the rails, Metal4 and Metal5
   straps 1.6 um at 20.16 um, pins on Metal5 (no TopMetal ring, so small blocks need no 100 um
-  core); body pins VNW/VPW, where the cells have them, are joined to VDD/VSS by
-  `add_global_connection`.
+  core); the body pin VNW (the NWell, no shapes) is joined to VDD by `add_global_connection`;
+  VPW (the substrate pads) is left unconnected in ORFS's database, since the pads are not on
+  the VSS grid and ORFS's final report then failed its VSS connectivity check (PSM-0069); the
+  block's LVS netlist puts every VPW on the substrate net (`flow/pnr/wells.py`, `v2cdl -wells`).
+  ORFS's make runs without our make's MAKEFLAGS (an inherited -j raced its side products).
 - Cells: tie `sapix_tiehi`/`sapix_tielo`, fill `sapix_fill_4/2/1` alone (no decap cell), CTS
   buffers `sapix_buf_1/2/4/8` (without CTS dummy loads), Yosys buffer `sapix_buf_1`, ABC driver
   `sapix_buf_4`. No antenna diode cell yet: antenna repair is off (`check_antennas` still
   reports; 0 violations on pnr_block). No plain D latch or clock gate: RTL must not infer latches.
 - RC: placement estimates from the kit's technology LEF per layer (`setRC.tcl`); the final
   SPEF by OpenRCX with the kit's rules (`libs.tech/librelane/openrcx/IHP_rcx_patterns.rules`).
-- The hit latch's Liberty group has clear and preset but no enable/data_in: Yosys's
-  read_liberty (as ORFS calls it) rejects it and OpenSTA's report_power, which every ORFS stage
-  calls, crashes on it. The platform gives the flow a copy with enable = HIT, data_in = RN
-  (`synthlib.tcl`, written under `build/orfs` when make reads `config.mk`; the same function);
-  the sign-off STA reads the committed Liberty.
+- The hit latch's Liberty group now carries enable and data_in (issue 14), so Yosys and
+  OpenSTA's report_power read it; `synthlib.tcl` (written for a Liberty without them) copies
+  such a Liberty unchanged.
 - ORFS's own `make` runs to its GDS (`6_final.gds`, the kit's KLayout technology with the layer
   map named by its path). The sign-off (`flow/orfs/run.sh`, in `make test`) merges the final
   DEF with `flow/pnr/def2gds.py`, writes the CDL with `flow/pnr/v2cdl.tcl` and runs the kit DRC
