@@ -4,231 +4,144 @@ K {}
 V {}
 S {}
 E {}
-T {sapix_csb_1: transmission-gate XOR T = Q ^ CI and transmission-gate multiplexer D = SH ? SI : T into a transmission-gate master-slave flip-flop, clear RN in the master NAND and the slave's clocked NAND feedback; cn = !CLK} -200 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 220 30 0 1 {name=l6 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNIA l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 420 -30 0 1 {name=l10 sig_type=std_logic lab=Qn}
-C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNIB l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=CI}
-C {lab_pin.sym} 620 -30 0 1 {name=l14 sig_type=std_logic lab=CIn}
-C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNTB l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 820 -30 0 1 {name=l18 sig_type=std_logic lab=T}
-C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=CIn}
-C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNTA l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=Qn}
-C {lab_pin.sym} 1020 -30 0 1 {name=l22 sig_type=std_logic lab=CI}
-C {lab_pin.sym} 1020 30 0 1 {name=l23 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1020 0 0 1 {name=l24 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPIA l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l25 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 20 230 0 1 {name=l26 sig_type=std_logic lab=Qn}
-C {lab_pin.sym} 20 170 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPIB l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 200 0 0 {name=l29 sig_type=std_logic lab=CI}
-C {lab_pin.sym} 220 230 0 1 {name=l30 sig_type=std_logic lab=CIn}
-C {lab_pin.sym} 220 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 200 0 1 {name=l32 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPTB l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 200 0 0 {name=l33 sig_type=std_logic lab=Qn}
-C {lab_pin.sym} 420 230 0 1 {name=l34 sig_type=std_logic lab=T}
-C {lab_pin.sym} 420 170 0 1 {name=l35 sig_type=std_logic lab=CIn}
-C {lab_pin.sym} 420 200 0 1 {name=l36 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPTA l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 200 0 0 {name=l37 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 620 230 0 1 {name=l38 sig_type=std_logic lab=CI}
-C {lab_pin.sym} 620 170 0 1 {name=l39 sig_type=std_logic lab=T}
-C {lab_pin.sym} 620 200 0 1 {name=l40 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNSI l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l41 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 820 170 0 1 {name=l42 sig_type=std_logic lab=SHn}
-C {lab_pin.sym} 820 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 200 0 1 {name=l44 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPSI l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 200 0 0 {name=l45 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 1020 230 0 1 {name=l46 sig_type=std_logic lab=SHn}
-C {lab_pin.sym} 1020 170 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 200 0 1 {name=l48 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNTT l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=SHn}
-C {lab_pin.sym} 20 370 0 1 {name=l50 sig_type=std_logic lab=T}
-C {lab_pin.sym} 20 430 0 1 {name=l51 sig_type=std_logic lab=D}
-C {lab_pin.sym} 20 400 0 1 {name=l52 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPTT l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 400 0 0 {name=l53 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 220 430 0 1 {name=l54 sig_type=std_logic lab=T}
-C {lab_pin.sym} 220 370 0 1 {name=l55 sig_type=std_logic lab=D}
-C {lab_pin.sym} 220 400 0 1 {name=l56 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNTS l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 400 0 0 {name=l57 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 420 370 0 1 {name=l58 sig_type=std_logic lab=D}
-C {lab_pin.sym} 420 430 0 1 {name=l59 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 420 400 0 1 {name=l60 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPTS l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 400 0 0 {name=l61 sig_type=std_logic lab=SHn}
-C {lab_pin.sym} 620 430 0 1 {name=l62 sig_type=std_logic lab=D}
-C {lab_pin.sym} 620 370 0 1 {name=l63 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 620 400 0 1 {name=l64 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNCA l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 400 0 0 {name=l65 sig_type=std_logic lab=Qn}
-C {lab_pin.sym} 820 370 0 1 {name=l66 sig_type=std_logic lab=CO}
-C {lab_pin.sym} 820 430 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l68 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MNCB l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 400 0 0 {name=l69 sig_type=std_logic lab=CIn}
-C {lab_pin.sym} 1020 370 0 1 {name=l70 sig_type=std_logic lab=CO}
-C {lab_pin.sym} 1020 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 400 0 1 {name=l72 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPCA l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=l73 sig_type=std_logic lab=Qn}
-C {lab_pin.sym} 20 630 0 1 {name=l74 sig_type=std_logic lab=x7}
-C {lab_pin.sym} 20 570 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPCB l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 600 0 0 {name=l77 sig_type=std_logic lab=CIn}
-C {lab_pin.sym} 220 630 0 1 {name=l78 sig_type=std_logic lab=CO}
-C {lab_pin.sym} 220 570 0 1 {name=l79 sig_type=std_logic lab=x7}
-C {lab_pin.sym} 220 600 0 1 {name=l80 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 600 0 0 {name=l81 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 420 570 0 1 {name=l82 sig_type=std_logic lab=m}
-C {lab_pin.sym} 420 630 0 1 {name=l83 sig_type=std_logic lab=D}
-C {lab_pin.sym} 420 600 0 1 {name=l84 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 600 0 0 {name=l85 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 620 630 0 1 {name=l86 sig_type=std_logic lab=m}
-C {lab_pin.sym} 620 570 0 1 {name=l87 sig_type=std_logic lab=D}
-C {lab_pin.sym} 620 600 0 1 {name=l88 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN4 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 600 0 0 {name=l89 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 820 570 0 1 {name=l90 sig_type=std_logic lab=m}
-C {lab_pin.sym} 820 630 0 1 {name=l91 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 820 600 0 1 {name=l92 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MN5 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 600 0 0 {name=l93 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 1020 570 0 1 {name=l94 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1020 630 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 600 0 1 {name=l96 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP4 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 800 0 0 {name=l97 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 20 830 0 1 {name=l98 sig_type=std_logic lab=m}
-C {lab_pin.sym} 20 770 0 1 {name=l99 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 20 800 0 1 {name=l100 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MP5 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 800 0 0 {name=l101 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 220 830 0 1 {name=l102 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 220 770 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 800 0 1 {name=l104 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MN2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 800 0 0 {name=l105 sig_type=std_logic lab=m}
-C {lab_pin.sym} 420 770 0 1 {name=l106 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 420 830 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 800 0 1 {name=l108 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MN3 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 800 0 0 {name=l109 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 620 770 0 1 {name=l110 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 620 830 0 1 {name=l111 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 620 800 0 1 {name=l112 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MP2 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 800 0 0 {name=l113 sig_type=std_logic lab=m}
-C {lab_pin.sym} 820 830 0 1 {name=l114 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 820 770 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 800 0 1 {name=l116 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MP3 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 800 0 0 {name=l117 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 1020 830 0 1 {name=l118 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 1020 770 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 800 0 1 {name=l120 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN6 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1000 0 0 {name=l121 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 20 970 0 1 {name=l122 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 20 1030 0 1 {name=l123 sig_type=std_logic lab=s}
-C {lab_pin.sym} 20 1000 0 1 {name=l124 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MP6 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1000 0 0 {name=l125 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 220 1030 0 1 {name=l126 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 220 970 0 1 {name=l127 sig_type=std_logic lab=s}
-C {lab_pin.sym} 220 1000 0 1 {name=l128 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MN10 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1000 0 0 {name=l129 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 420 970 0 1 {name=l130 sig_type=std_logic lab=x5}
-C {lab_pin.sym} 420 1030 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1000 0 1 {name=l132 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN8 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 1000 0 0 {name=l133 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 620 970 0 1 {name=l134 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 620 1030 0 1 {name=l135 sig_type=std_logic lab=x5}
-C {lab_pin.sym} 620 1000 0 1 {name=l136 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN9 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1000 0 0 {name=l137 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 820 970 0 1 {name=l138 sig_type=std_logic lab=s}
-C {lab_pin.sym} 820 1030 0 1 {name=l139 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 820 1000 0 1 {name=l140 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MP10 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1000 0 0 {name=l141 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 1020 1030 0 1 {name=l142 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1020 970 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 1000 0 1 {name=l144 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP8 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l145 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 20 1230 0 1 {name=l146 sig_type=std_logic lab=s}
-C {lab_pin.sym} 20 1170 0 1 {name=l147 sig_type=std_logic lab=x6}
-C {lab_pin.sym} 20 1200 0 1 {name=l148 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MP9 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1200 0 0 {name=l149 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 220 1230 0 1 {name=l150 sig_type=std_logic lab=x6}
-C {lab_pin.sym} 220 1170 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 1200 0 1 {name=l152 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MN7 l=0.13u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1200 0 0 {name=l153 sig_type=std_logic lab=s}
-C {lab_pin.sym} 420 1170 0 1 {name=l154 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 420 1230 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1200 0 1 {name=l156 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MP7 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1200 0 0 {name=l157 sig_type=std_logic lab=s}
-C {lab_pin.sym} 620 1230 0 1 {name=l158 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 620 1170 0 1 {name=l159 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1200 0 1 {name=l160 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MN11 l=0.13u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1200 0 0 {name=l161 sig_type=std_logic lab=s}
-C {lab_pin.sym} 820 1170 0 1 {name=l162 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 820 1230 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 1200 0 1 {name=l164 sig_type=std_logic lab=VPW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MP11 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1200 0 0 {name=l165 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1020 1230 0 1 {name=l166 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1020 1170 0 1 {name=l167 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 1200 0 1 {name=l168 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/ntap1.sym} 320 1600 0 0 {name=RNT model=ntap1 spiceprefix=X wc=21.12 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.26 ) * 2.41 - ( @wc - 0.26 ) * 1.70 \}]e-12 P=[expr \{ 4 * @wc + 8.22 \}]e-6)"}
-C {lab_pin.sym} 320 1570 0 1 {name=lt1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 1630 0 1 {name=lt2 sig_type=std_logic lab=VNW}
-C {sg13g2_pr/ptap1.sym} 520 1600 0 0 {name=RPT model=ptap1 spiceprefix=X wc=21.12 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.30 ) * 0.45 \}]e-12 P=[expr \{ 2 * ( @wc + 0.75 ) \}]e-6)"}
-C {lab_pin.sym} 520 1570 0 1 {name=lt3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 1630 0 1 {name=lt4 sig_type=std_logic lab=VPW}
-C {ipin.sym} -200 1500 0 0 {name=p1 lab=CLK}
-C {ipin.sym} -200 1520 0 0 {name=p2 lab=RN}
-C {ipin.sym} -200 1540 0 0 {name=p3 lab=CI}
-C {ipin.sym} -200 1560 0 0 {name=p4 lab=SH}
-C {ipin.sym} -200 1580 0 0 {name=p5 lab=SI}
-C {opin.sym} 200 1600 0 0 {name=p6 lab=Q}
-C {opin.sym} 200 1620 0 0 {name=p7 lab=CO}
-C {iopin.sym} -200 1640 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -200 1660 0 0 {name=p9 lab=VSS}
-C {iopin.sym} -200 1680 0 0 {name=p10 lab=VNW}
-C {iopin.sym} -200 1700 0 0 {name=p11 lab=VPW}
+T {sapix_csb_1: count/shift bit = six-NAND D flip-flop (clear RN) with D = SH ? SI : Q^CI (NAND2 XOR + NAND2 mux), CO = !NAND(Q,CI)} -400 -400 0 0 0.3 0.3 {}
+C {row/gates/sapix_g_nand3.sym} 0 0 0 0 {name=XG2}
+C {lab_pin.sym} -60 -120 0 0 {name=l1 sig_type=std_logic lab=A}
+C {lab_pin.sym} -60 -100 0 0 {name=l2 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} -60 -80 0 0 {name=l3 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 60 -60 0 1 {name=l4 sig_type=std_logic lab=B}
+C {lab_pin.sym} -60 -40 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -60 -20 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 300 0 0 0 {name=XG1}
+C {lab_pin.sym} 240 -100 0 0 {name=l7 sig_type=std_logic lab=B}
+C {lab_pin.sym} 240 -80 0 0 {name=l8 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 360 -60 0 1 {name=l9 sig_type=std_logic lab=A}
+C {lab_pin.sym} 240 -40 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 -20 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand3.sym} 600 0 0 0 {name=XG3}
+C {lab_pin.sym} 540 -120 0 0 {name=l12 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 540 -100 0 0 {name=l13 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 540 -80 0 0 {name=l14 sig_type=std_logic lab=B}
+C {lab_pin.sym} 660 -60 0 1 {name=l15 sig_type=std_logic lab=C}
+C {lab_pin.sym} 540 -40 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 -20 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand3.sym} 0 300 0 0 {name=XG4}
+C {lab_pin.sym} -60 180 0 0 {name=l18 sig_type=std_logic lab=D}
+C {lab_pin.sym} -60 200 0 0 {name=l19 sig_type=std_logic lab=C}
+C {lab_pin.sym} -60 220 0 0 {name=l20 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 60 240 0 1 {name=l21 sig_type=std_logic lab=D4}
+C {lab_pin.sym} -60 260 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -60 280 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand3.sym} 300 300 0 0 {name=XG6}
+C {lab_pin.sym} 240 180 0 0 {name=l24 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 240 200 0 0 {name=l25 sig_type=std_logic lab=C}
+C {lab_pin.sym} 240 220 0 0 {name=l26 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 360 240 0 1 {name=l27 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 240 260 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 280 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 600 300 0 0 {name=XG5}
+C {lab_pin.sym} 540 200 0 0 {name=l30 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 540 220 0 0 {name=l31 sig_type=std_logic lab=B}
+C {lab_pin.sym} 660 240 0 1 {name=l32 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 540 260 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 280 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 0 600 0 0 {name=XG15}
+C {lab_pin.sym} -60 500 0 0 {name=l35 sig_type=std_logic lab=MA}
+C {lab_pin.sym} -60 520 0 0 {name=l36 sig_type=std_logic lab=MB}
+C {lab_pin.sym} 60 540 0 1 {name=l37 sig_type=std_logic lab=D}
+C {lab_pin.sym} -60 560 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -60 580 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 300 600 0 0 {name=XG14}
+C {lab_pin.sym} 240 500 0 0 {name=l40 sig_type=std_logic lab=SH}
+C {lab_pin.sym} 240 520 0 0 {name=l41 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 360 540 0 1 {name=l42 sig_type=std_logic lab=MA}
+C {lab_pin.sym} 240 560 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 580 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_inv.sym} 600 600 0 0 {name=XG12}
+C {lab_pin.sym} 540 520 0 0 {name=l45 sig_type=std_logic lab=SH}
+C {lab_pin.sym} 660 540 0 1 {name=l46 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 540 560 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 580 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 0 900 0 0 {name=XG13}
+C {lab_pin.sym} -60 800 0 0 {name=l49 sig_type=std_logic lab=T}
+C {lab_pin.sym} -60 820 0 0 {name=l50 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 60 840 0 1 {name=l51 sig_type=std_logic lab=MB}
+C {lab_pin.sym} -60 860 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -60 880 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 300 900 0 0 {name=XG10}
+C {lab_pin.sym} 240 800 0 0 {name=l54 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 240 820 0 0 {name=l55 sig_type=std_logic lab=XQ}
+C {lab_pin.sym} 360 840 0 1 {name=l56 sig_type=std_logic lab=T}
+C {lab_pin.sym} 240 860 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 880 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 600 900 0 0 {name=XG8}
+C {lab_pin.sym} 540 800 0 0 {name=l59 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 540 820 0 0 {name=l60 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 660 840 0 1 {name=l61 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 540 860 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 880 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 0 1200 0 0 {name=XG9}
+C {lab_pin.sym} -60 1100 0 0 {name=l64 sig_type=std_logic lab=CI}
+C {lab_pin.sym} -60 1120 0 0 {name=l65 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 60 1140 0 1 {name=l66 sig_type=std_logic lab=XQ}
+C {lab_pin.sym} -60 1160 0 0 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -60 1180 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_nand2.sym} 300 1200 0 0 {name=XG7}
+C {lab_pin.sym} 240 1100 0 0 {name=l69 sig_type=std_logic lab=CI}
+C {lab_pin.sym} 240 1120 0 0 {name=l70 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 360 1140 0 1 {name=l71 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 240 1160 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 1180 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {row/gates/sapix_g_inv.sym} 600 1200 0 0 {name=XG11}
+C {lab_pin.sym} 540 1120 0 0 {name=l74 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 660 1140 0 1 {name=l75 sig_type=std_logic lab=CO}
+C {lab_pin.sym} 540 1160 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 1180 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=CLK}
+C {ipin.sym} -300 -160 0 0 {name=p2 lab=RN}
+C {ipin.sym} -300 -120 0 0 {name=p3 lab=CI}
+C {ipin.sym} -300 -80 0 0 {name=p4 lab=SH}
+C {ipin.sym} -300 -40 0 0 {name=p5 lab=SI}
+C {opin.sym} -300 0 0 0 {name=p6 lab=Q}
+C {opin.sym} -300 40 0 0 {name=p7 lab=CO}
+C {iopin.sym} -300 80 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 120 0 0 {name=p9 lab=VSS}
+
+C {lab_pin.sym} -60 0 0 0 {name=lgw1 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 20 0 0 {name=lgs1 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 0 0 0 {name=lgw2 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 20 0 0 {name=lgs2 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 0 0 0 {name=lgw3 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 20 0 0 {name=lgs3 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 300 0 0 {name=lgw4 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 320 0 0 {name=lgs4 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 300 0 0 {name=lgw5 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 320 0 0 {name=lgs5 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 300 0 0 {name=lgw6 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 320 0 0 {name=lgs6 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 600 0 0 {name=lgw7 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 620 0 0 {name=lgs7 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 600 0 0 {name=lgw8 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 620 0 0 {name=lgs8 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 600 0 0 {name=lgw9 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 620 0 0 {name=lgs9 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 900 0 0 {name=lgw10 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 920 0 0 {name=lgs10 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 900 0 0 {name=lgw11 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 920 0 0 {name=lgs11 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 900 0 0 {name=lgw12 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 920 0 0 {name=lgs12 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} -60 1200 0 0 {name=lgw13 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -60 1220 0 0 {name=lgs13 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 240 1200 0 0 {name=lgw14 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 240 1220 0 0 {name=lgs14 sig_type=std_logic lab=VPW}
+C {lab_pin.sym} 540 1200 0 0 {name=lgw15 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 540 1220 0 0 {name=lgs15 sig_type=std_logic lab=VPW}
+C {iopin.sym} 1060 -20 0 1 {name=pvnw lab=VNW}
+C {iopin.sym} 1060 20 0 1 {name=pvpw lab=VPW}
+C {sg13g2_pr/ntap1.sym} 860 -100 0 0 {name=RNT model=ntap1 spiceprefix=X wc=35.04 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.26 ) * 2.41 - ( @wc - 0.26 ) * 1.70 \}]e-12 P=[expr \{ 4 * @wc + 8.22 \}]e-6)"}
+C {lab_pin.sym} 860 -130 0 1 {name=lt1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -70 0 1 {name=lt2 sig_type=std_logic lab=VNW}
+C {sg13g2_pr/ptap1.sym} 860 100 0 0 {name=RPT model=ptap1 spiceprefix=X wc=35.04 w=1.0e-6 l=1.0e-6 lvs_format="tcleval(R@name @pinlist @model A=[expr \{ ( @wc + 0.30 ) * 0.45 \}]e-12 P=[expr \{ 2 * ( @wc + 0.75 ) \}]e-6)"}
+C {lab_pin.sym} 860 70 0 1 {name=lt3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 130 0 1 {name=lt4 sig_type=std_logic lab=VPW}
