@@ -85,22 +85,22 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   assign Q = IQ;
   assign CO = IQ&CI;
   specify
-    (CLK => Q) = (0.694528, 0.584467);
-    (RN => Q) = (0.451645, 0.451645);
-    (CLK => CO) = (1.23687, 0.864197);
-    (RN => CO) = (0.768728, 0.768728);
-    (CI => CO) = (1.04179, 0.721282);
+    (CLK => Q) = (0.69145, 0.781608);
+    (RN => Q) = (0.725997, 0.725997);
+    (CLK => CO) = (0.870607, 0.750649);
+    (RN => CO) = (0.685478, 0.685478);
+    (CI => CO) = (0.568878, 0.437039);
 `ifndef SAPIX_TCHK_BEHAVIOURAL
-    $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.3555, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.2500, 0.0000, notifier);
-    $width (posedge CLK &&& tchk_en, 0.1848, 0, notifier);
-    $width (negedge CLK &&& tchk_en, 0.2946, 0, notifier);
-    $recrem (posedge RN, posedge CLK, 0.0547, 0.0000, notifier);
-    $width (negedge RN, 0.2830, 0, notifier);
-    $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.2852, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge SH &&& tchk_en, 0.2578, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, posedge SI &&& tchk_en, 0.2617, 0.0000, notifier);
-    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1758, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge CI &&& tchk_en, 0.2344, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge CI &&& tchk_en, 0.3164, 0.0000, notifier);
+    $width (posedge CLK &&& tchk_en, 0.2484, 0, notifier);
+    $width (negedge CLK &&& tchk_en, 0.2802, 0, notifier);
+    $recrem (posedge RN, posedge CLK, 0.0000, 0.0430, notifier);
+    $width (negedge RN, 0.2773, 0, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge SH &&& tchk_en, 0.1172, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge SH &&& tchk_en, 0.2031, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, posedge SI &&& tchk_en, 0.1172, 0.0000, notifier);
+    $setuphold (posedge CLK &&& tchk_en, negedge SI &&& tchk_en, 0.1914, 0.0000, notifier);
 `endif
   endspecify
 `ifdef SAPIX_TCHK_BEHAVIOURAL
@@ -118,22 +118,20 @@ module sapix_csb_1 (Q, CO, CI, CLK, RN, SH, SI);
   always @(posedge CI) tchk_p_CI <= $realtime;
   realtime tchk_p_CLK = -1.0e9;
   always @(posedge CLK) tchk_p_CLK <= $realtime;
-  realtime tchk_p_RN = -1.0e9;
-  always @(posedge RN) tchk_p_RN <= $realtime;
   realtime tchk_p_SH = -1.0e9;
   always @(posedge SH) tchk_p_SH <= $realtime;
   realtime tchk_p_SI = -1.0e9;
   always @(posedge SI) tchk_p_SI <= $realtime;
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.3555) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.2500) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.1848) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2946) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if ($realtime - tchk_p_RN < 0.0547) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2830) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.2852) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SH < 0.2578) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SH)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SI < 0.2617) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SI)", $realtime); notifier = (notifier === 1'b0); end
-  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1758) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_CI < 0.2344) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge CI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CI < 0.3164) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge CI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(negedge CLK) if (tchk_en && $realtime - tchk_p_CLK < 0.2484) begin $display("%m: %s violated at %t", "$width(posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_CLK < 0.2802) begin $display("%m: %s violated at %t", "$width(negedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_p_CLK < 0.0430) begin $display("%m: %s violated at %t", "$recrem(posedge RN, posedge CLK)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge RN) if ($realtime - tchk_n_RN < 0.2773) begin $display("%m: %s violated at %t", "$width(negedge RN)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SH < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SH)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SH < 0.2031) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SH)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_p_SI < 0.1172) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, posedge SI)", $realtime); notifier = (notifier === 1'b0); end
+  always @(posedge CLK) if (tchk_en && $realtime - tchk_n_SI < 0.1914) begin $display("%m: %s violated at %t", "$setuphold(posedge CLK, negedge SI)", $realtime); notifier = (notifier === 1'b0); end
 `endif
 endmodule
 `endcelldefine

@@ -23,12 +23,12 @@ Layout picture: `build/pnr/sapix_column_top/sapix_column_top.png` (rendered by t
 
 | item | value |
 |---|---|
-| die | 333.60 x 161.52 um = 53883 um2 |
-| core (rows) | 324.00 x 95.76 um = 31026 um2 |
-| row cells (logic, without tap/fill) | 11861 um2 |
-| taps | 581 um2 |
+| die | 333.60 x 211.92 um = 70697 um2 |
+| core (rows) | 324.00 x 146.16 um = 47356 um2 |
+| row cells (logic, without tap/fill) | 18596 um2 |
+| taps | 871 um2 |
 | link macros | 9995 um2 |
-| core utilisation (logic + taps / core) | 40.1 % |
+| core utilisation (logic + taps / core) | 41.1 % |
 
 Macro strip below the core: lsup, uod1, vref, loadctl side by side, each with a 10 um supply
 channel on its left; VT, VDDA (the link blocks' 2.5 V VDD, lsup's VDDA), VSS and VDD (core,
@@ -46,12 +46,12 @@ the die's left edge.
 | sapix_buf_8 | 10 |
 | sapix_csb_1 | 96 |
 | sapix_dfrq_1 | 11 |
-| sapix_fill_1 | 95 |
-| sapix_fill_2 | 134 |
-| sapix_fill_4 | 1661 |
+| sapix_fill_1 | 147 |
+| sapix_fill_2 | 137 |
+| sapix_fill_4 | 2608 |
 | sapix_hlatr_1 | 8 |
 | sapix_inv_1 | 9 |
-| sapix_tap | 120 |
+| sapix_tap | 180 |
 | sapix_tielo | 1 |
 | uod1 | 1 |
 | vref | 1 |
@@ -68,11 +68,11 @@ timed by the analog readout below (lsup's delay and toggle rate: docs/datasheets
 
 | corner | shortest period met (ns) | clock / shift rate (MHz) | setup slack (ns) | hold slack (ns) | worst setup path |
 |---|---|---|---|---|---|
-| tt | 6.31 | 158.5 | 0.006 | 0.403 | u_col.u_sh -> SOUT |
-| ss | 10.03 | 99.7 | 0.017 | 0.591 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
+| tt | 4.95 | 202.0 | 0.011 | 0.382 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
+| ss | 7.65 | 130.7 | 0.017 | 0.599 | u_col.u_sh -> u_col.g_pix[1].g_bit[0].u_b |
 
-At the SDC's 10 ns: tt worst slack max 3.696 worst slack min 0.403 reg2reg period_min 6.3042 clock clk; ss worst slack max -0.013 worst slack min 0.591 reg2reg period_min 10.0131 clock clk.
-A readout of the 96 bits takes 96 periods: 963 ns at the ss period.
+At the SDC's 10 ns: tt worst slack max 4.965 worst slack min 0.382 reg2reg period_min 4.9387 clock clk; ss worst slack max 2.367 worst slack min 0.599 reg2reg period_min 7.6332 clock clk.
+A readout of the 96 bits takes 96 periods: 734 ns at the ss period.
 
 ## Analog readout at UOD1's output (ngspice, lsup and UOD1 extracted, tt, 25 C)
 
@@ -83,7 +83,7 @@ sampled at the testbench's sample times
 (`demo/column/pnr/readout.tcl`):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 57.6 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 31 IP transitions in the window, 96 bits sampled (ngspice 66.8 s)
 READOUT digital: SOUT stream = expected (96 bits)
 READOUT bits ok: 96 of 96 bits at UOD1 OUT equal the expected serial bits
 READOUT swing ok: VOH 2.485 V, VOL 1.699 V, swing 0.787 V (stated 0.50..0.90 V), worst-case opening 0.787 V
@@ -95,7 +95,7 @@ Planted fault `tests/cases/column_uod1_ip_open.sed` (UOD1's input cut from SOUT 
 netlist):
 
 ```
-READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 52.4 s)
+READOUT tt: SOUT level 1.2 V through sapix_buf_8 and lsup, 0 IP transitions in the window, 96 bits sampled (ngspice 60.7 s)
 READOUT digital: SOUT stream = expected (96 bits)
 READOUT bits BAD: 68 of 96 wrong at UOD1 OUT: bit 1: want 0, OUT 2.485 V; bit 2: want 0, OUT 2.485 V; bit 3: want 0, OUT 2.485 V; bit 4: want 0, OUT 2.485 V
 READOUT swing BAD: VOH 2.485 V, VOL 2.485 V, swing 0.000 V (stated 0.50..0.90 V), worst-case opening 0.000 V
@@ -113,10 +113,10 @@ estimated: OpenSTA's report_power crashed (segmentation fault) on this design an
 
 ## A 64-pixel column (projection from the measured 8-pixel figures)
 
-- Logic scales with the pixels: about 1483 um2 of row cells per pixel here, so
-  64 pixels need about 94891 um2 of row cells; at this utilisation a core of about
-  236627 um2; the link macros (9995 um2) stay one set.
-- The shift chain grows to 768 bits: a readout takes 768 periods, 7.7 us at the
+- Logic scales with the pixels: about 2325 um2 of row cells per pixel here, so
+  64 pixels need about 148771 um2 of row cells; at this utilisation a core of about
+  361898 um2; the link macros (9995 um2) stay one set.
+- The shift chain grows to 768 bits: a readout takes 768 periods, 5.9 us at the
   ss period found here, if the clock tree keeps the same skew: 64 per-pixel sapix_buf_8 on
   one root sapix_buf_8 would load the root eight times more; a two-level tree or CTS is needed.
 - SH and RN fan out to 768 counter cells: they need buffer trees (here one net each).
@@ -129,4 +129,4 @@ estimated: OpenSTA's report_power crashed (segmentation fault) on this design an
 - VT/VDDA/VSS to the macros and UOD1's OUT (line current) are drawn with fixed widths
   (Metal4 lines 1.2 um, Metal5 buses 2 um; OUT by the signal router): no current-density check.
 
-Run time (this run): place, route, DRC, LVS, STA 238 s; whole column flow 401 s.
+Run time (this run): place, route, DRC, LVS, STA 292 s; whole column flow 477 s.

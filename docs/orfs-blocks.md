@@ -19,12 +19,12 @@ wants 100 um; pnr_block), so longer wires. Area and the clock ck's period are ai
 
 | block | figure | SAPIX | kit | SAPIX / kit |
 |---|---|---|---|---|
-| pnr_block | std-cell area (um2) | 4521.5 | 2338.8 | 1.933 |
-| pnr_block | std-cell instances | 232 | 190 |  |
-| pnr_block | min period ck, tt (ns) | 1.730 | 0.754 | 2.296 |
-| pnr_block | min period vclk(io), tt (ns) | 1.439 | 1.388 | 1.037 |
-| pnr_block | worst setup / hold slack, tt (ns) | 0.561 / 0.494 | 0.612 / 0.205 |  |
-| pnr_block | min period ck, ss (ns) | 2.710 | 1.206 | 2.246 |
-| pnr_block | min period vclk(io), ss (ns) | 1.790 | 1.706 | 1.049 |
-| pnr_block | worst setup / hold slack, ss (ns) | 0.210 / 0.694 | 0.294 / 0.323 |  |
-| pnr_block | power, tt (uW) | 241.5 | 461.0 | 0.524 |
+| pnr_block | std-cell area (um2) | 4836.0 | 2338.8 | 2.068 |
+| pnr_block | std-cell instances | 235 | 190 |  |
+| pnr_block | min period ck, tt (ns) | 1.423 | 0.754 | 1.888 |
+| pnr_block | min period vclk(io), tt (ns) | 1.518 | 1.388 | 1.094 |
+| pnr_block | worst setup / hold slack, tt (ns) | 0.482 / 0.468 | 0.612 / 0.205 |  |
+| pnr_block | min period ck, ss (ns) | 2.195 | 1.206 | 1.819 |
+| pnr_block | min period vclk(io), ss (ns) | 1.895 | 1.706 | 1.110 |
+| pnr_block | worst setup / hold slack, ss (ns) | 0.105 / 0.728 | 0.294 / 0.323 |  |
+| pnr_block | power, tt (uW) | 245.3 | 461.0 | 0.532 |

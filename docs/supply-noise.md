@@ -9,7 +9,7 @@ Method: one transient per cell, 250 MHz stimulus (4 ns period), 50 ps linear PWL
 | sapix_buf_2 | A 250 MHz | 352.2 | 12.645 | 7.56 | 36.29 |
 | sapix_buf_4 | A 250 MHz | 632.8 | 24.854 | 11.47 | 55.06 |
 | sapix_buf_8 | A 250 MHz | 770.1 | 25.301 | 18.03 | 86.52 |
-| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 284.0 | 18.101 | 12.01 | 57.63 |
+| sapix_csb_1 | CLK 250 MHz, CI=1, SH=0, SI=0, !RN 0.5 ns | 336.5 | 21.010 | 24.66 | 118.33 |
 | sapix_dfrq_1 | CLK 250 MHz, D toggling, !RN 0.5 ns | 295.6 | 18.740 | 7.87 | 37.79 |
 | sapix_fill_1 | static | 0 | 1.8e-17 | 8.68e-13 | 4.16e-12 |
 | sapix_fill_2 | static | 0 | 2.17e-13 | -1.6e-17 | 4.43e-16 |
