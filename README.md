@@ -393,6 +393,14 @@ the damage cases (`tests/damage.tcl`, one process a case). Measured from clean c
 | parallel pools | 1425 s | build 24, drc+lvs+pex 226, sim+layout 210, liberty+noise+pnr+demo 782, damage 156 |
 | + gallery DRC, one simulation pool, 16 ps bisection steps (before the level shifter) | 1385 s (23 min) | build 27, layout 254, sim+liberty+pnr 884, arcs+damage 218 |
 | + level shifter lsup, neutral and new fault cases (274 checks, 0 failed; abutment and routed-block DRC then in deep mode, since put back to flat: deep crashed once) | 1412 s (24 min) | build 29, layout 215, sim+liberty+pnr 886, lef 2, arcs+damage 280 |
+| session 5: template v2 with body pins, dense cells, UOD1 with z, Liberty checks, ORFS platform, block set (374 checks, 0 failed) | 8 cores, no taskset: 875 s of stages, 15.1 min wall (85 min of CPU) | build 20, layout 148, sim+liberty+pnr 559, lef 1, arcs+damage 147 |
+
+Session 5 could not measure a clean 2-core run: six helpers loaded the machine (load 15-33), and
+their fresh-clone runs on 2 cores took 3540-3793 s under that load. The 85 minutes of CPU of
+the 8-core run mean at least about 43 minutes on 2 cores: the 60-minute CI budget on a 2-core
+machine is at risk, and time_make_test (20 min) is far off. The growth came from the kit-cell
+validation (8 cells at tt and ss), the ORFS runs (our platform and the kit's), the link-block
+Liberty and the pin re-measurement.
 
 The CI machine took about twice this machine's time for the same commit (4006 s against
 1980 s), so the last row corresponds to about 47 min there: under the 60 min limit, not by a
