@@ -91,19 +91,12 @@ proc rs::col {ch k y} {
     return $x
 }
 
+# the generated devices' labels erased and the template drawn, as rg::finish does
 proc rs::finish {W} {
     variable gencells
-    foreach cell [lsort -unique $gencells] {
-        load $cell
-        select top cell
-        erase labels
-    }
+    lappend ::rg::gencells {*}$gencells
     set gencells {}
-    load $::sx::top
-    row::frame $W
-    row::rails $W
-    row::lefprops $W
-    return $W
+    return [rg::finish $W]
 }
 
 # ---- the flip-flop family (sapix_dfrq_1, sapix_tfrq_1, sapix_rcb_1): see sapix_dfrq_1.tcl for
